@@ -1,0 +1,62 @@
+* okadrop_rxamp: the receiver's input amplifier. An nfet_01v8_lvt differential pair with
+* res_high_po loads, a tail mirrored from ibias and cut at the mirror gate by en, PMOS
+* current bleeders beside the loads, and one symmetric clamp device across aop/aon.
+* Ports: rxp rxn (line far end; common mode 0.55 to 0.7 vdd from okadrop_term), ibias (20 uA
+* into this block's diode from a source that follows en), en (high = on), aop aon (aop rises
+* when rxp - rxn rises), vdd vss.
+*
+* Level plan, tt: tail 240 uA (12 x ibias); each side 120 uA, of which 40 uA comes from its
+* bleeder and 80 uA through its load, so the load drop is 80 uA x 8.1 kOhm = 0.65 V (0.72 V at
+* ss_cold, where res_high_po is 10% higher) while the pair runs at 120 uA for its gm. The rest
+* level at ss_cold, vcm = 0.7 vdd, is about 0.84 V, above the pair's triode edge (tail + Vdsat,
+* about 0.5 V) by more than the swing of a 30 mV input.
+* Clamp: Mc (lvt) across aop/aon with its gate at vb = tail + Vgs(Md), Md a regular-Vt diode at
+* 10 uA. Mc stays off until the lower output falls to about tail + (Vgs(Md) - Vgs(Mc)), then
+* ties the two outputs, so + and - pulses clip at the same level before either pair device
+* leaves saturation, and the clip level follows the input common mode through the tail node.
+* Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
+* fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
+.subckt okadrop_rxamp rxp rxn ibias en aop aon vdd vss
+* Input pair: lvt for headroom at ss_cold with vcm at 0.55 vdd; 40 um (8 fingers of 5 um) puts
+* 120 uA in moderate inversion, gm/ID about 19 at tt and 17 at ff_hot; L = 0.25 rather than
+* 0.15 quadruples ro (0.15 um gives ro near the load value and halves the gain).
+XM1 aon rxp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XM2 aop rxn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Loads: res_high_po 0.69 x 16 um, 8.1 kOhm at tt (525 Ohm + 471 Ohm/um).
+XRLn vdd aon vss sky130_fd_pr__res_high_po w=0.69 l=16
+XRLp vdd aop vss sky130_fd_pr__res_high_po w=0.69 l=16
+* Bleeders: 40 uA a side (4 x the 10 uA diode Mb0), L = 1 for ro well above the load.
+XMbn aon pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbp aop pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mbm: half a mirror unit, 10 uA into the PMOS diode.
+XMbm pb ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Clamp bias: Mbv sends 10 uA through Md (regular Vt, 0.5/1 for a Vgs about 0.15 V above the
+* lvt clamp's) from vb into the tail node.
+XMbv vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd vb vb tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Clamp device: one symmetric lvt device, 4 um so it sinks most of the tail once on.
+XMc aop vb aon vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail: 12 units of 4/0.5 as 12 fingers (240 uA). Vdsat about 0.1 V leaves 90 mV at ss_cold
+* with vcm at 0.55 vdd; L = 0.5 holds the outputs' rest level within 45 mV over vcm 0.55 to 0.7
+* vdd and keeps the mirror gate line near 200 fF, which ibias recharges in about 8 ns after en.
+XMt tail ng vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* Mirror input: one unit at 20 uA.
+XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Enable: a transmission gate from the diode to the mirror gate line, and a pull-down on that
+* line; no switch in series with the tail. With en low the tail, bleeders and clamp bias are off.
+* The gate is lvt: the line sits near 0.8 V, where a regular-Vt pair is nearly off at ss_cold
+* and the line then took over 100 ns to recharge.
+XMsn ng en ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp ng enb ibias vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* enb: a minimum inverter.
+XMip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Estimated wire loads (schematic only, removed once drawn): the pair's drain straps to the
+* loads and clamp, 15 um of met1 each, 2 fF; tail strap 20 um, 3 fF; mirror gate line 30 um, 4 fF.
+Cwaop aop vss 2f
+Cwaon aon vss 2f
+Cwtail tail vss 3f
+Cwng ng vss 4f
+.ends okadrop_rxamp

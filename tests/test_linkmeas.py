@@ -1,0 +1,587 @@
+"""Tests of tools/linkmeas.py on waveforms with known answers.
+
+Synthetic records are written in ngspice's wrdata layout (wr_singlescale, wr_vecnames):
+straight-line signals sampled on an irregular time grid. Each test states the answer it
+expects from the construction; failure cases check the message names the right cause."""
+import os
+import random
+import subprocess
+import sys
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import linkmeas  # noqa: E402
+import mkpattern  # noqa: E402
+
+NS = 1e-9
+VDD = 1.8
+T0, UI, TR = 20 * NS, 2 * NS, 100e-12
+EN = [(0, VDD), (5 * NS, VDD), (5.1 * NS, 0), (10 * NS, 0), (10.1 * NS, VDD)]  # preset, then on
+
+# PRBS7 typed independently of both tools: a[n] = a[n-7] xor a[n-6], first seven bits 1.
+P7 = [1] * 7
+while len(P7) < 127:
+    P7.append(P7[-7] ^ P7[-6])
+
+
+# Synthetic records -----------------------------------------------------------------------
+
+def nrz(bits, delay=lambda k, d: 0.0, t0=T0, ui=UI, tr=TR, vhi=VDD):
+    """Corners of an NRZ waveform low before t0; the edge at bit k (direction d = +1/-1)
+    moved by delay(k, d)."""
+    pts, level = [(0.0, 0.0)], 0
+    for k, b in enumerate(bits):
+        if b != level:
+            tb = t0 + k * ui + delay(k, 1 if b else -1)
+            pts += [(tb - tr / 2, level * vhi), (tb + tr / 2, b * vhi)]
+            level = b
+    return pts
+
+
+def at(pts, t):
+    i = bisect_right([p[0] for p in pts], t)
+    if i == 0:
+        return pts[0][1]
+    if i == len(pts):
+        return pts[-1][1]
+    (ta, va), (tb, vb) = pts[i - 1], pts[i]
+    return va + (vb - va) * (t - ta) / (tb - ta) if tb > ta else vb
+
+
+def write_wave(path, t_end, signals, step=37e-12, seed=1):
+    """signals: {column name: corners}. Time: every corner plus a jittered grid."""
+    rng = random.Random(seed)
+    times = {0.0, t_end}
+    for pts in signals.values():
+        times.update(t for t, _ in pts if 0 <= t <= t_end)
+    t = 0.0
+    while t < t_end:
+        t += step * (0.3 + 1.4 * rng.random())
+        if t < t_end:
+            times.add(t)
+    names = ["time"] + list(signals)
+    with open(path, "w") as f:
+        f.write(" " + " ".join("%-15s" % n for n in names) + "\n")
+        for t in sorted(times):
+            f.write(" " + " ".join("%.8e" % v for v in [t] + [at(p, t) for p in signals.values()]) + "\n")
+    return path
+
+
+def link_wave(tmp_path, bits=P7, out=None, t_end=None, din=None, en=EN, name="w.dat", ui=UI):
+    din = din or nrz(bits, ui=ui)
+    out = out if out is not None else nrz(bits, lambda k, d: 1.3 * NS, ui=ui)
+    t_end = t_end or T0 + len(bits) * ui + 14 * NS
+    return write_wave(tmp_path / name, t_end,
+                      {"v(vdd)": [(0, VDD)], "v(din)": din, "v(rx_en)": en, "v(rxout)": out})
+
+
+def run(*args, env=None):
+    """The CLI as a bench's post runs it: (exit code, {figure: value}, stderr)."""
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "linkmeas.py"), *map(str, args)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        assert name and value, "not a figure line: %r" % line
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def ok(*args, **kw):
+    code, fig, err = run(*args, **kw)
+    assert code == 0, err
+    return fig
+
+
+def fails(*args, says, **kw):
+    code, fig, err = run(*args, **kw)
+    assert code != 0, "expected a failure, got %r" % fig
+    assert says.lower() in err.lower(), err
+    return fig
+
+
+# prbs ------------------------------------------------------------------------------------
+
+def test_ideal_delayed_copy(tmp_path):
+    f = link_wave(tmp_path)
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 0
+    assert fig["bits_checked"] == 127
+    assert fig["edges_checked"] == 64
+    assert fig["ui_ns"] == pytest.approx(2.0, abs=1e-6)
+    assert fig["latency_max_ns"] == pytest.approx(1.3, abs=1e-3)
+    assert fig["latency_min_ns"] == pytest.approx(1.3, abs=1e-3)
+    # Centre of the open eye, 1.3 to 3.3 ns, on the 10 ps grid.
+    assert fig["sample_delay_ns"] == pytest.approx(2.3, abs=0.011)
+
+
+def test_one_gigabit(tmp_path):
+    f = link_wave(tmp_path, ui=1 * NS, out=nrz(P7, lambda k, d: 0.9 * NS, ui=1 * NS))
+    fig = ok("prbs", "--file", f, "--ui-ns", 1)
+    assert fig["errors"] == 0 and fig["bits_checked"] == 127
+    assert fig["ui_ns"] == pytest.approx(1.0, abs=1e-6)
+    assert fig["latency_max_ns"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_one_flipped_bit_is_one_error(tmp_path):
+    assert P7[8:11] == [0, 0, 0]
+    bad = list(P7)
+    bad[9] = 1
+    f = link_wave(tmp_path, out=nrz(bad, lambda k, d: 1.3 * NS))
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 1
+    assert fig["bits_checked"] == 127
+    assert fig["latency_max_ns"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_inverted_output(tmp_path):
+    """rxout = not din, 1.3 ns late. At the aligned delay every bit is wrong (127); the BERT
+    takes the best of the delays in 0..4 ns, one bit early or late, where rxout is wrong
+    wherever a bit equals its neighbour: 63 of 127."""
+    inv = [(t, VDD - v) for t, v in nrz(P7, lambda k, d: 1.3 * NS)]
+    f = link_wave(tmp_path, out=inv)
+    code, fig, err = run("prbs", "--file", f)
+    assert code == 0, err
+    assert fig["errors"] == 63
+    assert "latency_max_ns" not in fig
+    assert fig["edges_unmatched"] > 0
+    # edges counts the unmatched edges on top, and fails.
+    code, fig, err = run("edges", "--file", f)
+    assert code != 0 and fig["errors"] > 63 and "no latency" in err
+
+
+def test_no_output_at_all(tmp_path):
+    f = link_wave(tmp_path, out=[(0, 0.0)])
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 64          # stuck low: wrong on each of the 64 ones
+    assert fig["edges_unmatched"] == 64 and "latency_max_ns" not in fig
+
+
+def test_unit_interval_twice_too_long(tmp_path):
+    """The same PRBS sent at 4 ns a bit: measured as 4 ns (not 2), and refused when 2 ns
+    is asked for."""
+    f = link_wave(tmp_path, ui=4 * NS, out=nrz(P7, lambda k, d: 1.3 * NS, ui=4 * NS))
+    fig = ok("prbs", "--file", f)
+    assert fig["ui_ns"] == pytest.approx(4.0, abs=1e-6)
+    assert fig["latency_max_ns"] == pytest.approx(1.3, abs=1e-3)
+    fails("prbs", "--file", f, "--ui-ns", 2, says="not 2 ns")
+
+
+def test_spacing_not_a_whole_multiple(tmp_path):
+    """One din run stretched by half a bit: the spacings are no longer whole multiples."""
+    din = nrz(P7, lambda k, d: 1.0 * NS if k >= 13 else 0.0)
+    f = link_wave(tmp_path, din=din)
+    fails("prbs", "--file", f, says="not a whole multiple")
+
+
+def test_output_at_half_rate_is_not_a_pass(tmp_path):
+    """rxout carrying the PRBS at 4 ns a bit against din at 2 ns: errors, never zero."""
+    f = link_wave(tmp_path, out=nrz(P7, lambda k, d: 1.3 * NS, ui=4 * NS),
+                  t_end=T0 + 127 * 4 * NS + 10 * NS)
+    code, fig, err = run("prbs", "--file", f)
+    assert code == 0, err
+    assert fig["errors"] > 10 and "latency_max_ns" not in fig
+
+
+@pytest.mark.parametrize("rise,fall", [(1.0, 1.5), (1.5, 1.0)])
+def test_rise_and_fall_latency_on_the_right_edge(tmp_path, rise, fall):
+    f = link_wave(tmp_path, out=nrz(P7, lambda k, d: (rise if d > 0 else fall) * NS))
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 0
+    assert fig["latency_max_ns"] == pytest.approx(max(rise, fall), abs=1e-3)
+    assert fig["latency_min_ns"] == pytest.approx(min(rise, fall), abs=1e-3)
+    bits = mkpattern.edges_bits()
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: (rise if d > 0 else fall) * NS),
+                  name="e.dat")
+    fig = ok("edges", "--file", f)
+    assert fig["errors"] == 0
+    assert fig["latency_rise_ns"] == pytest.approx(rise, abs=1e-3)
+    assert fig["latency_fall_ns"] == pytest.approx(fall, abs=1e-3)
+    assert fig["latency_ns"] == pytest.approx(max(rise, fall), abs=1e-3)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slowest_edge_picked_in_both_orders(tmp_path, slow_first):
+    """One edge 1.7 ns late among edges 1.1 ns late: first in the pattern, or last."""
+    bits = mkpattern.edges_bits()
+    ks = [k for k in range(len(bits)) if bits[k] != (bits[k - 1] if k else 0)]
+    slow = ks[0] if slow_first else ks[-1]
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: (1.7 if k == slow else 1.1) * NS))
+    fig = ok("edges", "--file", f)
+    assert fig["errors"] == 0
+    assert fig["latency_ns"] == pytest.approx(1.7, abs=1e-3)
+    slow_dir = "rise" if bits[slow] else "fall"
+    other = "fall" if slow_dir == "rise" else "rise"
+    assert fig["latency_%s_ns" % slow_dir] == pytest.approx(1.7, abs=1e-3)
+    assert fig["latency_%s_ns" % other] == pytest.approx(1.1, abs=1e-3)
+    ks = [k for k in range(127) if P7[k] != (P7[k - 1] if k else 0)]
+    slow = ks[0] if slow_first else ks[-1]
+    f = link_wave(tmp_path, out=nrz(P7, lambda k, d: (1.7 if k == slow else 1.1) * NS), name="p.dat")
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 0
+    assert fig["latency_max_ns"] == pytest.approx(1.7, abs=1e-3)
+    assert fig["latency_min_ns"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_prbs9(tmp_path):
+    p9 = [1] * 9
+    while len(p9) < 511:
+        p9.append(p9[-9] ^ p9[-5])
+    f = link_wave(tmp_path, bits=p9, out=nrz(p9, lambda k, d: 1.2 * NS))
+    fig = ok("prbs", "--file", f, "--pattern", "prbs9")
+    assert fig["errors"] == 0 and fig["bits_checked"] == 511
+    fails("prbs", "--file", f, says="does not carry prbs7")
+
+
+def test_wrong_pattern_on_din(tmp_path):
+    bits = mkpattern.edges_bits()
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: 1.2 * NS))
+    fails("prbs", "--file", f, says="does not carry prbs7")
+    ok("edges", "--file", f, "--pattern", "edges")
+    fails("edges", "--file", f, "--pattern", "prbs7", says="does not carry prbs7")
+
+
+# edges -----------------------------------------------------------------------------------
+
+def test_edges_counts_and_bits(tmp_path):
+    bits = mkpattern.edges_bits()
+    t_end = T0 + len(bits) * UI + 14 * NS
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: 1.2 * NS), t_end=t_end)
+    fig = ok("edges", "--file", f, "--pattern", "edges")
+    assert fig["errors"] == 0
+    assert fig["edges_checked"] == sum(1 for k in range(len(bits)) if bits[k] != (bits[k - 1] if k else 0))
+    # Every bit whose samples (up to 4 ns late) lie in the record: the 116 bits and 6 held
+    # zeros (14 ns of record after the last bit's start, less 4 ns of delay search).
+    assert fig["bits_checked"] == len(bits) + 6
+    assert fig["latency_ns"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_edges_missed_pulse_pair_fails_without_latency(tmp_path):
+    """rxout ignores the lone 1 of 0110: two bit errors, two unmatched edges, no latency,
+    non-zero exit."""
+    bits = mkpattern.edges_bits()
+    lone = "".join(map(str, bits)).index("0110") + 1
+    seen = list(bits)
+    seen[lone] = seen[lone + 1] = 0
+    f = link_wave(tmp_path, bits=bits, out=nrz(seen, lambda k, d: 1.2 * NS))
+    code, fig, err = run("edges", "--file", f)
+    assert code != 0
+    assert fig["errors"] == 4
+    assert fig["edges_unmatched"] == 2
+    assert not any(k.startswith("latency") for k in fig)
+    assert "no latency" in err
+
+
+def test_edges_latency_beyond_window_is_unmatched(tmp_path):
+    bits = mkpattern.edges_bits()
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: 1.2 * NS))
+    code, fig, err = run("edges", "--file", f, "--max-delay-ns", 1.0)
+    assert code != 0 and fig["edges_unmatched"] == fig["edges_checked"]
+
+
+def test_edges_needs_both_directions(tmp_path):
+    bits = [1] * 20
+    f = link_wave(tmp_path, bits=bits, out=nrz(bits, lambda k, d: 1.2 * NS))
+    fails("edges", "--file", f, says="edges after the enable")
+
+
+# Inputs that must fail -------------------------------------------------------------------
+
+@pytest.mark.parametrize("case,says", [
+    ("garbled_number.dat", "not a number"),
+    ("short_row.dat", "fields"),
+    ("no_header.dat", "no line of vector names"),
+    ("time_back.dat", "time goes back"),
+    ("nan_value.dat", "not a finite number"),
+    ("no_time.dat", "not time"),
+    ("header_only.dat", "rows of data"),
+    ("empty.dat", "empty"),
+])
+@pytest.mark.parametrize("mode", ["prbs", "edges", "pulses"])
+def test_garbled_files_fail(case, says, mode):
+    extra = ["--stim", "v(din)", "--name", "x"] if mode == "pulses" else []
+    fails(mode, "--file", CASES / case, *extra, says=says)
+
+
+@pytest.mark.parametrize("mode", ["prbs", "edges"])
+def test_missing_file_fails(tmp_path, mode):
+    fails(mode, "--file", tmp_path / "nothing.dat", says="cannot read")
+
+
+@pytest.mark.parametrize("col", ["--din", "--en", "--out"])
+def test_missing_column_fails(tmp_path, col):
+    f = link_wave(tmp_path)
+    fails("prbs", "--file", f, col, "v(nowhere)", says="no column v(nowhere)")
+
+
+def test_missing_supply_column_fails_and_vdd_option_serves(tmp_path):
+    f = write_wave(tmp_path / "w.dat", T0 + 127 * UI + 14 * NS,
+                   {"v(din)": nrz(P7), "v(rx_en)": EN, "v(rxout)": nrz(P7, lambda k, d: NS)})
+    fails("prbs", "--file", f, says="no column v(vdd)")
+    assert ok("prbs", "--file", f, "--vdd", 1.8)["errors"] == 0
+
+
+def test_column_names_with_and_without_v(tmp_path):
+    f = link_wave(tmp_path)
+    fig = ok("prbs", "--file", f, "--din", "din", "--en", "RX_EN", "--out", "rxout", "--supply", "vdd")
+    assert fig["errors"] == 0
+
+
+def test_garbled_line_inside_a_real_record(tmp_path):
+    f = link_wave(tmp_path)
+    lines = f.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
+    f.write_text("\n".join(lines) + "\n")
+    fails("prbs", "--file", f, says="not a number")
+
+
+def test_truncated_record(tmp_path):
+    """The record stops 2 ns after the last bit's start: 4 ns of delay search does not fit."""
+    f = link_wave(tmp_path, t_end=T0 + 126 * UI + 2 * NS)
+    fails("prbs", "--file", f, says="did not run long enough")
+    # A file cut in the middle of a row is garbled, not short.
+    g = link_wave(tmp_path, name="cut.dat")
+    text = g.read_text()
+    g.write_text(text[: len(text) // 2 + 7])
+    fails("prbs", "--file", g, says="fields")
+
+
+def test_few_bits_is_a_failure_not_zero_errors(tmp_path):
+    """Only the first 60 bits of PRBS7 sent, then din holds: never 'errors = 0'."""
+    f = link_wave(tmp_path, bits=P7[:60], out=nrz(P7[:60], lambda k, d: NS))
+    code, fig, err = run("prbs", "--file", f)
+    assert code != 0 and "errors" not in fig
+
+
+def test_no_enable_edge(tmp_path):
+    f = link_wave(tmp_path, en=[(0, VDD)])
+    fails("prbs", "--file", f, says="no rising edge")
+    fails("edges", "--file", f, says="no rising edge")
+
+
+def test_enable_that_only_falls_is_no_enable(tmp_path):
+    """rx_en high from the start and switched off: the receiver never turns on."""
+    f = link_wave(tmp_path, en=[(0, VDD), (5 * NS, VDD), (5.1 * NS, 0)])
+    fails("prbs", "--file", f, says="no rising edge")
+
+
+def test_duty_cycle_distortion_on_din(tmp_path):
+    """din's falling edges 60 ps late (3% of a UI, inside the spacing tolerance; the first
+    edge, a rise, sets the bit grid): bits are read mid-bit, so the pattern still decodes;
+    rxout copies din 1.3 ns later."""
+    late = lambda k, d: 60e-12 if d < 0 else 0.0
+    din = nrz(P7, late)
+    f = link_wave(tmp_path, din=din, out=nrz(P7, lambda k, d: late(k, d) + 1.3 * NS))
+    fig = ok("prbs", "--file", f)
+    assert fig["errors"] == 0 and fig["bits_checked"] == 127
+    assert fig["latency_max_ns"] == pytest.approx(1.3, abs=1e-3)
+    assert fig["latency_min_ns"] == pytest.approx(1.3, abs=1e-3)
+    # The eye at rxout is open from 1.36 to 3.3 ns after each boundary: sampled in its middle.
+    assert fig["sample_delay_ns"] == pytest.approx(2.33, abs=0.011)
+
+
+def test_enable_falling_inside_the_span(tmp_path):
+    en = EN + [(150 * NS, VDD), (150.1 * NS, 0)]
+    f = link_wave(tmp_path, en=en)
+    fails("prbs", "--file", f, says="inside the checked span")
+
+
+def test_din_before_enable_is_ignored(tmp_path):
+    """Edges before rx_en rises do not count; data starting after it does."""
+    din = [(0, 0), (1 * NS, 0), (1.1 * NS, VDD), (3 * NS, VDD), (3.1 * NS, 0)] + nrz(P7)[1:]
+    f = link_wave(tmp_path, din=din)
+    assert ok("prbs", "--file", f)["bits_checked"] == 127
+
+
+def test_relative_file_is_taken_in_signoff_dir(tmp_path):
+    link_wave(tmp_path, name="link_prbs.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    assert ok("prbs", "--file", "link_prbs.dat", env=env)["errors"] == 0
+    env.pop("SIGNOFF_DIR")
+    fails("prbs", "--file", "link_prbs.dat", env=env, says="cannot read")
+
+
+# pulses ----------------------------------------------------------------------------------
+
+AMP, WIDTH, PTR = 30e-3, 0.6 * NS, 0.1 * NS
+
+
+def pulse_starts(t0=T0, ui=UI):
+    starts, t = [t0], t0
+    for kind, v in mkpattern.pulse_gaps():
+        t += v * ui if kind == "ui" else v
+        starts.append(t)
+    return starts
+
+
+def emf(starts, signs, amp=AMP, width=WIDTH, tr=PTR, offset=0.0):
+    pts = [(0.0, offset)]
+    for s, sg in zip(starts, signs):
+        pts += [(s, offset), (s + tr, offset + sg * amp), (s + width, offset + sg * amp),
+                (s + width + tr, offset)]
+    return pts
+
+
+def latch(starts, signs, lat=1.0 * NS, skip=(), glitch=None, invert=False):
+    """rxout: set to each pulse's sign lat after its start; skip lists pulses it misses;
+    glitch is a time where it flips for 200 ps."""
+    pts, level = [(0.0, 0.0)], 0
+    events = [(s + lat, 1 if sg > 0 else 0) for i, (s, sg) in enumerate(zip(starts, signs)) if i not in skip]
+    if glitch is not None:
+        events.append((glitch, None))
+        events.sort()
+    for t, new in events:
+        if new is None:
+            pts += [(t - 0.05 * NS, level * VDD), (t + 0.05 * NS, (1 - level) * VDD),
+                    (t + 0.15 * NS, (1 - level) * VDD), (t + 0.25 * NS, level * VDD)]
+        elif new != level:
+            pts += [(t - 0.05 * NS, level * VDD), (t + 0.05 * NS, new * VDD)]
+            level = new
+    if invert:
+        pts = [(t, VDD - v) for t, v in pts]
+    return pts
+
+
+def pulse_wave(tmp_path, starts=None, signs=None, out=None, stim=None, tail=20 * NS, name="p.dat"):
+    starts = starts or pulse_starts()
+    signs = signs or [1 if i % 2 == 0 else -1 for i in range(len(starts))]
+    stim = stim or emf(starts, signs)
+    out = out or latch(starts, signs)
+    return write_wave(tmp_path / name, starts[-1] + WIDTH + PTR + tail,
+                      {"v(vdd)": [(0, VDD)], "v(sp,sn)": stim, "v(rxout)": out}, step=97e-12)
+
+
+def pulses(f, *extra):
+    return run("pulses", "--file", f, "--stim", "v(sp,sn)", "--out", "rxout", "--name", "errors_30mv", *extra)
+
+
+def test_pulses_ideal(tmp_path):
+    f = pulse_wave(tmp_path)
+    code, fig, err = pulses(f, "--gap-check")
+    assert code == 0, err
+    assert fig["errors_30mv"] == 0 and fig["errors_30mv_checked"] == 32
+    # rxout switches 1.0 ns after each pulse's foot, 0.95 ns after its half-maximum start.
+    assert fig["errors_30mv_delay_max_ns"] == pytest.approx(0.95, abs=1e-3)
+    assert fig["errors_30mv_delay_min_ns"] == pytest.approx(0.95, abs=1e-3)
+
+
+@pytest.mark.parametrize("slow", [0, 31])
+def test_pulses_slowest_delay_in_both_orders(tmp_path, slow):
+    """One pulse answered 1.6 ns after its foot, the rest 1.0 ns: first pulse, or last."""
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    out = latch([s + (0.6 * NS if i == slow else 0) for i, s in enumerate(starts)], signs)
+    code, fig, err = pulses(pulse_wave(tmp_path, out=out))
+    assert code == 0 and fig["errors_30mv"] == 0
+    assert fig["errors_30mv_delay_max_ns"] == pytest.approx(1.55, abs=1e-3)
+    assert fig["errors_30mv_delay_min_ns"] == pytest.approx(0.95, abs=1e-3)
+
+
+def test_pulses_one_missed(tmp_path):
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, out=latch(starts, signs, skip={4}))
+    code, fig, err = pulses(f)
+    assert code == 0 and fig["errors_30mv"] == 1
+    assert "errors_30mv_delay_max_ns" not in fig and "no delay" in err
+
+
+def test_pulses_last_missed_is_caught_at_the_record_end(tmp_path):
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, out=latch(starts, signs, skip={31}))
+    assert pulses(f)[1]["errors_30mv"] == 1
+
+
+@pytest.mark.parametrize("where", [23, 29])
+def test_pulses_glitch_in_a_long_gap(tmp_path, where):
+    """rxout flips and flips back in the middle of a 300 ns gap: the end state is right but
+    the interval holds three edges."""
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, out=latch(starts, signs, glitch=starts[where] + 150 * NS))
+    assert pulses(f)[1]["errors_30mv"] == 1
+
+
+def test_pulses_inverted_output(tmp_path):
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, out=latch(starts, signs, invert=True))
+    assert pulses(f)[1]["errors_30mv"] == 32
+
+
+def test_pulses_sign_of_the_stimulus_matters(tmp_path):
+    """An EMF of the opposite polarity against the same rxout: every pulse is wrong, and the
+    pattern check refuses the stimulus."""
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, stim=emf(starts, [-s for s in signs]), out=latch(starts, signs))
+    assert pulses(f)[1]["errors_30mv"] == 32
+    code, fig, err = pulses(f, "--gap-check")
+    assert code != 0 and "alternate from +" in err
+
+
+def test_pulses_gap_check_catches_a_wrong_gap(tmp_path):
+    starts = pulse_starts()
+    starts[5:] = [s + UI for s in starts[5:]]
+    f = pulse_wave(tmp_path, starts=starts)
+    assert pulses(f)[1]["errors_30mv"] == 0
+    code, fig, err = pulses(f, "--gap-check")
+    assert code != 0 and "gap 5" in err
+    code, fig, err = pulses(pulse_wave(tmp_path, starts=pulse_starts()[:31], name="q.dat"), "--gap-check")
+    assert code != 0 and "31 pulses" in err
+
+
+def test_pulses_gap_check_at_1ns_ui(tmp_path):
+    starts = pulse_starts(ui=1 * NS)
+    f = pulse_wave(tmp_path, starts=starts)
+    code, fig, err = pulses(f, "--gap-check", "--ui-ns", 1)
+    assert code == 0, err
+    code, fig, err = pulses(f, "--gap-check", "--ui-ns", 2)
+    assert code != 0 and "not 2 ns" in err
+
+
+def test_pulses_constant_or_missing_stimulus(tmp_path):
+    f = pulse_wave(tmp_path, stim=[(0, 0.0)])
+    code, fig, err = pulses(f)
+    assert code != 0 and "constant" in err and not fig
+    f = pulse_wave(tmp_path, stim=[(0, 0.02)], name="c.dat")
+    assert pulses(f)[0] != 0
+    code, fig, err = run("pulses", "--file", f, "--stim", "v(p,n)", "--out", "rxout", "--name", "x")
+    assert code != 0 and "no column v(p,n)" in err
+
+
+def test_pulses_offset_column_is_refused(tmp_path):
+    """A single-ended pin voltage (pulses on a 1.08 V common mode) is not an EMF."""
+    starts = pulse_starts()
+    signs = [1 if i % 2 == 0 else -1 for i in range(32)]
+    f = pulse_wave(tmp_path, stim=emf(starts, signs, offset=1.08))
+    code, fig, err = pulses(f)
+    assert code != 0 and "not at zero" in err
+
+
+def test_pulses_cut_by_the_record_end(tmp_path):
+    f = pulse_wave(tmp_path, tail=-0.3 * NS)
+    code, fig, err = pulses(f)
+    assert code != 0 and not fig
+
+
+def test_pulses_missing_output_column(tmp_path):
+    f = pulse_wave(tmp_path)
+    code, fig, err = run("pulses", "--file", f, "--stim", "v(sp,sn)", "--out", "v(rx)", "--name", "x")
+    assert code != 0 and "no column v(rx)" in err
+
+
+# The measurement's own pattern generator ---------------------------------------------------
+
+def test_checker_prbs_is_the_typed_recurrence():
+    assert linkmeas.prbs("prbs7") == P7
+    p9 = [1] * 9
+    while len(p9) < 511:
+        p9.append(p9[-9] ^ p9[-5])
+    assert linkmeas.prbs("prbs9") == p9
