@@ -6,9 +6,12 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 * The first data edge comes 500 ns after rx_en rises (the wake-up budget), then: isolated
 * rise and fall (8 bits each), 0110 and 1001, a 32-bit 1010 burst, then 40 ones (R3, R4).
 * Prints: errors, bits_checked, latency_ns (the slowest edge, din to rxout at vdd/2),
-* latency_rise_ns, latency_fall_ns (tools/linkmeas.py on the record); wake_ns (rx_en rise
-* to the later of vcm within 10 mV of its end-of-wait value and the Schmitt input within
-* 10 mV of its replica bias) and vcm_drift_mv over the last 50 ns of the wait.
+* latency_rise_ns, latency_fall_ns (tools/linkmeas.py on the record); wake_ns: from rx_en
+* rising to the last instant before the first data edge at which vcm is below 0.55 vdd (the
+* pair's tail headroom) or the Schmitt input is more than 10 mV from its replica bias; if
+* either still holds 1 ns before the first edge, no wake_ns is printed and its row fails.
+* Also vcm_end_v and vcm_drift_mv (vcm at the end of the wait, and its move over the last
+* 50 ns of it).
 * Simulated span: t0 + 116 ui + 12 ns, 754 ns at ui = 2 ns.
 .param ui=2n
 .param met_r=1 met_c=1
@@ -63,20 +66,22 @@ let tb = t0c - 51n
 meas tran vcm_end find v(xdut.xrx.vcm) at=$&ta
 meas tran vcm_end50 find v(xdut.xrx.vcm) at=$&tb
 let vcm_drift_mv = (vcm_end - vcm_end50)*1e3
-let before = time lt t0c
-let vcm_out = abs(v(xdut.xrx.vcm) - vcm_end) gt 0.01
-let sin_out = abs(v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.vm)) gt 0.01
-let t_vcm = vecmax(time*vcm_out*before)
-let t_sin = vecmax(time*sin_out*before)
-let t_rdy = t_vcm
-if t_sin > t_vcm
-  let t_rdy = t_sin
-end
-let wake_ns = (t_rdy - t_en_x)*1e9
 let vcm_end_v = vcm_end
-echo "wake_ns = $&wake_ns"
-echo "vcm_drift_mv = $&vcm_drift_mv"
 echo "vcm_end_v = $&vcm_end_v"
+echo "vcm_drift_mv = $&vcm_drift_mv"
+let before = time lt t0c
+let lastns = (time gt ta) * before
+let vcm_low = v(xdut.xrx.vcm) lt 0.55*vddc
+let sin_out = abs(v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.vm)) gt 0.01
+let notready = (vcm_low + sin_out) gt 0
+let t_rdy = vecmax(time*notready*before)
+let end_bad = vecmax(notready*lastns)
+if end_bad gt 0
+  echo "wake: the receiver is not ready at the first data edge (no wake_ns)"
+else
+  let wake_ns = (t_rdy - t_en_x)*1e9
+  echo "wake_ns = $&wake_ns"
+end
 quit
 .endc
 .end

@@ -7,17 +7,21 @@
 * PRBS gaps of 1 to 7 x 2 ns and two gaps of 300 ns. Its amplitude is scaled at each corner and
 * sample so that the receiver pins see 30 mV (then 20 mV): an AC current between the pins
 * (zero in the transient) gives the pin impedance Z, and the pins take Z / 90 Ohm of the EMF.
-* Sequence, each amplitude: DC point with rx_en high, rx_en low from 2 ns to 7 ns (the preset
-* sets rxout = 0 and restarts the replica bias), data from 265 ns (at least three coupling time
-* constants after the preset at every corner: 85 ns at ss_cold), last pulse ends at 1024 ns.
-* Simulated span: two transients of 1025 ns.
-* Prints: pin_peak_mv and pin_fwhm_ns (first pulse at 30 mV), errors_30mv and errors_20mv
-* with their _checked counts (tools/linkmeas.py pulses on the wave files), and for each
-* amplitude the least overdrive at the Schmitt input: over all pulses, how far the input went
-* past the level at which the Schmitt stage's output crossed mid-supply (the stage's own
-* threshold in this sample, mismatch included), od_min_30mv_mv / od_min_20mv_mv; and the least
-* signal there, the input's swing from its level 1 ns before the switch to its peak,
-* sig_min_30mv_mv / sig_min_20mv_mv.
+* Sequence, each amplitude: DC point with rx_en high; rx_en low from 2 ns to 7 ns (the preset:
+* rxout = 0, and the Schmitt input is held on its bias until 85 to 130 ns after rx_en returns);
+* data from 265 ns, three coupling time constants (85 ns at ss_cold, 70 ns at tt) after the
+* preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about 20 s
+* a run at tt).
+* Prints: pin_peak_mv and pin_fwhm_ns (first pulse, 30 mV run); errors_30mv and errors_20mv with
+* their _checked counts come from tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and
+* rx_sens_20mv.txt (columns emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the
+* Schmitt input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
+* threshold that pulse must cross, read from this sample's own bias copies (copy A rests on the
+* upper threshold, copy B on the lower: the amplifier's gain, the coupling, the window, the bias
+* error, kick and droop and the copies' mismatch move it; the input stage's own mismatch against
+* its copies does not, and is shown by schmitt_dc's centre_minus_bias_mv); the least signal
+* sig_min_NNmv_mv, the peak's distance from the input's level at the pulse start; and
+* pulses_NNmv, the pulses counted on the EMF.
 
 .include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/benches/lib/okadrop_patterns.spice
@@ -40,7 +44,7 @@ Iz rxp rxn DC 0 AC 1
 Xrx rxp rxn rx_en ibias rxout vdd 0 okadrop_rx_top
 XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
 
-.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.out) v(xrx.xsch.ra) v(xrx.xsch.rb)
+.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.ra) v(xrx.xsch.rb)
 
 .control
 set wr_singlescale
@@ -57,7 +61,6 @@ foreach mv 30 20
   tran 5p 1025n 0 50p
   let vd = v(rxp) - v(rxn)
   let emf = v(ep) - v(em)
-  let half = v(vdd)[0] / 2
   if $mv = 30
     let pk = -1
     let tr1 = -1
@@ -73,34 +76,31 @@ foreach mv 30 20
       echo "pin_fwhm_ns = $&pin_fwhm_ns"
     end
   end
-  * Least overdrive and least signal at the Schmitt input, over the stage's switching events
-  * after the data start: the k-th crossing of the stage output answers the k-th pulse (odd
-  * ones +, even ones -). The crossings are counted first, so no measure runs past the last.
-  * Overdrive: how far the input's peak went past the threshold it crossed, read from this
-  * sample's own copies (copy A rests on the upper threshold, copy B on the lower one).
+  * Least overdrive and least signal at the Schmitt input, pulse by pulse: the k-th + pulse
+  * starts where the EMF rises through half its peak for the k-th time, the k-th - pulse where
+  * it falls through minus half. Overdrive: how far the input's peak in the 1.5 ns after the
+  * start went past the threshold that pulse must cross, read from this sample's own copies
+  * (copy A rests on the upper threshold, copy B on the lower one). Signal: the peak's distance
+  * from the input's level at the pulse start. The crossings are counted first, so no measure
+  * runs past the last.
   let sin = v(xrx.xsch.sin)
-  let ab = (v(xrx.xsch.out) gt half) * (time gt 260n)
-  let n = length(ab)
-  let nsw = mean(abs(ab[1,n-1] - ab[0,n-2]) * (time[1,n-1] gt 260.1n)) * (n - 1)
-  let nsw = floor(nsw + 0.5)
+  let ehp = vecmax(abs(emf)) / 2
+  let up = emf gt ehp
+  let dn = emf lt -ehp
+  let n = length(up)
+  let npos = floor(mean(abs(up[1,n-1] - up[0,n-2])) * (n - 1) / 2 + 0.5)
+  let nneg = floor(mean(abs(dn[1,n-1] - dn[0,n-2])) * (n - 1) / 2 + 0.5)
   let odmin = 10
   let sigmin = 10
   let k = 1
-  while k le nsw
-    meas tran tsw when v(xrx.xsch.out)=$&half cross=$&k from=260.1n
-    let ta = tsw - 1n
-    let tb = tsw + 0.8n
-    meas tran s0 find sin at=$&ta
-    if k % 2 = 1
-      meas tran spk max sin from=$&ta to=$&tb
-      meas tran thr find v(xrx.xsch.ra) at=$&tsw
-      let od = spk - thr
-    else
-      meas tran spk min sin from=$&ta to=$&tb
-      meas tran thr find v(xrx.xsch.rb) at=$&tsw
-      let od = thr - spk
-    end
-    let sg = abs(spk - s0)
+  while k le npos
+    meas tran tp when emf=$&ehp rise=$&k
+    let tb = tp + 1.5n
+    meas tran s0 find sin at=$&tp
+    meas tran spk max sin from=$&tp to=$&tb
+    meas tran thr find v(xrx.xsch.ra) at=$&tp
+    let od = spk - thr
+    let sg = spk - s0
     if od lt odmin
       let odmin = od
     end
@@ -109,10 +109,29 @@ foreach mv 30 20
     end
     let k = k + 1
   end
+  let k = 1
+  let mhp = -ehp
+  while k le nneg
+    meas tran tp when emf=$&mhp fall=$&k
+    let tb = tp + 1.5n
+    meas tran s0 find sin at=$&tp
+    meas tran spk min sin from=$&tp to=$&tb
+    meas tran thr find v(xrx.xsch.rb) at=$&tp
+    let od = thr - spk
+    let sg = s0 - spk
+    if od lt odmin
+      let odmin = od
+    end
+    if sg lt sigmin
+      let sigmin = sg
+    end
+    let k = k + 1
+  end
+  let npulses = npos + nneg
   let odmv = odmin * 1000
   let sgmv = sigmin * 1000
-  echo "switches_{$mv}mv = $&nsw"
-  if nsw gt 0
+  echo "pulses_{$mv}mv = $&npulses"
+  if npulses gt 0
     echo "od_min_{$mv}mv_mv = $&odmv"
     echo "sig_min_{$mv}mv_mv = $&sgmv"
   end

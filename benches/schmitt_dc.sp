@@ -49,12 +49,15 @@ let i_rest0_ua = -irest0 * 1e6
 meas tran raf avg v(xdut.ra) from=1400n to=1500n
 meas tran rbf avg v(xdut.rb) from=1400n to=1500n
 echo "vm_final_v = $&vmf"
+set vmfv = $&vmf
+set rafv = $&raf
+set rbfv = $&rbf
 echo "replica_settle_ns = $&replica_settle_ns"
 echo "release_ns = $&release_ns"
 echo "i_rest0_ua = $&i_rest0_ua"
 * Run 2: thresholds, with the triangle centred on this run's vm.
-let lo = vmf - 0.15
-let hi = vmf + 0.15
+let lo = $vmfv - 0.15
+let hi = $vmfv + 0.15
 let vsup = v(vdd)[length(v(vdd)) - 1]
 alterparam rsrc = 1k
 alterparam vlo = $&lo
@@ -67,7 +70,7 @@ let half = v(vdd)[0] / 2
 meas tran vup find v(xdut.sin) when v(xdut.out)=$&half fall=1
 meas tran vdown find v(xdut.sin) when v(xdut.out)=$&half rise=1
 let h_mv = (vup - vdown) / 2 * 1000
-let centre_minus_bias_mv = ((vup + vdown) / 2 - vmf) * 1000
+let centre_minus_bias_mv = ((vup + vdown) / 2 - $vmfv) * 1000
 let v_up = vup
 let v_down = vdown
 let ctr = (vup + vdown) / 2
@@ -77,8 +80,8 @@ echo "v_up = $&v_up"
 echo "v_down = $&v_down"
 echo "h_mv = $&h_mv"
 echo "centre_minus_bias_mv = $&centre_minus_bias_mv"
-let copy_a_minus_v_up_mv = (raf - vup) * 1000
-let copy_b_minus_v_down_mv = (rbf - vdown) * 1000
+let copy_a_minus_v_up_mv = ($rafv - vup) * 1000
+let copy_b_minus_v_down_mv = ($rbfv - vdown) * 1000
 echo "copy_a_minus_v_up_mv = $&copy_a_minus_v_up_mv"
 echo "copy_b_minus_v_down_mv = $&copy_b_minus_v_down_mv"
 echo "i_rest1_ua = $&i_rest1_ua"

@@ -5,15 +5,22 @@
 * into this block's diode from a source that follows en), en (high = on), aop aon (aop rises
 * when rxp - rxn rises), vdd vss.
 *
-* Level plan, tt: tail 240 uA (12 x ibias); each side 120 uA, of which 40 uA comes from its
-* bleeder and 80 uA through its load, so the load drop is 80 uA x 8.1 kOhm = 0.65 V (0.72 V at
-* ss_cold, where res_high_po is 10% higher) while the pair runs at 120 uA for its gm. The rest
-* level at ss_cold, vcm = 0.7 vdd, is about 0.84 V, above the pair's triode edge (tail + Vdsat,
-* about 0.5 V) by more than the swing of a 30 mV input.
+* Levels: the tail is 12 x ibias (230 uA measured at tt, 0.41 mW); each side's bleeder supplies
+* about a quarter of its pair device's current (27 of 111 uA at tt), so the load drop (0.68 V
+* at tt, 0.76 V at ss_cold, where res_high_po is 10% higher) is that of a smaller current while
+* the pair keeps its full current for gm: the outputs rest at 1.13 V (tt), 0.86 V (ss_cold) and
+* 1.38 V (ff_hot) with the input common mode at 0.6 vdd, and the tail keeps Vds - Vdsat >= 94 mV
+* down to 0.55 vdd.
+* Gain for a 0.6 ns pulse (aop - aon over the pins): 9.4 at tt, 11 at ss_cold, 7.7 at ff_hot,
+* short of the plan's 12: the pair's gm (1.9 to 2.3 mS) over the about 45 fF at each output
+* (Schmitt input through Cc, pair drains, bleeder, clamp, wiring) limits the product of gain and
+* bandwidth, and a higher load resistance would put the pair in triode at ss_cold, vcm = 0.7 vdd.
 * Clamp: Mc (lvt) across aop/aon with its gate at vb = tail + Vgs(Md), Md a regular-Vt diode at
 * 10 uA. Mc stays off until the lower output falls to about tail + (Vgs(Md) - Vgs(Mc)), then
 * ties the two outputs, so + and - pulses clip at the same level before either pair device
-* leaves saturation, and the clip level follows the input common mode through the tail node.
+* leaves saturation (Vds - Vdsat >= 57 mV for 150 mV pulses at ss_cold, vcm = 0.7 vdd), and the
+* clip level follows the input common mode through the tail node. A diode pair across the
+* outputs was too soft to hold the full tail current short of triode.
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
 * fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
 .subckt okadrop_rxamp rxp rxn ibias en aop aon vdd vss
@@ -25,7 +32,8 @@ XM2 aop rxn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25
 * Loads: res_high_po 0.69 x 16 um, 8.1 kOhm at tt (525 Ohm + 471 Ohm/um).
 XRLn vdd aon vss sky130_fd_pr__res_high_po w=0.69 l=16
 XRLp vdd aop vss sky130_fd_pr__res_high_po w=0.69 l=16
-* Bleeders: 40 uA a side (4 x the 10 uA diode Mb0), L = 1 for ro well above the load.
+* Bleeders: 4 x the diode Mb0 (fed 10 uA by Mbm), 27 uA a side at tt; L = 1 for ro well above
+* the load.
 XMbn aon pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbp aop pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -385,6 +385,33 @@ def test_duty_cycle_distortion_on_din(tmp_path):
     assert fig["sample_delay_ns"] == pytest.approx(2.33, abs=0.011)
 
 
+@pytest.mark.parametrize("skew_ps", [60, -60])
+def test_rise_fall_skew_on_the_edges_pattern(tmp_path, skew_ps):
+    """The edges pattern with din's rising edges skew_ps late (a driver slower on one edge,
+    as the standard cell is at the slow corner): long runs (8 and 40 bits) next to the
+    1010 burst bias a plain slope fit, but the skew is fitted apart, so the UI is exact,
+    every spacing is a whole multiple and nothing is refused."""
+    bits = mkpattern.edges_bits()
+    skew = skew_ps * 1e-12
+    late = lambda k, d: skew if d > 0 else 0.0
+    t_end = T0 + len(bits) * UI + 14 * NS
+    din = nrz(bits, late)
+    f = link_wave(tmp_path, bits=bits, din=din, t_end=t_end,
+                  out=nrz(bits, lambda k, d: late(k, d) + 1.2 * NS))
+    fig = ok("edges", "--file", f, "--pattern", "edges")
+    assert fig["errors"] == 0
+    assert fig["ui_ns"] == pytest.approx(2.0, abs=1e-4)
+    assert fig["latency_ns"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_unit_interval_fit_separates_skew():
+    """Direct: edges at k UI, rising ones 0.1 ns late; the fit returns UI and no refusal."""
+    k = [0, 8, 16, 20, 22, 24, 25, 26, 27, 67]
+    dirs = [1 if i % 2 == 0 else -1 for i in range(len(k))]
+    t = [x * 2e-9 + (1e-10 if d > 0 else 0.0) for x, d in zip(k, dirs)]
+    assert linkmeas.unit_interval(t, dirs) == pytest.approx(2e-9, rel=1e-9)
+
+
 def test_enable_falling_inside_the_span(tmp_path):
     en = EN + [(150 * NS, VDD), (150.1 * NS, 0)]
     f = link_wave(tmp_path, en=en)

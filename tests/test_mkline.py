@@ -150,3 +150,16 @@ def test_dc_resistance_in_ngspice(tmp_path, met_r):
     m = re.search(r"v\(txp\) = ([-+\d.e]+)", done.stdout)
     assert m, done.stdout + done.stderr
     assert float(m[1]) == pytest.approx(14.5e-3 * met_r, rel=1e-3)
+
+
+def test_no_dc_path_to_ground():
+    """The dielectric-loss conductance is blocked at DC: each Rg ends on a node that only a
+    capacitor to ground holds, so the line loads the termination's divider with nothing."""
+    el = elements(generated())
+    rg = [(n, nodes) for n, nodes, *_ in el if n.startswith("Rg")]
+    assert rg
+    for name, (a, b) in rg:
+        users = [(n, nodes) for n, nodes, *_ in el if b in nodes and n != name]
+        assert len(users) == 1, (name, users)
+        (n, nodes), = users
+        assert n.startswith("C") and "0" in nodes, (name, n, nodes)

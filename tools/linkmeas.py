@@ -212,24 +212,55 @@ def thresholds(wave, args):
 
 # prbs and edges ------------------------------------------------------------------------
 
-def unit_interval(edges):
-    """UI from the spacing of din's edges: every spacing a whole multiple within 5%."""
+def unit_interval(edges, dirs):
+    """UI from the spacing of din's edges: every spacing a whole multiple within 5%.
+
+    A driver's rising and falling delays differ, so the crossing times are fitted as
+    t = a + UI k + s r (r = 1 on a rising edge, 0 on a falling one) by least squares, and
+    each spacing is held to a whole number of UIs after that rise/fall skew s is taken out."""
     spacings = [b - a for a, b in zip(edges, edges[1:])]
     shortest = min(spacings)
     if shortest <= 0:
         raise MeasError("din has two edges at one time")
-    counts = [max(1, round(s / shortest)) for s in spacings]
-    # Least-squares slope of edge time against bit index: rise/fall skew averages out.
-    index = [0]
-    for n in counts:
-        index.append(index[-1] + n)
-    mi, mt = sum(index) / len(index), sum(edges) / len(edges)
-    ui = sum((i - mi) * (t - mt) for i, t in zip(index, edges)) / sum((i - mi) ** 2 for i in index)
-    for s, n, a in zip(spacings, counts, edges):
-        if abs(s / ui - n) > SPACING_TOL:
+    rise = [1.0 if d > 0 else 0.0 for d in dirs]
+    # Two successive spacings (rise to rise, or fall to fall) hold no skew: the shortest
+    # such pair gives the first UI.
+    ui, skew = shortest, 0.0
+    if len(edges) > 2:
+        pair = min(b - a for a, b in zip(edges, edges[2:]))
+        ui = pair / max(2, round(pair / shortest))
+    # Bit counts from that UI, then again from the fitted UI and skew, until they hold.
+    counts = None
+    for _ in range(5):
+        new = [max(1, round((s - skew * (rb - ra)) / ui))
+               for s, ra, rb in zip(spacings, rise, rise[1:])]
+        if new == counts:
+            break
+        counts = new
+        index = [0]
+        for n in counts:
+            index.append(index[-1] + n)
+        ui, skew = _fit_ui_skew(index, rise, edges)
+    for s, n, a, ra, rb in zip(spacings, counts, edges, rise, rise[1:]):
+        if abs((s - skew * (rb - ra)) / ui - n) > SPACING_TOL:
             raise MeasError("din edge spacing %.4f ns after %.4f ns is not a whole multiple "
                             "of the unit interval %.4f ns" % (s * 1e9, a * 1e9, ui * 1e9))
     return ui
+
+
+def _fit_ui_skew(k, r, t):
+    """Least squares of t = a + ui k + skew r; skew is 0 where every edge has one direction."""
+    n = len(t)
+    mk, mr, mt = sum(k) / n, sum(r) / n, sum(t) / n
+    kk = sum((x - mk) ** 2 for x in k)
+    rr = sum((x - mr) ** 2 for x in r)
+    kr = sum((x - mk) * (y - mr) for x, y in zip(k, r))
+    kt = sum((x - mk) * (y - mt) for x, y in zip(k, t))
+    rt = sum((x - mr) * (y - mt) for x, y in zip(r, t))
+    det = kk * rr - kr * kr
+    if rr == 0 or det <= 1e-12 * kk * rr:
+        return kt / kk, 0.0
+    return (kt * rr - rt * kr) / det, (rt * kk - kt * kr) / det
 
 
 def link(wave, args, mode):
@@ -254,7 +285,7 @@ def link(wave, args, mode):
     if len(dedges) < 2:
         raise MeasError("%s has %d edges after the enable; too few to find the unit interval"
                         % (args.din, len(dedges)))
-    ui = unit_interval([tc for tc, _ in dedges])
+    ui = unit_interval([tc for tc, _ in dedges], [d for _, d in dedges])
     if args.ui_ns is not None and abs(ui * 1e9 / args.ui_ns - 1) > SPACING_TOL:
         raise MeasError("din's unit interval is %.4f ns, not %g ns" % (ui * 1e9, args.ui_ns))
     t_first, first_dir = dedges[0]

@@ -28,7 +28,7 @@ C_FRINGE = 38.85e-18 # F/um, one free edge to substrate
 EPS0 = 8.854e-18     # F/um
 EPS_R = 3.9          # SiO2 between the lines
 MU0 = 4e-7 * math.pi # H/m
-TAN_D = 1e-3         # loss tangent of the oxide, for G at 1 GHz
+TAN_D = 1e-3         # loss tangent of the oxide, for G at 1 GHz (none at DC)
 
 
 def per_mm():
@@ -67,7 +67,8 @@ def main(out=sys.stdout):
       % (ls * 1e9, lm * 1e9, k, cg * 1e15, cm * 1e15, g))
     w("* Whole line, nominal: R %.1f Ohm a line, C %.3f pF a line, Zdiff %.0f Ohm, delay %.0f ps.\n"
       % (r * LEN_MM, cg * LEN_MM * 1e12, zdiff, tpd * 1e12))
-    w("* R scales with met_r, C with met_c (corner parameters); L and G are held.\n")
+    w("* R scales with met_r, C with met_c (corner parameters); L and G are held. G acts above\n")
+    w("* about 100 kHz only (in series with a blocking C), so the line draws no DC current.\n")
     w(".subckt okadrop_line txp txn rxp rxn\n")
     for i in range(SECTIONS):
         ap = "txp" if i == 0 else "p%d" % i
@@ -85,8 +86,13 @@ def main(out=sys.stdout):
         w("Cgp%d %s 0 {%.5g*met_c}\n" % (j, p, cg * dl * f))
         w("Cgn%d %s 0 {%.5g*met_c}\n" % (j, n, cg * dl * f))
         w("Cm%d %s %s {%.5g*met_c}\n" % (j, p, n, cm * dl * f))
-        w("Rgp%d %s 0 %.5g\n" % (j, p, 1.0 / (g * dl * f)))
-        w("Rgn%d %s 0 %.5g\n" % (j, n, 1.0 / (g * dl * f)))
+        # Dielectric loss: G in series with a blocking capacitor of 1% of the section's
+        # ground C, so it acts above about 100 kHz and draws no current at DC (the oxide
+        # conducts nothing at DC, and a DC path would load the termination's divider); the
+        # small C stores too little charge to slow vcm's wake-up.
+        for s_, node in (("p", p), ("n", n)):
+            w("Rg%s%d %s g%s%d %.5g\n" % (s_, j, node, s_, j, 1.0 / (g * dl * f)))
+            w("Cd%s%d g%s%d 0 {%.5g*met_c}\n" % (s_, j, s_, j, 0.01 * cg * dl * f))
     w(".ends okadrop_line\n")
 
 

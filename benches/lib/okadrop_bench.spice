@@ -3,4 +3,4 @@
 * itau_min / itau_nom / itau_max: the stated range of the tau programming current into
 * okadrop_tau_bias (see cells/okadrop_delay.spice for what each end gives).
 .param ibias_nom=20u
-.param itau_min=0.04u itau_nom=0.1u itau_max=0.3u
+.param itau_min=0.05u itau_nom=0.12u itau_max=0.3u
