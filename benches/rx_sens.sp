@@ -12,7 +12,8 @@
 * data from 265 ns, three coupling time constants (85 ns at ss_cold, 70 ns at tt) after the
 * preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about 20 s
 * a run at tt).
-* Prints: pin_peak_mv and pin_fwhm_ns (first pulse, 30 mV run); errors_30mv and errors_20mv with
+* Prints: pin_peak_mv and pin_fwhm_ns (first pulse, 30 mV run), gain_diff (the amplifier's
+* peak differential output over the pin peak on that pulse); errors_30mv and errors_20mv with
 * their _checked counts come from tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and
 * rx_sens_20mv.txt (columns emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the
 * Schmitt input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
@@ -45,6 +46,7 @@ Xrx rxp rxn rx_en ibias rxout vdd 0 okadrop_rx_top
 XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
 
 .save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.ra) v(xrx.xsch.rb)
++ v(xrx.aop) v(xrx.aon)
 
 .control
 set wr_singlescale
@@ -74,6 +76,11 @@ foreach mv 30 20
       let pin_fwhm_ns = (tf1 - tr1) * 1e9
       echo "pin_peak_mv = $&pin_peak_mv"
       echo "pin_fwhm_ns = $&pin_fwhm_ns"
+      * The amplifier's differential gain on this first (+) pulse: output peak over pin peak.
+      let vad = v(xrx.aop) - v(xrx.aon)
+      meas tran apk max vad from=260n to=270n
+      let gain_diff = apk / pk
+      echo "gain_diff = $&gain_diff"
     end
   end
   * Least overdrive and least signal at the Schmitt input, pulse by pulse: the k-th + pulse

@@ -10,7 +10,7 @@
 * at tt, 0.76 V at ss_cold, where res_high_po is 10% higher) is that of a smaller current while
 * the pair keeps its full current for gm: the outputs rest at 1.13 V (tt), 0.86 V (ss_cold) and
 * 1.38 V (ff_hot) with the input common mode at 0.6 vdd, and the tail keeps Vds - Vdsat >= 94 mV
-* down to 0.55 vdd.
+* down to 0.55 vdd (figures of the 12-unit tail of 20 uA; the 24-unit tail below has more).
 * Gain for a 0.6 ns pulse (aop - aon over the pins): 9.4 at tt, 11 at ss_cold, 7.7 at ff_hot,
 * short of the plan's 12: the pair's gm (1.9 to 2.3 mS) over the about 45 fF at each output
 * (Schmitt input through Cc, pair drains, bleeder, clamp, wiring) limits the product of gain and
@@ -37,20 +37,23 @@ XRLp vdd aop vss sky130_fd_pr__res_high_po w=0.69 l=16
 XMbn aon pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbp aop pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Mbm: half a mirror unit, 10 uA into the PMOS diode.
-XMbm pb ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Mbm: one mirror unit (4/0.5, 10 uA) into the PMOS diode.
+XMbm pb ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Clamp bias: Mbv sends 10 uA through Md (regular Vt, 0.5/1 for a Vgs about 0.15 V above the
 * lvt clamp's) from vb into the tail node.
 XMbv vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd vb vb tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Clamp device: one symmetric lvt device, 4 um so it sinks most of the tail once on.
 XMc aop vb aon vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Tail: 12 units of 4/0.5 as 12 fingers (240 uA). Vdsat about 0.1 V leaves 90 mV at ss_cold
-* with vcm at 0.55 vdd; L = 0.5 holds the outputs' rest level within 45 mV over vcm 0.55 to 0.7
-* vdd and keeps the mirror gate line near 200 fF, which ibias recharges in about 8 ns after en.
-XMt tail ng vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-* Mirror input: one unit at 20 uA.
-XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail: 24 units of 4/0.5 as 24 fingers (240 uA, 10 uA a unit). Twice the width of a 20 uA
+* unit halves the current density, so Vdsat is about 0.07 V instead of 0.1 V: at ss_cold, while
+* vcm is still rising after a cold start, the tail then stays saturated and the outputs stop
+* following vcm sooner (link_edges at ss_cold: wake 464 ns against more than 500 ns with 12
+* units of 20 uA, where aop drifted 53 mV as vcm rose its last 0.1 V). L = 0.5 keeps the mirror
+* gate line near 400 fF, which ibias recharges in about 15 ns after en.
+XMt tail ng vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+* Mirror input: two units at 10 uA each (20 uA).
+XM0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Enable: a transmission gate from the diode to the mirror gate line, and a pull-down on that
 * line; no switch in series with the tail. With en low the tail, bleeders and clamp bias are off.
 * The gate is lvt: the line sits near 0.8 V, where a regular-Vt pair is nearly off at ss_cold
