@@ -13,7 +13,7 @@
 * preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about 20 s
 * a run at tt).
 * Prints: pin_peak_mv and pin_fwhm_ns (first pulse, 30 mV run), gain_diff (the amplifier's
-* peak differential output over the pin peak on that pulse); errors_30mv and errors_20mv with
+* differential output swing over the pin peak on that pulse); errors_30mv and errors_20mv with
 * their _checked counts come from tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and
 * rx_sens_20mv.txt (columns emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the
 * Schmitt input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
@@ -76,10 +76,12 @@ foreach mv 30 20
       let pin_fwhm_ns = (tf1 - tr1) * 1e9
       echo "pin_peak_mv = $&pin_peak_mv"
       echo "pin_fwhm_ns = $&pin_fwhm_ns"
-      * The amplifier's differential gain on this first (+) pulse: output peak over pin peak.
+      * The amplifier's differential gain on this first (+) pulse: the output's rise from its
+      * level before the pulse (which holds the pair's offset) over the pin peak.
       let vad = v(xrx.aop) - v(xrx.aon)
       meas tran apk max vad from=260n to=270n
-      let gain_diff = apk / pk
+      meas tran abase find vad at=260n
+      let gain_diff = (apk - abase) / pk
       echo "gain_diff = $&gain_diff"
     end
   end

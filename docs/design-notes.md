@@ -24,3 +24,110 @@ Fix: the control block ends with `quit`.
 v(vcm)='vcm_end-0.01'` stopped ngspice ("Undefined parameter"). Fix: wake-up figures are
 taken in the control block from vectors (`vecmax` over a mask of the instants out of band),
 which also cannot fail silently.
+
+**The line's dielectric conductance was a DC path to ground.** `signoff sim ... link_prbs
+--corner tt`: vcm rested at 0.575 vdd instead of the divider's 0.6 vdd, and 3.75 uA flowed
+down each line at DC. Cause: G (oxide loss, taken at 1 GHz) was written as plain resistors to
+ground, so 22 of them (2.6 MOhm each) loaded the divider; SiO2 conducts nothing at DC. Fix:
+each G in series with a blocking capacitor of 1% of the section's ground C (G acts above
+100 kHz); a first try with a blocking C as large as the ground C stored enough charge behind
+2.6 MOhm to slow vcm's wake-up, so it was made small. A test holds that no Rg reaches ground
+except through a capacitor.
+
+**The unit interval was refused at ss_cold.** `signoff sim ... link_edges --corner ss_cold`:
+"din edge spacing 16.04 ns is not a whole multiple of the unit interval 1.9914 ns". Cause: the
+standard cell driving din is slower on one edge; a plain slope fit of edge time against bit
+index was pulled by the long runs of the edges pattern, and the 8-bit spacing then missed by
+5.4% of a UI. Fix: tools/linkmeas.py fits the UI and a rise/fall skew together, starting from
+the shortest rise-to-rise or fall-to-fall spacing (which holds no skew), and checks each
+spacing after the skew is taken out; tests with 60 ps of skew in both signs.
+
+## Termination and wake-up
+
+**A cold start was not ready 500 ns after enable.** `signoff sim ... link_edges` from a
+discharged vcm (second review, case 1): at tt the Schmitt input was still 16 mV below its bias
+when the first edge came, and vcm still 14 mV low. Cause: the divider's 11 kOhm on 9.8 pF
+(108 ns) took about 500 ns to settle, the amplifier's outputs fell by 0.7 V as the pair turned
+on and then kept drifting with vcm, and the coupling (56 to 85 ns) carried both drifts onto the
+Schmitt input. Fixes: the divider's Thevenin resistance was halved to 5.5 kOhm (54 ns, 0.14 mW
+instead of 0.07); the tail was rebuilt as 24 units of 10 uA (it had been 12 units of 20 uA), so
+its Vdsat falls from about 0.1 to 0.07 V and it stays saturated while vcm rises at ss_cold.
+Result (link_edges, schematic): wake 318 ns tt, 464 ns ss_cold, 222 ns ff_hot, no errors.
+
+## Transmitter (okadrop_prebuf, okadrop_delay, okadrop_tx); runs of tx_tau and scratch decks
+
+**Balance point jumped at ss_cold with switch-only stacks.** Both the up pfets and the down
+nfets ran saturated, so their currents were flat in line voltage: a 14% change of the down
+nfet width moved the balance from 0.66 to 0.49 vdd at ss_cold. Fix: a generic-poly ballast in
+each stack (0.19 kOhm up, 0.46 kOhm down) carries most of the drop, so the balance is a
+resistor ratio: 0.656 / 0.627 / 0.657 vdd at tt / ss_cold / ff_hot.
+
+**Idle leakage of the transmitter side was 2.8 uA at ff_hot.** pfet_01v8 at l 0.15 leaks about
+57 nA/um at 85 C, fast. Fix: pfet_01v8_hvt for the wide switches (about 0.1 nA/um) and
+pfet_01v8 at l 0.18 elsewhere; the transmitter side now leaks 5 to 15 nA there.
+
+**The starving mirror spread 2.4 times between ss and ff.** 0.42 um wide, l 0.25 starving
+devices against an l 20 bias diode do not track. Fix: l 0.35 in 1 um fingers: within 8%.
+
+**Starved current came out about half the DC value.** A 1 um switch left 45 mV on the starving
+device's source, and that node's charge slowed the fast edge. Fix: 3 um switch, 4 um pfet.
+
+**The fast end missed at ss_cold (0.67 ns) after the move to hvt.** The next starved stage
+tripped late and the buffer chain into 0.12 pF of switch gates was slow. Fix: stronger
+starved-stage pfets, a 16/8 final buffer, two buffers instead of four.
+
+**din's edge took 0.55 ns at ss_cold.** A pass-gate input stage put a driver's gate on din.
+Fix: light two- and three-inverter paths into equal drivers.
+
+**Pre-buffer skew was 31 ps at ff_hot, 1.62 V.** Fix: a 1.5/3 um cross-coupled pair; 19.6 ps
+there (a crossing run once, outside CI), 8.7 ps at tt.
+
+**A planted fault that stopped the line is no catch.** Wiring the starving gates to vcp (tied
+to vss) stopped every pulse, so no width printed and the run was void. The fault now wires them
+to vdd, a slip that still gives a number: widths of 0.24 to 0.39 ns, pulse_width_long missed.
+
+**Invalid kit model bins simulate silently.** signoff's start-up file sets ng_nomodcheck, so a
+geometry with a non-physical bin (nfet w 6 nf 2 at ff: negative u0) runs without a word. Every
+transmitter geometry was checked once at tt, ss and ff with model checks on (a scratch run).
+
+## Receiver (okadrop_rxamp, okadrop_schmitt); runs of rx_sens, schmitt_dc and scratch decks
+
+**Pair at L = 0.15 gave a gain of 7.7.** The lvt device's ro was about the load. Fix: L = 0.25.
+
+**Plain loads could not give gain 12.** It needed over 1 V of drop: triode at ss_cold. Fix:
+PMOS bleeders carry a quarter of each side's current. Gain is still short of 12 (bandwidth).
+
+**Diode clamps across the outputs were too soft.** 150 mV pulses put the pair in triode at vcm
+0.7 vdd. Fix: one lvt device across the outputs, gated at tail + Vgs of a regular-Vt diode.
+
+**M4's gate from the stage output (as the reference paper's Fig. 12 draws it)** left the
+copies' mean 10 to 20 mV off the window centre: the gate sat between the rails at the copies'
+rest point. Fix: M4's gate from o2, two inverters on; centre minus bias now within 2.3 mV.
+
+**Long channels gave a flat window but a slow stage; short channels a spread window.** Fix: an
+lvt M3 of 1/0.4: h 39.7 to 45.2 mV over the corners.
+
+**The 5 ns preset set rxout at release.** With the tail cut the outputs rose to vdd and the
+Schmitt input followed; after enable it came back from above the window. Fix: a hold switch ties
+the input to its bias while en is low and 85 to 130 ns after (RC, NAND with en, 4 um discharge).
+
+**Regular-Vt transmission gates near 0.8 V were almost off at ss_cold** (tail return over 100
+ns, hold switch failing). Fix: lvt gates.
+
+**The dummy side's bias resistor hung from the bias node** loaded it with its MIM; the bias
+settled after more than 500 ns. Fix: it hangs from copy A.
+
+**20 kOhm mean resistors loaded the copies by about 4 mV each.** Fix: 100 kOhm.
+
+## Measurement code (tools/linkmeas.py, tools/mkpattern.py)
+
+**PRBS7's first bit.** Taking the feedback bit as output started the pattern with a 0. Fix:
+output the last stage, so the seed's seven ones come first (a rise at t0).
+
+**Weak tests found by deliberate bugs.** 29 deliberate bugs applied to copies of linkmeas.py
+and 9 to mkpattern.py (scratch, not committed); decoding din near the bit start and taking a
+falling rx_en as the enable went unseen at first. Fix: an eye-centre test under rise/fall skew
+and a test with an enable that only falls; all 38 bugs are now caught.
+
+**Check order.** A wrong din pattern was reported as "record too short". Fix: the pattern is
+checked first, on the bits the record holds.
