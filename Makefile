@@ -1,6 +1,7 @@
 # okadrop: build, test and sign-off entry points.
 #   make link     the main job: the whole link at typical (link_prbs, transistors)
-#   make test     the project's own tests (measurement code, generators)
+#   make test     the project's own tests (measurement code, generators, bin check)
+#   make bincheck every cell's MOSFET geometries against the kit's model bins
 #   make signoff  the whole sign-off, as CI runs it (long: start it in the background)
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -8,7 +9,7 @@ CONFIG := signoff/okadrop.toml
 
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
-.PHONY: all generated check-generated link test signoff sim clean
+.PHONY: all generated check-generated link test bincheck signoff sim clean
 
 all: generated
 
@@ -45,6 +46,11 @@ sim: generated
 test: generated
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
+
+# Every MOSFET geometry of the cells against the kit's model bins, model checks on, at each
+# corner of the locked limits (signoff's ngspice runs with those checks off).
+bincheck:
+	$(PYTHON) tools/bincheck.py --limits signoff/okadrop.limits.toml cells/*.spice
 
 signoff: generated
 	$(SIGNOFF) run $(CONFIG)

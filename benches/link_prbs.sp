@@ -8,11 +8,11 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * Start (R8): DC point with rx_en high, rx_en low for 5 ns to preset rxout, data 150 ns
 * (three coupling time constants) after rx_en rises. Simulated span: t0 + 127 ui + 12 ns,
 * 422 ns at ui = 2 ns.
-* Prints: errors, bits_checked, ui_ns, sample_delay_ns (tools/linkmeas.py on the record),
-* power_mw (vdd times the mean supply current over the 127 bits, ibias and itau included),
-* vcm_static_v, vcm_burst_v, vcm_step20_mv, tail_vds_min_mv (lowest tail drain voltage in
-* the burst), latency_max_ns, latency_min_ns, and the Schmitt input minus
-* its replica bias in the gaps (gap_dev_pos_mv, gap_dev_neg_mv).
+* Prints: errors, bits_checked, ui_ns, sample_delay_ns, latency_max_ns, latency_min_ns
+* (tools/linkmeas.py on the record); power_mw (vdd times the mean supply current over the 127
+* bits, ibias and itau included); vcm_static_v, vcm_burst_v, vcm_step20_mv; tail_vds_min_mv
+* (the tail's lowest drain voltage in the burst) and tail_margin_mv (its least Vds - Vdsat);
+* and the Schmitt input minus its replica bias in the gaps (gap_dev_pos_mv, gap_dev_neg_mv).
 .param ui=2n
 .param met_r=1 met_c=1
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
@@ -45,6 +45,7 @@ Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 
 .save v(vdd) v(din) v(rx_en) v(rxout) i(vdd) v(xdut.xrx.vcm) v(xdut.xrx.xamp.tail)
 + v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.vm) v(xdut.xrx.aop) v(xdut.xrx.aon)
++ @m.xdut.xrx.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 5p {tstop} 0 20p
 
 .meas tran ivdd_avg avg i(vdd) from={t0} to={t0+127*ui}
@@ -72,6 +73,12 @@ wrdata link_prbs.txt v(vdd) v(din) v(rx_en) v(rxout)
 let burst = (time gt t0c) * (time lt t1c)
 let quiet = abs(v(xdut.xrx.aop) - v(xdut.xrx.aon)) lt 0.01
 let gdev = (v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.vm)) * burst * quiet
+* tail_margin_mv (R5): the tail device's Vds - Vdsat, least over the burst. Vdsat is the
+* model's own, read from the device by its schematic name (a drawn core renames it).
+let tvdsat = @m.xdut.xrx.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tmarg = (v(xdut.xrx.xamp.tail) - tvdsat) * burst + (1 - burst)
+let tail_margin_mv = vecmin(tmarg)*1e3
+echo "tail_margin_mv = $&tail_margin_mv"
 let gap_dev_pos_mv = vecmax(gdev)*1e3
 let gap_dev_neg_mv = vecmin(gdev)*1e3
 echo "gap_dev_pos_mv = $&gap_dev_pos_mv"

@@ -1,0 +1,5 @@
+* bincheck test input: geometries the kit's ff bins accept.
+.subckt good a b vdd vss
+XM1 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 b a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends good

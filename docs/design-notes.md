@@ -88,7 +88,8 @@ to vdd, a slip that still gives a number: widths of 0.24 to 0.39 ns, pulse_width
 
 **Invalid kit model bins simulate silently.** signoff's start-up file sets ng_nomodcheck, so a
 geometry with a non-physical bin (nfet w 6 nf 2 at ff: negative u0) runs without a word. Every
-transmitter geometry was checked once at tt, ss and ff with model checks on (a scratch run).
+transmitter geometry was first checked once by hand; now tools/bincheck.py (make bincheck, in
+CI) runs every MOSFET geometry of cells/ at each corner with ngspice's model checks on.
 
 ## Receiver (okadrop_rxamp, okadrop_schmitt); runs of rx_sens, schmitt_dc and scratch decks
 

@@ -55,11 +55,12 @@ h 37.3 to 42.4 mV, sigma 1.4 mV. The row schmitt_centre holds the nominal figure
 | static vcm (divider, before the burst) | 1.080 V (0.600 vdd) | 0.969 V (0.598) | 1.190 V (0.601) | 0.6 vdd |
 | burst-mean vcm | 1.194 V (0.663) | 1.041 V (0.643) | 1.309 V (0.661) | 0.55 to 0.7 vdd |
 | vcm step over the first 20 bits | +93.5 mV | +55.1 mV | +97.1 mV | |
-| lowest tail drain voltage in the burst | 421 mV | 279 mV | 568 mV | Vds - Vdsat >= 50 mV |
+| lowest tail drain voltage in the burst | 421 mV | 279 mV | 568 mV | |
+| tail Vds - Vdsat, least in the burst (tail_margin_mv) | 326 mV | 198 mV | 455 mV | >= 50 mV |
 | Schmitt input minus bias in the gaps, most + / most - | +11.6 / -50.5 mV | +31.5 / -65.8 mV | +9.5 / -40.4 mV | within 25 mV (R3): **missed** |
 
-The tail's Vdsat is about 0.07 V (24 units of 10 uA, l 0.5; the receiver's op runs), so the
-lowest drain voltage leaves over 200 mV at every corner. The gap figure is the worst over every
+tail_margin_mv reads the tail device's own Vdsat from the model during the burst (runs
+`signoff sim signoff/okadrop.toml link_prbs --corner C`, after run S added this figure). The gap figure is the worst over every
 instant of the burst at which the amplifier's differential output is within 10 mV of zero; it
 is stricter than the plan's "at the end of each gap". Its negative excursion comes from the
 common-mode step: the Schmitt takes aop alone, and aop follows vcm's rise under traffic by

@@ -11,7 +11,7 @@ and **M** are the `signoff sim` runs named in docs/link-budget.md.
 | R2: sensitivity is decided at ff_hot; window flat over corners | rx_sens, 20 samples a corner (S, N); schmitt_dc (S) | h 40.0 / 39.7 / 45.2 mV; least overdrive at 30 mV 40.6 mV over the ff_hot samples (>= 20); gain 8.6 / 9.5 / 7.4 against >= 12 | sensitivity_30mv met in all 60 samples; gain and floor short of the plan (pending) |
 | R3: a held bit lost after a dense stretch | link_edges (32-bit 1010 burst then 40 ones) and link_prbs gap figures (S) | link_edges errors 0 at every corner; Schmitt input minus bias in the gaps +11.6/-50.5, +31.5/-65.8, +9.5/-40.4 mV against +-25 mV | no bit lost; gap deviation over budget (pending) |
 | R4: no fixed fraction of vdd gives tau over the corners | tx_tau at each corner (S); link_edges 0110/1001 at ss_cold (S) | NMOS-only starving from one programming current; width_nom 0.80 / 0.94 / 0.71 ns (0.6 to 1.4); width_short <= 0.488 ns, width_long >= 1.628 ns; slow end 2.36 ns at ss_cold (finite); link_edges at ss_cold: errors 0, latency 0.86 (rise) / 0.91 (fall) ns | met |
-| R5: under traffic the Tx sets the common mode | tx_tau balance (S); link_prbs vcm figures (S) | balance 0.657 / 0.629 / 0.659 vdd; burst vcm 0.663 / 0.643 / 0.661 vdd; step over 20 bits +94 / +55 / +97 mV; lowest tail drain 421 / 279 / 568 mV (Vdsat about 70 mV) | met |
+| R5: under traffic the Tx sets the common mode | tx_tau balance (S); link_prbs vcm figures (S) | balance 0.657 / 0.629 / 0.659 vdd; burst vcm 0.663 / 0.643 / 0.661 vdd; step over 20 bits +94 / +55 / +97 mV; tail Vds - Vdsat at least 326 / 198 / 455 mV in the burst | met |
 | R6: rx_sens must put 30 mV on the pins | rx_sens (S) | pin peak 29.96 to 30.05 mV, FWHM 0.600 ns, every corner and sample; floating source, no DC path | met |
 | R7: a memoryless model cannot fail the eye row | the model bench, not built yet | none yet | not built (pending: the model) |
 | R8: a 500 ns wake-up in every bench costs CI time | link_prbs and rx_sens start from the DC point with a 5 ns preset; only link_edges starts cold | CI wall time in the CI log; cold start (link_edges) and warm start (link_prbs) both give 0 errors at tt, latency 0.609 and 0.615 ns | met |
