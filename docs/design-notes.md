@@ -52,7 +52,8 @@ on and then kept drifting with vcm, and the coupling (56 to 85 ns) carried both 
 Schmitt input. Fixes: the divider's Thevenin resistance was halved to 5.5 kOhm (54 ns, 0.14 mW
 instead of 0.07); the tail was rebuilt as 24 units of 10 uA (it had been 12 units of 20 uA), so
 its Vdsat falls from about 0.1 to 0.07 V and it stays saturated while vcm rises at ss_cold.
-Result (link_edges, schematic): wake 318 ns tt, 464 ns ss_cold, 222 ns ff_hot, no errors.
+Result (link_edges in the signoff run, schematic): wake 313 ns tt, 464 ns ss_cold, 222 ns
+ff_hot, no errors.
 
 ## Transmitter (okadrop_prebuf, okadrop_delay, okadrop_tx); runs of tx_tau and scratch decks
 
