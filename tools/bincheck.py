@@ -39,9 +39,10 @@ def geometries(paths):
         except OSError as e:
             raise CheckError("cannot read %s: %s" % (path, e.strerror))
         for n, line in enumerate(lines, 1):
-            if not line[:1] in "xX" or not DEVICE.search(line):
+            m = DEVICE.search(line) if line[:1] in ("x", "X") else None
+            if not m:
                 continue
-            dev = DEVICE.search(line).group(1).lower()
+            dev = m.group(1).lower()
             kv = {k.lower(): v for k, v in PARAM.findall(line)}
             if "w" not in kv or "l" not in kv:
                 raise CheckError("%s:%d: %s without w or l" % (path, n, dev))
@@ -109,9 +110,10 @@ def main(argv=None):
             raise CheckError("the kit's library %s is missing" % lib)
         found = geometries(args.files)
         geoms = sorted(found)
+        corner_list = corners(args.limits)
         bad = []
         with tempfile.TemporaryDirectory() as work:
-            for name, process, temp in corners(args.limits):
+            for name, process, temp in corner_list:
                 ok, _ = runs_clean(ngspice, deck(lib, process, temp, geoms), work)
                 if ok:
                     continue
@@ -124,7 +126,7 @@ def main(argv=None):
     except CheckError as e:
         print("bincheck: error: %s" % e, file=sys.stderr)
         return 2
-    n = len(corners(args.limits))
+    n = len(corner_list)
     if bad:
         for name, (dev, w, l, nf) in bad:
             print("bincheck: %s w=%g l=%g nf=%d refused by the model checks at %s (%s)"
