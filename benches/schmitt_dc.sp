@@ -25,7 +25,11 @@ XBen ens 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 Vam am 0 1.1
 Rap am aop 8k
 Ran am aon 8k
-Xdut aop aon en rxout vdd 0 okadrop_schmitt
+* nbias: the amplifier's tail mirror gate line, as okadrop_rxamp gives it (one 4/0.5 unit
+* diode at 10 uA, fed from vdd in proportion to en, so it falls to vss with en).
+Gnb vdd nbias en 0 {10u/vdd}
+XMnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdut aop aon en nbias rxout vdd 0 okadrop_schmitt
 XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
 * Threshold drive, straight onto the Schmitt input node (off in run 1: 1e12 Ohm).
 Vtri tri 0 PWL(0 {vlo} 1u {vhi} 2u {vlo})

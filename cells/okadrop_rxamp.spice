@@ -3,7 +3,8 @@
 * current bleeders beside the loads, and one symmetric clamp device across aop/aon.
 * Ports: rxp rxn (line far end; common mode 0.55 to 0.7 vdd from okadrop_term), ibias (20 uA
 * into this block's diode from a source that follows en), en (high = on), aop aon (aop rises
-* when rxp - rxn rises), vdd vss.
+* when rxp - rxn rises), ng (the tail mirror's gate line, out: okadrop_schmitt mirrors its
+* decision stage's tail from it, 10 uA a 4/0.5 unit, and it falls to vss with en), vdd vss.
 *
 * Levels: the tail is 12 x ibias (230 uA measured at tt, 0.41 mW); each side's bleeder supplies
 * about a quarter of its pair device's current (27 of 111 uA at tt), so the load drop (0.68 V
@@ -23,7 +24,7 @@
 * outputs was too soft to hold the full tail current short of triode.
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
 * fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
-.subckt okadrop_rxamp rxp rxn ibias en aop aon vdd vss
+.subckt okadrop_rxamp rxp rxn ibias en aop aon ng vdd vss
 * Input pair: lvt for headroom at ss_cold with vcm at 0.55 vdd; 40 um (8 fingers of 5 um) puts
 * 120 uA in moderate inversion, gm/ID about 19 at tt and 17 at ff_hot; L = 0.25 rather than
 * 0.15 quadruples ro (0.15 um gives ro near the load value and halves the gain).

@@ -37,7 +37,7 @@
 * them, and after enable it returns from above the window with the coupling time constant and
 * may leave rxout set.
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
-.subckt okadrop_schmitt aop aon en rxout vdd vss
+.subckt okadrop_schmitt aop aon en nbias rxout vdd vss
 * Coupling capacitors, 12 x 12 um (297 fF at tt); the bottom plate (c1) faces the amplifier.
 XCcp sin aop sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCcn sdn aon sky130_fd_pr__cap_mim_m3_1 w=12 l=12
