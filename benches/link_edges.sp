@@ -7,9 +7,14 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 * rise and fall (8 bits each), 0110 and 1001, a 32-bit 1010 burst, then 40 ones (R3, R4).
 * Prints: errors, bits_checked, latency_ns (the slowest edge, din to rxout at vdd/2),
 * latency_rise_ns, latency_fall_ns (tools/linkmeas.py on the record); wake_ns: from rx_en
-* rising to the last instant before the first data edge at which vcm is below 0.55 vdd (the
-* pair's tail headroom) or the Schmitt input is more than 10 mV from its replica bias; if
-* either still holds 1 ns before the first edge, no wake_ns is printed and its row fails.
+* rising to the last instant before the first data edge at which the receiver is not ready.
+* Ready means all of: vcm at least 0.55 vdd (the pair's tail headroom); the decision's hold
+* released (enl high); the two coupled nodes cp and cn within 10 mV of each other; the
+* reference copy r (the decision threshold and the coupled nodes' bias) within 5 mV of its level
+* 1 ns before the first edge; and the decision input sin within 10 mV of its own level there
+* (its bias: VT less the state-0 hold). So that a slow drift cannot pass for ready, r and sin
+* must also move less than 2 mV over the last 50 ns before the first edge, and every condition
+* must hold 1 ns before it; otherwise no wake_ns is printed and its row fails.
 * Also vcm_end_v and vcm_drift_mv (vcm at the end of the wait, and its move over the last
 * 50 ns of it).
 * Simulated span: t0 + 116 ui + 12 ns, 754 ns at ui = 2 ns.
@@ -30,6 +35,7 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 .include $ROOT/line/okadrop_line.spice
 .include $ROOT/benches/lib/okadrop_patterns.spice
 .include $ROOT/benches/lib/okadrop_tau_bias.spice
+.include $ROOT/benches/lib/okadrop_pins.spice
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -44,7 +50,8 @@ Xline txp txn rxp rxn okadrop_line
 Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 .ic v(xdut.xrx.vcm)=0
 
-.save v(vdd) v(din) v(rx_en) v(rxout) v(xdut.xrx.vcm) v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.vm)
+.save v(vdd) v(din) v(rx_en) v(rxout) v(xdut.xrx.vcm) v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r)
++ v(xdut.xrx.xsch.cp) v(xdut.xrx.xsch.cn) v(xdut.xrx.xsch.enl)
 .tran 5p {tstop} 0 20p
 
 * wake_ns: taken in the control block below, from vectors (a settled node never leaves its
@@ -71,16 +78,28 @@ echo "vcm_end_v = $&vcm_end_v"
 echo "vcm_drift_mv = $&vcm_drift_mv"
 let before = time lt t0c
 let lastns = (time gt ta) * before
+meas tran r_end find v(xdut.xrx.xsch.r) at=$&ta
+meas tran r_end50 find v(xdut.xrx.xsch.r) at=$&tb
+meas tran s_end find v(xdut.xrx.xsch.sin) at=$&ta
+meas tran s_end50 find v(xdut.xrx.xsch.sin) at=$&tb
+let drift_bad = (abs(r_end - r_end50) gt 0.002) + (abs(s_end - s_end50) gt 0.002)
 let vcm_low = v(xdut.xrx.vcm) lt 0.55*vddc
-let sin_out = abs(v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.vm)) gt 0.01
-let notready = (vcm_low + sin_out) gt 0
+let held = v(xdut.xrx.xsch.enl) lt vh
+let cpcn_out = abs(v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)) gt 0.01
+let r_out = abs(v(xdut.xrx.xsch.r) - r_end) gt 0.005
+let s_out = abs(v(xdut.xrx.xsch.sin) - s_end) gt 0.01
+let notready = (vcm_low + held + cpcn_out + r_out + s_out) gt 0
 let t_rdy = vecmax(time*notready*before)
 let end_bad = vecmax(notready*lastns)
 if end_bad gt 0
   echo "wake: the receiver is not ready at the first data edge (no wake_ns)"
 else
-  let wake_ns = (t_rdy - t_en_x)*1e9
-  echo "wake_ns = $&wake_ns"
+  if drift_bad gt 0
+    echo "wake: r or sin still drifting over the last 50 ns before the first edge (no wake_ns)"
+  else
+    let wake_ns = (t_rdy - t_en_x)*1e9
+    echo "wake_ns = $&wake_ns"
+  end
 end
 quit
 .endc

@@ -1,18 +1,26 @@
 okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * Holds okadrop_core (every block as transistors) with okadrop_line between txp/txn and
-* rxp/rxn. din comes from a sky130_fd_sc_hd__buf_2 fed by the PRBS7 pattern (100 ps
-* edges); rx_en from a sky130_fd_sc_hd__buf_2; rxout drives a sky130_fd_sc_hd__inv_2.
-* ibias: 20 uA from vdd into the pin, following rx_en (the chip's bias). vcn/vcp: the
-* chip's tau bias at the nominal programming current (okadrop_tau_bias). Standard cells
-* run from their own supply vddd, which is not counted in the IP's power.
-* Start (R8): DC point with rx_en high, rx_en low for 5 ns to preset rxout, data 150 ns
-* (three coupling time constants) after rx_en rises. Simulated span: t0 + 127 ui + 12 ns,
-* 422 ns at ui = 2 ns.
+* rxp/rxn, and the core's pin wire loads (okadrop_pins). din comes from a
+* sky130_fd_sc_hd__buf_2 fed by the PRBS7 pattern (100 ps edges); rx_en from a
+* sky130_fd_sc_hd__buf_2; rxout drives a sky130_fd_sc_hd__inv_2. ibias: 20 uA from vdd into the
+* pin, following rx_en (the chip's bias). vcn/vcp: the chip's tau bias at the nominal
+* programming current (okadrop_tau_bias). Standard cells run from their own supply vddd, which
+* is not counted in the IP's power.
+* Start (R8, D3): DC point with rx_en high, rx_en low for 5 ns to preset rxout; the decision's
+* hold releases at most 130 ns after rx_en returns (schmitt_dc.release_ns, ss_cold), and data
+* starts three coupling time constants (3 x 85 ns at ss_cold, the longest) after that, 400 ns
+* after rx_en rises. Simulated span: t0 + 127 ui + 12 ns, 676 ns at ui = 2 ns.
 * Prints: errors, bits_checked, ui_ns, sample_delay_ns, latency_max_ns, latency_min_ns
 * (tools/linkmeas.py on the record); power_mw (vdd times the mean supply current over the 127
 * bits, ibias and itau included); vcm_static_v, vcm_burst_v, vcm_step20_mv; tail_vds_min_mv
-* (the tail's lowest drain voltage in the burst) and tail_margin_mv (its least Vds - Vdsat);
-* and the Schmitt input minus its replica bias in the gaps (gap_dev_pos_mv, gap_dev_neg_mv).
+* (the amplifier tail's lowest drain voltage in the burst; its Vds - Vdsat is read in the
+* schematic block bench amp_dc, since a device parameter has no name in an extracted core);
+* hold_margin_mv (D1, D2): at each din edge (its vdd/2 crossing at the core's pin, before the
+* pulse it launches reaches the decision, at least 0.4 ns later at every corner), the decision
+* input sin's distance to the threshold of the opposite state, read from this sample's
+* reference copy r (the inverter's threshold VT): r - sin while 0 is held (before a rising
+* edge), sin - r while 1 is held (before a falling edge), so positive holds; the least over the
+* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state.
 .param ui=2n
 .param met_r=1 met_c=1
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
@@ -21,7 +29,7 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * wire load) keeps the matrix conditioned at the breakpoints.
 .option cshunt=1e-16 trtol=1
 .param t_en=10.1n
-.param t0={t_en+150n}
+.param t0={t_en+400n}
 .param tstop={t0+127*ui+12n}
 .include $ROOT/benches/lib/okadrop_bench.spice
 .include $ROOT/cells/okadrop_core.spice
@@ -30,6 +38,7 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 .include $ROOT/line/okadrop_line.spice
 .include $ROOT/benches/lib/okadrop_patterns.spice
 .include $ROOT/benches/lib/okadrop_tau_bias.spice
+.include $ROOT/benches/lib/okadrop_pins.spice
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -44,8 +53,7 @@ Xline txp txn rxp rxn okadrop_line
 Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 
 .save v(vdd) v(din) v(rx_en) v(rxout) i(vdd) v(xdut.xrx.vcm) v(xdut.xrx.xamp.tail)
-+ v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.vm) v(xdut.xrx.aop) v(xdut.xrx.aon)
-+ @m.xdut.xrx.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r)
 .tran 5p {tstop} 0 20p
 
 .meas tran ivdd_avg avg i(vdd) from={t0} to={t0+127*ui}
@@ -57,11 +65,7 @@ Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 .meas tran tail_vds_min min v(xdut.xrx.xamp.tail) from={t0} to={t0+127*ui}
 .meas tran tail_vds_min_mv param='tail_vds_min*1e3'
 
-* gap_dev_pos_mv / gap_dev_neg_mv (R3): the Schmitt input minus its replica bias, most
-* positive and most negative over every instant of the burst at which the amplifier's
-* differential output is within 10 mV of zero (the gaps between pulses).
-.csparam t0c={t0}
-.csparam t1c={t0+127*ui}
+.csparam vhc={vdd/2}
 
 .control
 * batch mode runs the netlist's analyses again after this block unless it quits
@@ -70,19 +74,46 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata link_prbs.txt v(vdd) v(din) v(rx_en) v(rxout)
-let burst = (time gt t0c) * (time lt t1c)
-let quiet = abs(v(xdut.xrx.aop) - v(xdut.xrx.aon)) lt 0.01
-let gdev = (v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.vm)) * burst * quiet
-* tail_margin_mv (R5): the tail device's Vds - Vdsat, least over the burst. Vdsat is the
-* model's own, read from the device by its schematic name (a drawn core renames it).
-let tvdsat = @m.xdut.xrx.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let tmarg = (v(xdut.xrx.xamp.tail) - tvdsat) * burst + (1 - burst)
-let tail_margin_mv = vecmin(tmarg)*1e3
-echo "tail_margin_mv = $&tail_margin_mv"
-let gap_dev_pos_mv = vecmax(gdev)*1e3
-let gap_dev_neg_mv = vecmin(gdev)*1e3
-echo "gap_dev_pos_mv = $&gap_dev_pos_mv"
-echo "gap_dev_neg_mv = $&gap_dev_neg_mv"
+* hold_margin_mv: the din edges are counted first (din starts low, so rises and falls
+* alternate from a rise), so no measure runs past the last; none counted prints no figure.
+let dh = v(din) gt vhc
+let n = length(dh)
+let ntr = floor(mean(abs(dh[1,n-1] - dh[0,n-2])) * (n - 1) + 0.5)
+let nrise = floor((ntr + 1) / 2)
+let nfall = floor(ntr / 2)
+let hm0 = 10
+let hm1 = 10
+let k = 1
+while k le nrise
+  meas tran te when v(din)=$&vhc rise=$&k
+  meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
+  meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
+  let m = r_at - s_at
+  if m lt hm0
+    let hm0 = m
+  end
+  let k = k + 1
+end
+let k = 1
+while k le nfall
+  meas tran te when v(din)=$&vhc fall=$&k
+  meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
+  meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
+  let m = s_at - r_at
+  if m lt hm1
+    let hm1 = m
+  end
+  let k = k + 1
+end
+echo "hold_edges = $&ntr"
+if nrise gt 0 & nfall gt 0
+  let hold_margin_0_mv = hm0 * 1000
+  let hold_margin_1_mv = hm1 * 1000
+  let hold_margin_mv = min(hm0, hm1) * 1000
+  echo "hold_margin_0_mv = $&hold_margin_0_mv"
+  echo "hold_margin_1_mv = $&hold_margin_1_mv"
+  echo "hold_margin_mv = $&hold_margin_mv"
+end
 quit
 .endc
 .end

@@ -7,14 +7,6 @@
 .subckt okadrop_core din vcn vcp txp txn rxp rxn rx_en ibias rxout vdd vss
 Xtx din vcn vcp txp txn vdd vss okadrop_tx_top
 Xrx rxp rxn rx_en ibias rxout vdd vss okadrop_rx_top
-* Estimated wire loads from the core's pins to the pads of the line and the chip's logic:
-* txp/txn and rxp/rxn 15 um of met4 to the met5 line ends, about 3 fF each;
-* din, rx_en, rxout 20 um of met2 to the standard-cell side, about 3 fF each.
-Cwtxp txp vss 3f
-Cwtxn txn vss 3f
-Cwrxp rxp vss 3f
-Cwrxn rxn vss 3f
-Cwdin din vss 3f
-Cwen rx_en vss 3f
-Cwout rxout vss 3f
+* The wire loads from the core's pins to the line's ends and to the chip's logic are outside
+* the drawn cell: the benches add them (benches/lib/okadrop_pins.spice).
 .ends okadrop_core
