@@ -3,13 +3,14 @@
 #   make test     the project's own tests (measurement code, generators, bin check)
 #   make bincheck every cell's MOSFET geometries against the kit's model bins
 #   make signoff  the whole sign-off, as CI runs it (long: start it in the background)
+#   make crossings each block's shortest bench at the specification's crossings, outside CI
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/okadrop.toml
 
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
-.PHONY: all generated check-generated link test bincheck signoff sim clean
+.PHONY: all generated check-generated link test bincheck signoff sim crossings clean
 
 all: generated
 
@@ -54,6 +55,12 @@ bincheck:
 
 signoff: generated
 	$(SIGNOFF) run $(CONFIG)
+
+# tx_tau, schmitt_dc, rx_sens (nominal devices), link_edges and link_prbs at the crossings of
+# crossings/okadrop_crossings.toml and at ss_cold and ff_hot beside them, two cores, never
+# stopping at a failure; build/crossings/summary.txt lists every bench x corner. Not in CI.
+crossings: generated
+	SIGNOFF=$(SIGNOFF) sh crossings/run.sh
 
 clean:
 	rm -rf build
