@@ -23,8 +23,10 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
 * steps that end in "timestep too small" at the first data edge at some corners; trtol 1
 * keeps the steps short enough there, and 0.1 fF from every node to ground (far below any
-* wire load) keeps the matrix conditioned at the breakpoints.
-.option cshunt=1e-16 trtol=1
+* wire load) keeps the matrix conditioned at the breakpoints. With ss devices and low res,
+* cap and metal together (a crossing, make crossings) trapezoidal integration still stopped
+* there; Gear integration runs, and moves the ss_cold figures by under 0.1%.
+.option cshunt=1e-16 trtol=1 method=gear
 .param t_en=10.1n
 .param t0={t_en+500n}
 .param tstop={t0+116*ui+12n}

@@ -8,8 +8,9 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * is not counted in the IP's power.
 * Start (R8, D3): DC point with rx_en high, rx_en low for 5 ns to preset rxout; the decision's
 * hold releases at most 130 ns after rx_en returns (schmitt_dc.release_ns, ss_cold), and data
-* starts three coupling time constants (3 x 85 ns at ss_cold, the longest) after that, 400 ns
-* after rx_en rises. Simulated span: t0 + 127 ui + 12 ns, 676 ns at ui = 2 ns.
+* starts three coupling time constants (3 x 125 ns at ss_cold, the longest, an estimate from
+* Rb and Cc at that corner) after that, 520 ns after rx_en rises. Simulated span: t0 + 127 ui
+* + 12 ns, 796 ns at ui = 2 ns.
 * Prints: errors, bits_checked, ui_ns, sample_delay_ns, latency_max_ns, latency_min_ns
 * (tools/linkmeas.py on the record); power_mw (vdd times the mean supply current over the 127
 * bits, ibias and itau included); vcm_static_v, vcm_burst_v, vcm_step20_mv; tail_vds_min_mv
@@ -26,10 +27,12 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
 * steps that end in "timestep too small" at the first data edge at some corners; trtol 1
 * keeps the steps short enough there, and 0.1 fF from every node to ground (far below any
-* wire load) keeps the matrix conditioned at the breakpoints.
-.option cshunt=1e-16 trtol=1
+* wire load) keeps the matrix conditioned at the breakpoints. With ss devices and low res,
+* cap and metal together (a crossing, make crossings) trapezoidal integration still stopped
+* there; Gear integration runs, and moves the ss_cold figures by under 0.1%.
+.option cshunt=1e-16 trtol=1 method=gear
 .param t_en=10.1n
-.param t0={t_en+400n}
+.param t0={t_en+520n}
 .param tstop={t0+127*ui+12n}
 .include $ROOT/benches/lib/okadrop_bench.spice
 .include $ROOT/cells/okadrop_core.spice

@@ -8,7 +8,8 @@
 * sample so that the receiver pins see 30 mV (then 20 mV): an AC current between the pins
 * (zero in the transient) gives the pin impedance Z, and the pins take Z / 90 Ohm of the EMF.
 * Sequence, each amplitude: DC point with rx_en high; rx_en low from 2 ns to 7 ns (the preset:
-* rxout = 0, and the Schmitt input is held on its bias until 85 to 130 ns after rx_en returns);
+* rxout = 0, and the decision's coupled nodes are held on their bias until 85 to 130 ns after
+* rx_en returns);
 * data from 265 ns, three coupling time constants (85 ns at ss_cold, 70 ns at tt) after the
 * preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about 20 s
 * a run at tt).
@@ -16,11 +17,11 @@
 * differential output swing over the pin peak on that pulse); errors_30mv and errors_20mv with
 * their _checked counts come from tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and
 * rx_sens_20mv.txt (columns emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the
-* Schmitt input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
-* threshold that pulse must cross, read from this sample's own bias copies (copy A rests on the
-* upper threshold, copy B on the lower: the amplifier's gain, the coupling, the window, the bias
-* error, kick and droop and the copies' mismatch move it; the input stage's own mismatch against
-* its copies does not, and is shown by schmitt_dc's centre_minus_bias_mv); the least signal
+* decision input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
+* decision threshold, read from this sample's reference copy r (the amplifier's gain, the
+* coupling, the differential stage with its hysteresis and offset, kick and droop and the
+* copies' mismatch move it; the decision inverter's own mismatch against r does not); the least
+* signal
 * sig_min_NNmv_mv, the peak's distance from the input's level at the pulse start; and
 * pulses_NNmv, the pulses counted on the EMF.
 
@@ -45,7 +46,7 @@ Iz rxp rxn DC 0 AC 1
 Xrx rxp rxn rx_en ibias rxout vdd 0 okadrop_rx_top
 XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
 
-.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.ra) v(xrx.xsch.rb)
+.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.r)
 + v(xrx.aop) v(xrx.aon)
 
 .control
@@ -85,13 +86,12 @@ foreach mv 30 20
       echo "gain_diff = $&gain_diff"
     end
   end
-  * Least overdrive and least signal at the Schmitt input, pulse by pulse: the k-th + pulse
-  * starts where the EMF rises through half its peak for the k-th time, the k-th - pulse where
-  * it falls through minus half. Overdrive: how far the input's peak in the 1.5 ns after the
-  * start went past the threshold that pulse must cross, read from this sample's own copies
-  * (copy A rests on the upper threshold, copy B on the lower one). Signal: the peak's distance
-  * from the input's level at the pulse start. The crossings are counted first, so no measure
-  * runs past the last.
+  * Least overdrive and least signal at the decision input sin, pulse by pulse: the k-th +
+  * pulse starts where the EMF rises through half its peak for the k-th time, the k-th - pulse
+  * where it falls through minus half. Overdrive: how far the input's peak in the 1.5 ns after
+  * the start went past the threshold, read from this sample's reference copy r (the decision
+  * inverter's threshold). Signal: the peak's distance from the input's level at the pulse
+  * start. The crossings are counted first, so no measure runs past the last.
   let sin = v(xrx.xsch.sin)
   let ehp = vecmax(abs(emf)) / 2
   let up = emf gt ehp
@@ -107,7 +107,7 @@ foreach mv 30 20
     let tb = tp + 1.5n
     meas tran s0 find sin at=$&tp
     meas tran spk max sin from=$&tp to=$&tb
-    meas tran thr find v(xrx.xsch.ra) at=$&tp
+    meas tran thr find v(xrx.xsch.r) at=$&tp
     let od = spk - thr
     let sg = spk - s0
     if od lt odmin
@@ -125,7 +125,7 @@ foreach mv 30 20
     let tb = tp + 1.5n
     meas tran s0 find sin at=$&tp
     meas tran spk min sin from=$&tp to=$&tb
-    meas tran thr find v(xrx.xsch.rb) at=$&tp
+    meas tran thr find v(xrx.xsch.r) at=$&tp
     let od = thr - spk
     let sg = s0 - spk
     if od lt odmin

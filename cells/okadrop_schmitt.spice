@@ -1,9 +1,12 @@
 * okadrop_schmitt: the receiver's decision. AC coupling, a differential input stage whose
-* hysteresis is a feedback current steered by PMOS devices from the output state (a Schmitt
-* trigger), an inverter centred on its own threshold by a self-biased copy, and the output stage.
+* hysteresis is a feedback current steered by the output state (a Schmitt trigger: positive
+* feedback from the output to the stage's current balance), an inverter centred on its own
+* threshold by a self-biased copy, and the output stage.
 * Ports: aop aon (amplifier outputs), en (high = on), nbias (the amplifier's tail mirror gate
-* line, 10 uA a 4/0.5 unit, at vss while en is low), rxout (NRZ out: high after a pulse with
-* rxp above rxn), vdd vss.
+* line; a 4/0.5 unit on it carries about 8 uA, amp_dc; at vss while en is low), rxout (NRZ out:
+* high after a pulse with rxp above rxn), vdd vss.
+* Figures below are from schematic runs of schmitt_dc (nominal devices unless said) at tt /
+* ss_cold / ff_hot, or are marked as estimates.
 *
 * Signal path. aop and aon reach the coupled nodes cp and cn through equal MIM capacitors Cc;
 * cp and cn are biased alike, each through Rb from the reference copy's output r. A differential
@@ -11,75 +14,90 @@
 * current into the decision input sin. So the decision sees only aop - aon: what is common to
 * aop and aon (the common-mode climb under traffic, each pulse's common-mode part, the dip at
 * each pulse onset, a supply step reaching both loads) reaches cp and cn alike and the pair
-* rejects it.
+* rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state under 10 mV of margin).
 *
 * Decision input and its centring (R1). sin drives the inverter M1/M3, whose threshold VT is the
-* one decision level at sin. sin is held through Rm by the centring copy C, a self-biased copy of
-* that inverter (input joined to output), so with no current from the stage sin rests exactly on
-* VT, and C follows VT with supply, temperature and process. The load on sin is Rm plus C's own
-* output resistance, about 14 kOhm at tt (estimate): the pair's current, +-20 uA when fully
-* switched, swings sin by about +-0.28 V, and sin settles in about 0.3 ns (14 kOhm on about
-* 20 fF). A second copy R, unloaded, rests on VT too: it biases cp and cn (the pair's input
-* common mode, about 0.8 V at tt) and gives benches this sample's threshold.
+* one decision level at sin (r_final_v 0.91 / 0.78 / 1.04 V). sin is held through Rm by the
+* centring copy C, a self-biased copy of that inverter (input joined to output), so with no
+* current from the stage sin rests on VT, and C follows VT with supply, temperature and process.
+* A second copy R, unloaded, rests on VT too: it biases cp and cn (the pair's input common mode,
+* high enough for the pair's tail at ss_cold) and gives benches this sample's threshold.
 *
-* Hysteresis (the Schmitt action). A current Ih (Mh, about 8 uA) is steered by two pfets, by the
-* output state, into sin (state 1, rxout high) or into the mirror's diode dl (state 0), which
-* takes Ih off the mirror's output. So sin rests Ih (Rm + Rc) above VT in state 1 and as far
-* below it in state 0, and a pulse must bring Ih of its own through the pair to cross. Referred
-* to the stage's input the half-window is about Ih / gm of the pair, and it is symmetric by
-* construction: the feedback devices switch fully, so only Ih's size and the mirror set it.
+* Hysteresis. A sink Ih (about 9 uA) is steered by the output state: in state 1 (rxout high) it
+* takes Ih from the mirror's diode, so the mirror gives sin Ih more; in state 0 it takes Ih from
+* sin. So sin rests Ih (Rm + Rc) above VT in state 1 and as far below it in state 0 (sin0_minus_r
+* -103 / -139 / -85 mV), and a pulse must bring Ih of its own through the pair to cross. Referred
+* to the stage's differential input the half-window is about Ih / gm: h_mv 43.7 / 40.8 / 47.7 mV
+* (the plan's 40 +- 8), centred on the bias within 4 mV (centre_minus_bias_mv -0.1 / 3.7 /
+* -2.7; 20 seeds at tt: sigma 5.6 mV, h sigma 2.5 mV).
+*
+* Cost: about 120 / 66 / 195 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at
+* their threshold and take most of it), about 0.22 mW at tt; delay from cp - cn to rxout about
+* 0.2 ns falling and 0.6 ns rising at ss_cold (link_prbs probes: the rising decision goes through
+* the mirror), the link's latency row holds (link_edges); area about that of the two Cc and the
+* release capacitor, 12 x 12, 12 x 12 and 20 x 20 um of MIM over the devices (estimate).
 *
 * Enable sequence. en low opens the copies' footers and presets their outputs to vdd (so sin and,
 * through the hold, cp and cn sit at vdd), and nbias at vss turns off the pair's tail and Ih.
-* enl falls with en and rises about 100 ns after it (Rd Cd, a NAND with en and an inverter; a
-* switch empties Cd when en falls). While enl is low, the inverter's footer is open, Mpre holds
-* its output high (rxout = 0, state 0), and two equal transmission gates tie cp and cn to r, so
-* both coupled nodes follow the amplifier's return (its tail is off with en and takes about
-* 15 ns to return) and leave the hold equal; their common mode then settles slowly through Rb,
-* and the pair ignores it. sin, held by C at low impedance, sees the footer's and the preset's
-* switching only for a few tenths of a ns.
+* enl falls with en and rises 83 to 130 ns after it (release_ns; Rd Cd, a NAND with en and an
+* inverter; a switch empties Cd when en falls). While enl is low, the inverter's footer is open,
+* Mpre holds its output high (rxout = 0, state 0), and two equal transmission gates tie cp and
+* cn to r, so both coupled nodes follow the amplifier's return (its tail is off with en and
+* takes about 15 ns to return) and leave the hold equal: the release is a common-mode step on
+* cp and cn, which the pair rejects, and sin, held by C at low impedance, sees the footer's and
+* the preset's switching for a few tenths of a ns (see the release figures of link_edges in
+* docs/link-budget.md). Footer, preset and hold switch on the same edge: there is no longer a
+* high-impedance decision node for that edge to kick.
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
 * fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
 .subckt okadrop_schmitt aop aon en nbias rxout vdd vss
 * Coupling capacitors, 12 x 12 um (297 fF at tt); the bottom plate (c1) faces the amplifier.
-* Coupling time constant Rb (Cc + Cin): about 70 ns at tt, above the 50 ns floor (R3).
+* Coupling time constant Rb (Cc + Cin): about 100 ns at tt and 125 ns at ss_cold (estimate),
+* above the 50 ns floor (R3); twice that floor, so the undershoot after each pulse, which eats
+* the held state's margin, is small (at 221 kOhm it cost the state-1 hold about 30 mV at
+* ss_cold, link_prbs).
 XCcp cp aop sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCcn cn aon sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Bias of the coupled nodes: Rbp and Rbn 0.35 x 220 um res_high_po (221 kOhm at tt), equal and
+* Bias of the coupled nodes: Rbp and Rbn 0.35 x 330 um res_high_po (331 kOhm at tt), equal and
 * side by side, both from the reference copy's output r.
-XRbp r cp vss sky130_fd_pr__res_high_po w=0.35 l=220
-XRbn r cn vss sky130_fd_pr__res_high_po w=0.35 l=220
-* Differential stage. Pair: nfet_01v8_lvt 12/0.5 in 2 fingers, 10 uA a side: weak to moderate
-* inversion, gm about 0.2 mS; 6 um2 of gate keeps its offset near 2.2 mV sigma a device
-* (the kit's 5.5 mV um); its gate, about 15 fF differential, is small beside Cc.
+XRbp r cp vss sky130_fd_pr__res_high_po w=0.35 l=330
+XRbn r cn vss sky130_fd_pr__res_high_po w=0.35 l=330
+* Differential stage. Pair: nfet_01v8_lvt 12/0.5 in 2 fingers, about 12 uA a side: weak to
+* moderate inversion, gm about 0.25 mS (estimate); 6 um2 of gate keeps its offset near 2.2 mV
+* sigma a device (the kit's 5.5 mV um); its gate, about 15 fF differential, is small beside Cc.
 XMi1 dl cp ds vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMi2 sin cn ds vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-* Mirror load: pfet_01v8 6/0.6 (3.6 um2: about 3.1 mV sigma a device, the kit's 5.9 mV um;
-* wide, so its diode sits as high as it can at ss_cold, 0.40 V, keeping the pair device under it
-* saturated; the diode node loads about 35 fF, a 0.25 ns pole, estimate).
-XMl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl2 sin dl vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* Tail: two mirror units from nbias (8/0.5 in 2 fingers, 20 uA); off with en, as nbias is.
-XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* Feedback current (the Schmitt's positive feedback). Mhn, one nbias unit (4/0.5, about 8 uA,
-* Ih), is a sink that two nfet switches steer by the output state: Ms1 (gate rxout, high in
+* Mirror load: pfet_01v8 4/0.5 (2 um2: about 4.2 mV sigma a device, the kit's 5.9 mV um; its
+* diode node loads about 30 fF, a 0.25 ns pole, estimate). Ml2 is 12% wider than its diode: the
+* diode sits near vdd - 1.15 V while sin sits near VT, 0.3 V higher, and with equal widths that
+* drain difference put the window 11 to 14 mV off centre (schmitt_dc); 4.5 um brings it within
+* 4 mV at the three corners.
+XMl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+XMl2 sin dl vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.6 ps=27.2
+* Tail: three mirror units from nbias (12/0.5 in 3 fingers, about 24 uA); off with en, as nbias
+* is. Three units rather than two: a faster mirror and a larger swing at sin (the rising
+* decision at ss_cold).
+XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Feedback current (the Schmitt's positive feedback). Mhn, 4.5/0.5 on nbias (about 9 uA, Ih,
+* sized for the half-window), is a sink that two nfet switches steer by the output state: Ms1 (gate rxout, high in
 * state 1) takes Ih from the mirror's diode dl, so the mirror gives sin Ih more; Ms2 (gate o2,
 * high in state 0) takes Ih from sin. So sin gets +Ih in state 1 and -Ih in state 0, through the
 * same sink: the window is symmetric by construction, and the mirror's diode always carries at
 * least its side's current (a first cut that steered a sourced Ih into the diode starved it in
 * state 0 and slowed every rising decision; one that sourced 2 Ih against a sink of Ih was off
 * centre by 12 to 19 mV, docs/design-notes.md). Switches: minimum length, gates at the rails.
-XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 ad=1.653 as=1.653 pd=11.98 ps=11.98
 XMs1 dl rxout hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2 sin o2 hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sin's load: Rm, res_high_po 0.69 x 20 um (about 10 kOhm), to the centring copy C.
+* sin's load: Rm, res_high_po 0.69 x 10 um (about 5.2 kOhm), to the centring copy C. With C's
+* own output resistance it makes the stage's gain into sin about 2.4 (sin0_minus_r over h_mv at
+* tt); at twice the length the rising decision was slower (larger swings to cross).
 XRm c sin vss sky130_fd_pr__res_high_po w=0.69 l=10
-* Decision inverter: pfet_01v8_lvt 2/0.7 and nfet_01v8_lvt 1/0.8 (lvt: at ss_cold, 1.62 V,
-* regular devices leave a trip point where both sides are nearly off). Its threshold VT sits at
-* 0.94 V at tt, 0.82 V at ss_cold, 1.07 V at ff_hot (DC runs), high enough for the pair's tail.
-* Long channels for matching: 1.4 and 0.8 um2 keep the spread of VT between this inverter and
-* its copies to about 4 mV sigma referred to the stage's input (16 seeds at tt, DC sweeps of
-* this cell; at half these lengths it was 6.4 mV).
+* Decision inverter: pfet_01v8_lvt 2/0.5 and nfet_01v8_lvt 1/0.6 (lvt: at ss_cold, 1.62 V,
+* regular devices leave a trip point where both sides are nearly off). Its copies C and R are
+* the same devices. Channels between the first cut's 0.35/0.4 (faster, but 6.4 mV sigma of
+* offset referred to the stage's input and about 1.5 times the copies' current) and 0.7/0.8
+* (4.3 mV, but a slow rising decision at ss_cold); DC sweeps of this cell, 16 seeds at tt.
 XM1 out sin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 out sin nf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Footer: 2/0.15, a few mV below M3's source at the stage's current.
