@@ -21,7 +21,12 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * input sin's distance to the threshold of the opposite state, read from this sample's
 * reference copy r (the inverter's threshold VT): r - sin while 0 is held (before a rising
 * edge), sin - r while 1 is held (before a falling edge), so positive holds; the least over the
-* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state.
+* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state. The hold's release
+* (D3): release_cpcn_mv, the largest |cp - cn| (the decision's differential input) in the 50 ns
+* after enl rises; release_sin_mv, the largest move of sin - r in those 50 ns away from where it
+* stands 1 ns before data; release_settle_ns, from enl's rise to the last instant at which
+* sin - r is more than 5 mV from that level (0 or less: never); cpcn_data_mv, cp - cn 1 ns before
+* the first data edge.
 .param ui=2n
 .param met_r=1 met_c=1
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
@@ -56,7 +61,8 @@ Xline txp txn rxp rxn okadrop_line
 Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 
 .save v(vdd) v(din) v(rx_en) v(rxout) i(vdd) v(xdut.xrx.vcm) v(xdut.xrx.xamp.tail)
-+ v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r)
++ v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r) v(xdut.xrx.xsch.cp) v(xdut.xrx.xsch.cn)
++ v(xdut.xrx.xsch.enl)
 .tran 5p {tstop} 0 20p
 
 .meas tran ivdd_avg avg i(vdd) from={t0} to={t0+127*ui}
@@ -69,6 +75,7 @@ Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 .meas tran tail_vds_min_mv param='tail_vds_min*1e3'
 
 .csparam vhc={vdd/2}
+.csparam t0c={t0}
 
 .control
 * batch mode runs the netlist's analyses again after this block unless it quits
@@ -109,6 +116,28 @@ while k le nfall
   let k = k + 1
 end
 echo "hold_edges = $&ntr"
+* The release: enl's first rise after the preset (it is counted first, so a missing release
+* prints no release figures).
+let eh = v(xdut.xrx.xsch.enl) gt vhc
+let nrel = floor(mean(abs(eh[1,n-1] - eh[0,n-2])) * (n - 1) + 0.5)
+if nrel gt 0
+  meas tran t_rel when v(xdut.xrx.xsch.enl)=$&vhc rise=1
+  let tpre = t0c - 1n
+  let srv = v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.r)
+  let cdv = v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)
+  meas tran sr_pre find srv at=$&tpre
+  meas tran cpcn_pre find cdv at=$&tpre
+  let wrel = (time gt t_rel) * (time lt t_rel + 50n)
+  let release_cpcn_mv = vecmax(abs(cdv) * wrel) * 1000
+  let release_sin_mv = vecmax(abs(srv - sr_pre) * wrel) * 1000
+  let cpcn_data_mv = cpcn_pre * 1000
+  echo "release_cpcn_mv = $&release_cpcn_mv"
+  echo "release_sin_mv = $&release_sin_mv"
+  echo "cpcn_data_mv = $&cpcn_data_mv"
+  let bad = (abs(srv - sr_pre) gt 0.005) * (time gt t_rel) * (time lt tpre)
+  let release_settle_ns = (vecmax(time * bad) - t_rel) * 1e9
+  echo "release_settle_ns = $&release_settle_ns"
+end
 if nrise gt 0 & nfall gt 0
   let hold_margin_0_mv = hm0 * 1000
   let hold_margin_1_mv = hm1 * 1000
