@@ -21,7 +21,9 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * input sin's distance to the threshold of the opposite state, read from this sample's
 * reference copy r (the inverter's threshold VT): r - sin while 0 is held (before a rising
 * edge), sin - r while 1 is held (before a falling edge), so positive holds; the least over the
-* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state. The hold's release
+* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state; gap_in_mv, at the same
+* instants, the decision's differential input cp - cn signed toward the held state, least over
+* the edges (negative: the undershoot and droop after the pulses push against the held state). The hold's release
 * (D3): release_cpcn_mv, the largest |cp - cn| (the decision's differential input) in the 50 ns
 * after enl rises; release_sin_mv, the largest move of sin - r in those 50 ns away from where it
 * stands 1 ns before data; release_settle_ns, from enl's rise to the last instant at which
@@ -91,16 +93,22 @@ let n = length(dh)
 let ntr = floor(mean(abs(dh[1,n-1] - dh[0,n-2])) * (n - 1) + 0.5)
 let nrise = floor((ntr + 1) / 2)
 let nfall = floor(ntr / 2)
+let cdv = v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)
 let hm0 = 10
 let hm1 = 10
+let dr = 10
 let k = 1
 while k le nrise
   meas tran te when v(din)=$&vhc rise=$&k
   meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
   meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
+  meas tran d_at find cdv at=$&te
   let m = r_at - s_at
   if m lt hm0
     let hm0 = m
+  end
+  if -d_at lt dr
+    let dr = -d_at
   end
   let k = k + 1
 end
@@ -109,9 +117,13 @@ while k le nfall
   meas tran te when v(din)=$&vhc fall=$&k
   meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
   meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
+  meas tran d_at find cdv at=$&te
   let m = s_at - r_at
   if m lt hm1
     let hm1 = m
+  end
+  if d_at lt dr
+    let dr = d_at
   end
   let k = k + 1
 end
@@ -124,7 +136,6 @@ if nrel gt 0
   meas tran t_rel when v(xdut.xrx.xsch.enl)=$&vhc rise=1
   let tpre = t0c - 1n
   let srv = v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.r)
-  let cdv = v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)
   meas tran sr_pre find srv at=$&tpre
   meas tran cpcn_pre find cdv at=$&tpre
   let wrel = (time gt t_rel) * (time lt t_rel + 50n)
@@ -145,6 +156,8 @@ if nrise gt 0 & nfall gt 0
   echo "hold_margin_0_mv = $&hold_margin_0_mv"
   echo "hold_margin_1_mv = $&hold_margin_1_mv"
   echo "hold_margin_mv = $&hold_margin_mv"
+  let gap_in_mv = dr * 1000
+  echo "gap_in_mv = $&gap_in_mv"
 end
 quit
 .endc

@@ -26,12 +26,12 @@
 * and 0.7 vdd with the inputs at rest or held at +-180 mV, least at rest with vcm at 0.55 vdd
 * (amp_dc tail_margin_mv; row tail_margin, >= 50 mV).
 * Gain, aop - aon over the pins: small-signal at DC 11.7 at tt, 13.1 at ss_cold, 9.7 at ff_hot
-* (amp_dc gain_dc_055; within 2% at 0.7 vdd), falling 3 dB at 395, 350 and 477 MHz (amp_dc
-* f3db_055_mhz); for a 0.6 ns pulse 8.6 at tt, 9.5 at ss_cold, 7.4 at ff_hot (rx_sens
-* gain_diff), short of the plan's 12. The pair's gm (1.82 to 2.08 mS, amp_dc gm) over 58 to
-* 69 fF at each output (amp_dc cout, the capacitance that one pole at f3db implies: the Schmitt
-* input through Cc, pair drains, bleeder, clamp, load poly, wiring) sets the product of gain and
-* bandwidth (4.6 GHz at tt); a higher load resistance would trade bandwidth for DC gain at about
+* (amp_dc gain_dc_055; within 2% at 0.7 vdd), falling 3 dB at 323, 274 and 396 MHz (amp_dc
+* f3db_055_mhz); for a 0.6 ns pulse 8.4 at tt, 8.7 at ss_cold, 7.5 at ff_hot (rx_sens
+* gain_diff), short of the plan's 12. The pair's gm (1.82 to 2.08 mS, amp_dc gm) over 76 to
+* 87 fF at each output (amp_dc cout, the capacitance that one pole at f3db implies: the
+* decision's coupled node through Cc, pair drains, bleeder, clamp, load poly, wiring) sets the
+* product of gain and bandwidth (3.8 GHz at tt); a higher load resistance would trade bandwidth for DC gain at about
 * that product and bring the rest level down towards the pair's headroom at ss_cold, vcm = 0.7
 * vdd (an estimate).
 * Clamp: Mc (lvt) across aop/aon with its gate at vb = tail + Vgs(Md), Md a regular-Vt diode fed
@@ -87,9 +87,9 @@ XMc aop vb aon vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * density: the model's Vdsat is 95 mV at tt, 81 at ss_cold, 113 at ff_hot (amp_dc tail_vdsat)
 * against about 120 mV at tt for 12 units of 20 uA (an estimate from a scratch op run). At
 * ss_cold, while vcm is still rising after a cold start, the tail then stays saturated and the
-* outputs stop following vcm sooner (link_edges at ss_cold: wake 464 ns, against more than 500
-* ns with 12 units of 20 uA in an earlier schematic, where aop drifted 53 mV as vcm rose its last
-* 0.1 V). L = 0.5 keeps the mirror gate
+* outputs stop following vcm sooner (link_edges at ss_cold with the first, single-ended
+* decision: wake 464 ns, against more than 500 ns with 12 units of 20 uA, where aop drifted
+* 53 mV as vcm rose its last 0.1 V; earlier schematics). L = 0.5 keeps the mirror gate
 * line near 400 fF, which ibias recharges in about 15 ns after en (estimates).
 XMt tail ng vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 * Mirror input: one 8/0.5 device, two units' width, at 20 uA; ng rests at 0.70 V at tt, 0.74 V at

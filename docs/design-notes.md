@@ -121,6 +121,80 @@ settled after more than 500 ns. Fix: it hangs from copy A.
 
 **20 kOhm mean resistors loaded the copies by about 4 mV each.** Fix: 100 kOhm.
 
+## Differential decision (okadrop_schmitt, second cut)
+
+The first cut's decision took aop alone (single-ended P-Schmitt); common-mode and supply motion
+at aop reached it (design review D1). These are the failures met on the way to the differential
+decision. Runs: `signoff sim signoff/okadrop.toml BENCH --corner C` (schematic) unless named as
+DC sweeps of the cell alone (scratch decks, not kept).
+
+**A low-impedance decision node cannot be the mean of two loaded copies.** First differential
+cut: a pair with a mirror load driving the P-Schmitt's input, held through 14.7 kOhm by the two
+replica copies (held off, held on) so that it rests at the window's centre. DC sweeps at tt: copy
+B (feedback device on) has about 4.5 times copy A's output resistance, so the current that flows
+between the copies pulled B 34 to 41 mV off its threshold and A 8 to 14 mV, and the window sat 9
+to 28 mV off the decision input's rest. Cause: a self-biased copy is a source of a few kOhm, and
+the two copies differ. Fix: the hysteresis moved into the differential stage as a steered
+feedback current, so the decision input drives a plain inverter with one threshold, held by one
+self-biased copy through Rm; no current flows in that copy at rest, and a second, unloaded copy
+reads the threshold for the benches.
+
+**Steering a sourced feedback current into the mirror's diode starved it.** The window needs the
+feedback current Ih to be about the pair's side current (Ih / gm of 40 mV at gm/ID near 20).
+Sourcing Ih into the diode in state 0 left the diode about 2 uA, and every rising decision waited
+for it: link_prbs at ss_cold, latency_max 1.84 to 2.27 ns. Fix: a sink, taken from the diode in
+state 1 and from the decision input in state 0; the diode never carries less than its side.
+A try that sourced 2 Ih against a constant sink of Ih put the window 12 to 19 mV off centre
+(schmitt_dc: the source-to-sink ratio).
+
+**Equal mirror widths left the window 11 to 14 mV off centre** (schmitt_dc, three corners). Cause:
+the mirror's diode sits near vdd - 1.15 V, the decision input near the inverter's threshold,
+0.3 V higher, so the pair's and the mirror's drains differ and so do their currents. Fix: the
+mirror's output device 8 to 12% wider than its diode (now 13 against 12 um: centre within
+4.1 mV at the three corners).
+
+**The mirror's diode crushed the pair device under it at ss_cold.** link_prbs probes at ss_cold,
+a rising decision: the diode node fell to 0.28 V while the pair's common source, following the
+driven gate, rose to 0.26 V. Fix: the mirror widened from 4/0.5 to 12/0.5 um (the diode rests at
+0.44 V there, and its lower Vsg keeps the pair device saturated).
+
+**The rising decision was the slow one, and stayed so.** The decision inverter and its copies at
+2/0.7 and 1/0.8 um cut the offset's spread from 6.4 to 4.3 mV sigma (DC sweeps, 16 seeds), but
+with the mirror then starved the link's latency at ss_cold was 2.27 ns (link_prbs, over the
+2 ns row). Steps, each a link_prbs run at ss_cold: inverter at 2/0.35 and 1/0.4 with rxout one
+stage after it, 1.84 ns; the sink steering and the inverter at 2/0.5 and 1/0.6 (5.6 mV sigma,
+schmitt_dc with 20 seeds at tt), 1.76 ns; three tail units, 1.72 ns; Rm halved, 1.66 ns; four
+units and the wider mirror, 1.56 ns. Cause: in state 0 only the pair's side current less Ih
+reaches the decision input at once, the rest arrives through the mirror, and the inverter then
+needs about 0.3 ns. The latency row (2 ns) holds (link_edges 1.55 ns at ss_cold); the plan's
+1.4 ns budget stays on the pending list.
+
+**The undershoot after each pulse cost the held state its margin.** link_prbs at ss_cold with 10
+seeds: hold_margin_mv down to 26.8 mV (row hold_margin, at least 30) in state 1, with a coupling
+resistor of 221 kOhm. Cause: each clipped pulse at the coupled nodes (about 0.75 V for a ns)
+leaves an undershoot of its area over the coupling time constant, about 20 mV at the stage's
+input after a dense stretch, which the stage's gain carries to the decision input. Fix: 331 kOhm
+(time constant about 100 ns at tt, 125 ns at ss_cold, estimate): 53.4 to 118.5 mV over the same
+seeds, and link_prbs starts data three of those time constants after the release.
+
+**Scratch decks disagreed with signoff's runs.** A deck run with plain ngspice gave the amplifier's
+rest 40 mV away from signoff's run, and DC sweeps of the decision differed by a few mV. Cause:
+signoff's start-up file sets `ngbehavior=hsa` (with num_threads=1, ng_nomodcheck), which the
+kit's models need. Fix: scratch decks run with a `.spiceinit` holding the same lines; every
+figure in the cells' comments comes from signoff's runs.
+
+**link_prbs stopped with ss devices and low passives.** `make crossings`: "timestep too small" at
+the first din ramp at the crossing ss_cold_rclow (ss devices, res, cap and metal low), with the
+decks' cshunt and trtol. Cause: trapezoidal integration with the coupled line at that
+breakpoint. Fix: `method=gear` in the decks that hold the line (link_prbs, link_edges, idle);
+the same change moved the ss_cold figures by under 0.1% (power 0.03%, latency 2 ps).
+
+**The amplifier's comment had gone stale.** Its figures were written for an earlier 12-unit tail
+and quoted the width ratio as the current (the tail carries 190 to 228 uA, not 240). Fix: the
+amp_dc block bench prints levels, currents, margins and gain at each corner, and the comment
+cites it. Left as it is (no row misses): the clamp bias source runs in triode at vcm 0.7 vdd,
+so the clamp bias current is 5 to 6 uA there instead of about 10 (amp_dc iclampbias).
+
 ## Measurement code (tools/linkmeas.py, tools/mkpattern.py)
 
 **PRBS7's first bit.** Taking the feedback bit as output started the pattern with a 0. Fix:
