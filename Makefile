@@ -56,11 +56,13 @@ bincheck:
 signoff: generated
 	$(SIGNOFF) run $(CONFIG)
 
-# tx_tau, schmitt_dc, rx_sens (nominal devices), link_edges and link_prbs at the crossings of
-# crossings/okadrop_crossings.toml and at ss_cold and ff_hot beside them, two cores, never
-# stopping at a failure; build/crossings/summary.txt lists every bench x corner. Not in CI.
+# tx_tau, schmitt_dc, amp_dc, rx_sens, link_edges and link_prbs (nominal devices) at the
+# crossings of crossings/okadrop_crossings.toml and at ss_cold and ff_hot beside them, J cores
+# (default 2), never stopping at a failure; build/crossings/summary.txt lists every bench x
+# corner. Not in CI.
+J ?= 2
 crossings: generated
-	SIGNOFF=$(SIGNOFF) sh crossings/run.sh
+	SIGNOFF=$(SIGNOFF) J=$(J) sh crossings/run.sh
 
 clean:
 	rm -rf build

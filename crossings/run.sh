@@ -11,15 +11,16 @@
 #                                     of every run that did not end in met rows and exit 0
 #
 # ss_cold and ff_hot are the locked corners beside the crossings, for comparison; the slow and
-# cold crossing is ss_cold itself. rx_sens runs with nominal devices (--samples 0), so its
-# mismatch rows are left out and its figures are printed unjudged.
-# Two cores (-j 2), one bench and corner at a time.
+# cold crossing is ss_cold itself. Every bench runs with nominal devices (--samples 0), so the
+# mismatch rows (rx_sens's, link_prbs's hold margin and mismatch errors) are left out there.
+# J cores (default 2), one bench and corner at a time.
 set -u
 CONFIG=${CONFIG:-crossings/okadrop_crossings.toml}
 OUT=${OUT:-build/crossings}
-BENCHES=${BENCHES:-tx_tau schmitt_dc rx_sens link_edges link_prbs}
+BENCHES=${BENCHES:-tx_tau schmitt_dc amp_dc rx_sens link_edges link_prbs}
 CORNERS=${CORNERS:-ss_cold ff_hot ff_hot_1v62 ss_cold_rclow ff_hot_rchigh}
 SIGNOFF=${SIGNOFF:-signoff}
+J=${J:-2}
 
 mkdir -p "$OUT"
 sum=$OUT/summary.txt
@@ -36,12 +37,11 @@ begin=$(date +%s)
 } > "$sum"
 
 for bench in $BENCHES; do
-  extra=
-  [ "$bench" = rx_sens ] && extra="--samples 0"
+  extra="--samples 0"
   for corner in $CORNERS; do
     log=$OUT/$bench.$corner.txt
     t0=$(date +%s)
-    $SIGNOFF sim "$CONFIG" "$bench" --corner "$corner" $extra --out "$OUT/$bench/$corner" -j 2 > "$log" 2>&1
+    $SIGNOFF sim "$CONFIG" "$bench" --corner "$corner" $extra --out "$OUT/$bench/$corner" -j "$J" > "$log" 2>&1
     rc=$?
     t=$(( $(date +%s) - t0 ))
     echo "exit $rc" >> "$log"
