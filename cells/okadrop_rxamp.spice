@@ -27,7 +27,7 @@
 * (amp_dc tail_margin_mv; row tail_margin, >= 50 mV).
 * Gain, aop - aon over the pins: small-signal at DC 11.7 at tt, 13.1 at ss_cold, 9.7 at ff_hot
 * (amp_dc gain_dc_055; within 2% at 0.7 vdd), falling 3 dB at 323, 274 and 396 MHz (amp_dc
-* f3db_055_mhz); for a 0.6 ns pulse 8.4 at tt, 8.7 at ss_cold, 7.5 at ff_hot (rx_sens
+* f3db_055_mhz); for a 0.6 ns pulse 8.4 at tt, 8.8 at ss_cold, 7.5 at ff_hot (rx_sens
 * gain_diff), short of the plan's 12. The pair's gm (1.82 to 2.08 mS, amp_dc gm) over 76 to
 * 87 fF at each output (amp_dc cout, the capacitance that one pole at f3db implies: the
 * decision's coupled node through Cc, pair drains, bleeder, clamp, load poly, wiring) sets the

@@ -92,6 +92,36 @@ geometry with a non-physical bin (nfet w 6 nf 2 at ff: negative u0) runs without
 transmitter geometry was first checked once by hand; now tools/bincheck.py (make bincheck, in
 CI) runs every MOSFET geometry of cells/ at each corner with ngspice's model checks on.
 
+**A 7% narrower up pfet moved the ff_hot balance point by 0.045.** While cutting the pulse
+current (tx_tau, schematic): 44 um of up pfet in 8 fingers of 5.5 um gave balance 0.58 vdd at
+ff_hot and 0.52 at ff_hot with vdd at 1.62 V for 40 um. Cause: at ff_hot the kit's hvt pfet
+model gives an on-resistance per um that halves between fingers of 4.9 and 7 um and is flat
+beyond (tt and ss_cold move under 2%; DC runs); the first cut's 6 um fingers sat on that slope
+too. Fix: 6 fingers of 7.33 um; a 7% change of either path's width now moves the balance by at
+most 0.012 at every corner.
+
+**The pulse current's cut stops at the ss_cold far end.** Raising both ballasts in proportion and
+narrowing the switches cut the link's power at tt from 1.585 to 1.397 mW (link_prbs, first-cut
+receiver), and tx_tau's far-end pulse at ss_cold fell to 99 mV against the 95 mV of 10 dB over
+30 mV. Cause: the up pfets' resistance rises by half from tt to ss_cold (199 to 297 Ohm, DC
+runs), so narrowing them lowers ss_cold's pulse faster than tt's, and widening them costs gate
+charge on every edge. Left there; a shorter nominal pulse (itau 0.14 uA) would save a further
+0.05 mW but leaves ff_hot's nominal width 2% above 0.6 ns.
+
+**Pre-buffer skew followed the corner with hvt pfets.** With the lighter transmitter load the
+skew at ff_hot and 1.62 V rose to 20.1 ps (budget 20 ps). Cause: with hvt pfets the rise/fall
+part of the skew swung from +14 ps at ss_cold to -2 ps at ff_hot 1.62 V, and the path part from
++3 to -15 ps; a larger cross pair at the hvt 2:1 ratio made it worse (its nfet speeds the falling
+output more than its pfet the rising one). Fix: standard-Vt pfets at l 0.18 and a 2.2 p/n ratio
+in the final stage and the pair: 3.5 ps at ff_hot 1.62 V, at most 5.4 ps at the three corners
+(tx_tau); worst of 20 seeds 10.0 ps at ss_cold (scratch deck).
+
+**Switch-current overlap is not shoot-through.** A first check counted charge while the rail-side
+switches of both stacks conducted and found 14 to 20 fC at ff_hot. Cause: the down stack's
+inner node discharging at the dd edge while the pulse's tail still flows. Fix (to the check,
+scratch deck): count only while all four switches of a line conduct: under 0.001 fC per pair of
+edges, against at least 430 fC per pulse.
+
 ## Receiver (okadrop_rxamp, okadrop_schmitt); runs of rx_sens, schmitt_dc and scratch decks
 
 **Pair at L = 0.15 gave a gain of 7.7.** The lvt device's ro was about the load. Fix: L = 0.25.
