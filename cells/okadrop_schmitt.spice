@@ -14,7 +14,7 @@
 * current into the decision input sin. So the decision sees only aop - aon: what is common to
 * aop and aon (the common-mode climb under traffic, each pulse's common-mode part, the dip at
 * each pulse onset, a supply step reaching both loads) reaches cp and cn alike and the pair
-* rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state under 10 mV of margin).
+* rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state at most 11 mV of margin).
 *
 * Decision input and its centring (R1). sin drives the inverter M1/M3, whose threshold VT is the
 * one decision level at sin (r_final_v 0.91 / 0.78 / 1.04 V). sin is held through Rm by the

@@ -1,31 +1,54 @@
 # okadrop: design review table
 
-Each finding of the plan's review (R1 to R8) and of the second review (C1 to C3), the run that
-shows it handled, its figure and its status. All figures are from the schematic (no layout is
-extracted yet). Runs: **S** is `signoff run signoff/okadrop.toml` (2026-12-22); **N**, **L**
-and **M** are the `signoff sim` runs named in docs/link-budget.md.
+Each finding of the plan's review (R1 to R8), of the second review (C1 to C3), of the review of
+the first cut (D1 to D3), of the review of the revised plan (P1 to P5) and the specification's
+crossings (X), with the run that shows it handled, its figure and its status. All figures are
+from the schematic (no layout is drawn or extracted yet), at commit 845c8df or its parent
+2093518 (same cells and benches). Runs:
+
+- **S**: `signoff run signoff/okadrop.toml` (whole sign-off, 2026-12-22, 6 min on 8 cores).
+- **X**: `make crossings` (2026-12-22, commit 2093518), build/crossings/summary.txt.
+- **N**: `signoff sim signoff/okadrop.toml rx_sens --corner C --samples 0` (nominal devices).
+- **M**: `signoff sim signoff/okadrop.toml schmitt_dc --corner C --samples 20`.
+- **P**: probe decks of link_prbs at ss_cold (scratch, the signoff run's deck with more nodes
+  saved; not kept).
 
 | finding | run that shows it | figure | status |
 |---|---|---|---|
-| R1: a single self-biased copy rests on a threshold | schmitt_dc at each corner (S); row schmitt_centre | centre_minus_bias_mv -2.0 / -2.3 / -2.0 (tt / ss_cold / ff_hot); with mismatch at tt (M) sigma 8.6 mV, -22.5 to +11.0 mV | met nominal; mismatch spread open (pending) |
-| R2: sensitivity is decided at ff_hot; window flat over corners | rx_sens, 20 samples a corner (S, N); schmitt_dc (S) | h 40.0 / 39.7 / 45.2 mV; least overdrive at 30 mV 40.6 mV over the ff_hot samples (>= 20); gain 8.6 / 9.5 / 7.4 against >= 12 | sensitivity_30mv met in all 60 samples; gain and floor short of the plan (pending) |
-| R3: a held bit lost after a dense stretch | link_edges (32-bit 1010 burst then 40 ones) and link_prbs gap figures (S) | link_edges errors 0 at every corner; Schmitt input minus bias in the gaps +11.6/-50.5, +31.5/-65.8, +9.5/-40.4 mV against +-25 mV | no bit lost; gap deviation over budget (pending) |
-| R4: no fixed fraction of vdd gives tau over the corners | tx_tau at each corner (S); link_edges 0110/1001 at ss_cold (S) | NMOS-only starving from one programming current; width_nom 0.80 / 0.94 / 0.71 ns (0.6 to 1.4); width_short <= 0.488 ns, width_long >= 1.628 ns; slow end 2.36 ns at ss_cold (finite); link_edges at ss_cold: errors 0, latency 0.86 (rise) / 0.91 (fall) ns | met |
-| R5: under traffic the Tx sets the common mode | tx_tau balance (S); link_prbs vcm figures (S) | balance 0.657 / 0.629 / 0.659 vdd; burst vcm 0.663 / 0.643 / 0.661 vdd; step over 20 bits +94 / +55 / +97 mV; tail Vds - Vdsat at least 326 / 198 / 455 mV in the burst | met |
-| R6: rx_sens must put 30 mV on the pins | rx_sens (S) | pin peak 29.96 to 30.05 mV, FWHM 0.600 ns, every corner and sample; floating source, no DC path | met |
+| R1: a single self-biased copy rests on a threshold | schmitt_dc at each corner (S); row schmitt_centre; M | the decision now has one threshold at its inverter, held by a self-biased copy through which no current flows at rest; window centre against the bias (cp = cn), referred to the decision's input, 0.8 / 4.1 / -1.9 mV (tt / ss_cold / ff_hot); over 20 seeds a corner sigma 4.9 / 4.8 / 5.2 mV | met nominal; spread inside the hold margin (D1) |
+| R2: sensitivity is decided at ff_hot; window flat over corners | rx_sens, 20 samples a corner (S, N); schmitt_dc (S, M) | half-window 45.8 / 43.8 / 48.5 mV at the decision's differential input (39.3 to 52.1 over 60 seeds); least overdrive at 30 mV 127 mV over the 60 samples (N: 209 / 190 / 190), at 20 mV 68 mV; gain 8.4 / 8.8 / 7.5 against >= 12 | sensitivity_30mv met in all 60 samples, the 20 mV stretch too; gain short of the plan (pending) |
+| R3: a held bit lost after a dense stretch | link_edges (32-bit 1010 burst then 40 ones, S); link_prbs hold_margin_mv (S) | link_edges errors 0 at every corner; the decision input's undershoot before each data edge (gap_in_mv) -7.9 / -7.8 / -7.8 mV at its input; hold margin at least 60.8 mV over 30 samples | met |
+| R4: no fixed fraction of vdd gives tau over the corners | tx_tau at each corner (S); link_edges 0110/1001 at ss_cold (S) | NMOS-only starving from one programming current; width_nom 0.79 / 0.92 / 0.70 ns; width_short <= 0.470 ns, width_long >= 1.617 ns; link_edges at ss_cold errors 0 | met |
+| R5: under traffic the Tx sets the common mode | tx_tau balance (S); link_prbs vcm figures (S); amp_dc (S) | balance 0.654 / 0.626 / 0.676 vdd; burst vcm 0.656 / 0.635 / 0.671 vdd; tail Vds - Vdsat at least 249 / 133 / 368 mV over vcm 0.55 to 0.7 vdd (row tail_margin, >= 50) | met |
+| R6: rx_sens must put 30 mV on the pins | rx_sens (S) | pin peak 30.0 mV in every sample; floating source, no DC path | met |
 | R7: a memoryless model cannot fail the eye row | the model bench, not built yet | none yet | not built (pending: the model) |
-| R8: a 500 ns wake-up in every bench costs CI time | link_prbs and rx_sens start from the DC point with a 5 ns preset; only link_edges starts cold | CI wall time in the CI log; cold start (link_edges) and warm start (link_prbs) both give 0 errors at tt, latency 0.609 and 0.615 ns | met |
-| C1: no row held data after a real enable from idle | link_edges from a discharged vcm, first edge 500 ns after rx_en (S); project rows wake_errors and wake_time | errors 0 at every corner; wake 313 / 464 / 222 ns (<= 500) | fixed: divider at 5.5 kOhm, tail at half the current density (docs/design-notes.md) |
-| C2: the eye row can pass when the model loses data | the model bench, not built yet | none yet | not built: the rule (compare all 511 bits, print no eye width on any bit error or wrong edge count) stands in the model's pending entry |
-| C3: idle not tested at the top of the tau range | idle at itau_max = 0.3 uA, the top of the stated range (S) | idle_ua 0.721 uA at ff_hot (itau included; vcp takes no branch) | met |
+| R8: a 500 ns wake-up in every bench costs CI time | link_prbs and rx_sens start from the DC point with a 5 ns preset; only link_edges starts cold | CI wall time in the CI log; S took 6 min on 8 cores | met |
+| C1: no row held data after a real enable from idle | link_edges from a discharged vcm, first edge 500 ns after rx_en (S); locked row startup, project row wake_errors | errors 0 at every corner; wake 158 / 199 / 125 ns (<= 500) | met |
+| C2: the eye row can pass when the model loses data | the model bench, not built yet | none yet | not built: the rule stands in the model's pending entry |
+| C3: idle not tested at the top of the tau range | idle at itau_max = 0.3 uA (S) | idle_ua 0.430 uA at ff_hot | met |
+| D1: the single-ended decision loses hold margin to common-mode and supply motion | link_prbs with 10 seeds at tt, ss_cold, ff_hot (S, rows hold_margin and prbs_errors_mismatch); rx_supply (S, row supply_hold) | the decision is differential (a pair on the two coupled nodes); hold margin nominal 98.7 / 99.5 / 96.1 mV, least over 10 seeds 68.7 / 60.8 / 76.3 mV (row: >= 30); errors 0 in all 20 samples at ss_cold and ff_hot; a 5% supply step in 1 ns while held costs at most 11 mV of it (psr_margin_mv 102 / 108 / 98 mV against 113 / 116 / 98 undisturbed), no state lost | met |
+| D2: the gap figure was taken at the wrong instants, against a moving reference | link_prbs (S) | gap_dev replaced by hold_margin_mv, read at each din edge (before its pulse reaches the decision) against this sample's reference copy, signed by the held state; gap_in_mv is the same instant at the decision's input | met |
+| D3: the hold's release kicked the input and data followed 20 ns later | link_prbs (S): release figures | the release is a common-mode step on cp and cn (|cp - cn| at most 0.97 mV in the 50 ns after it), and the decision input is back within 5 mV of its rest 0.51 to 0.65 ns after it; data starts 520 ns after rx_en, three coupling time constants after the latest release; link_edges keeps its cold start | met |
+| P1: a differential decision can break the start-up row | link_edges at ss_cold first (S) | wake_ns redefined (bench header); 199 ns at ss_cold | met |
+| P2: a device-parameter probe voids link_prbs on an extracted core | link_prbs, link_edges, idle (S) | node figures only; the tail's Vds - Vdsat is read in amp_dc, a schematic block bench | met |
+| P3: LVS refuses the estimated wire loads | okadrop_core.spice, benches/lib/okadrop_pins.spice | the core's pin loads moved into the link benches; the LVS schematic without wire loads comes with the drawn core | pins done; rest with the drawn core (pending) |
+| P4: the model's latency row fitted on its own reference | the model, not built yet | none yet | not built (pending) |
+| P5: one order held the decision, the crossings, the power and the drawing | this table, X, S | the decision and the corners closed first, sizes frozen before the drawing | met |
+| X: crossings (slow and cold; fast and hot at low supply; passives against transistors) | X: tx_tau, schmitt_dc, amp_dc, rx_sens (nominal), link_edges, link_prbs at ss_cold, ff_hot, ff_hot_1v62, ss_cold_rclow, ff_hot_rchigh | every row met at every crossing, no void run (docs/link-budget.md has the table); far-end pulse 87.7 mV at ss_cold_rclow and 94.8 mV at ff_hot_1v62 against the plan's 95 mV | rows met; the plan margin listed (pending); a first run voided link_prbs at ss_cold_rclow (timestep too small), mended with Gear integration |
 
-Second review, in short (cases that held for the plan):
+Review of the first cut, in short:
 
-- **C1.** link_prbs's 5 ns preset never lets vcm fall, so only a cold start shows whether the
-  receiver is ready when data comes after a real idle. It held: at tt the Schmitt input was
-  still 16 mV off its bias 500 ns after enable, with vcm 14 mV low, and at ss_cold worse. Kept
-  as two project rows on link_edges (errors, wake_ns), which now hold at every corner.
-- **C2.** An eye taken from rxout's edge times alone cannot see a lost pulse. Holds for the
-  plan; the model is not built, and its entry on signoff/pending carries the rule.
-- **C3.** itau counts in idle, and the chip may be set to the fast end of the tau range. The
-  idle bench runs at the top of the stated range (0.3 uA) and still holds 1 uA.
+- **D1.** The first cut's decision took aop alone, so the common-mode climb under traffic, each
+  pulse's common-mode part and supply steps reached it; at ss_cold it came within 17 mV of the
+  opposite threshold. The decision is now a differential stage (a pair on the two coupled
+  nodes, a mirror, a feedback current steered by the output state) into an inverter centred by
+  a self-biased copy. The wording of the specification and the architecture ("PMOS-feedback
+  Schmitt trigger", "2-copy replica bias") no longer describes the cell: its positive feedback
+  is steered by nfet switches, and one copy centres it while a second reads its threshold. Why,
+  with the variants tried, is in docs/design-notes.md; the point stands on signoff/pending for
+  the steering side.
+- **D2.** The figure is now read at the instants that matter, against this sample's own
+  threshold, and with mismatch samples.
+- **D3.** With a low-impedance decision input, the release has nothing to kick: footer, preset
+  and hold still switch on one edge, and the figures above show the input back within 5 mV
+  within 0.65 ns.
