@@ -23,19 +23,20 @@
 * A second copy R, unloaded, rests on VT too: it biases cp and cn (the pair's input common mode,
 * high enough for the pair's tail at ss_cold) and gives benches this sample's threshold.
 *
-* Hysteresis. A sink Ih (about 9 uA) is steered by the output state: in state 1 (rxout high) it
-* takes Ih from the mirror's diode, so the mirror gives sin Ih more; in state 0 it takes Ih from
-* sin. So sin rests Ih (Rm + Rc) above VT in state 1 and as far below it in state 0 (sin0_minus_r
-* -103 / -139 / -85 mV), and a pulse must bring Ih of its own through the pair to cross. Referred
-* to the stage's differential input the half-window is about Ih / gm: h_mv 43.7 / 40.8 / 47.7 mV
-* (the plan's 40 +- 8), centred on the bias within 4 mV (centre_minus_bias_mv -0.1 / 3.7 /
-* -2.7; 20 seeds at tt: sigma 5.6 mV, h sigma 2.5 mV).
+* Hysteresis. A sink Ih (about 12 uA at tt, estimate from amp_dc's unit current) is steered by
+* the output state: in state 1 (rxout high) it takes Ih from the mirror's diode, so the mirror
+* gives sin Ih more; in state 0 it takes Ih from sin. So sin rests Ih (Rm + Rc) above VT in state 1 and as far below it in state 0 (sin0_minus_r
+* -134 / -184 / -108 mV), and a pulse must bring Ih of its own through the pair to cross. Referred
+* to the stage's differential input the half-window is about Ih / gm: h_mv 45.8 / 43.8 / 48.5 mV
+* (the plan's 40 +- 8, over by 0.5 mV at ff_hot), centred on the bias within 4.1 mV
+* (centre_minus_bias_mv 0.8 / 4.1 / -1.9; 20 seeds a corner: sigma 4.8 to 5.2 mV, h sigma 2.2).
 *
-* Cost: about 120 / 66 / 195 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at
-* their threshold and take most of it), about 0.22 mW at tt; delay from cp - cn to rxout about
-* 0.2 ns falling and 0.6 ns rising at ss_cold (link_prbs probes: the rising decision goes through
-* the mirror), the link's latency row holds (link_edges); area about that of the two Cc and the
-* release capacitor, 12 x 12, 12 x 12 and 20 x 20 um of MIM over the devices (estimate).
+* Cost: 128 / 76 / 201 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
+* threshold and take most of it), 0.23 mW at tt; delay from cp - cn passing 0.1 V to rxout at
+* mid-supply 0.49 to 0.68 ns falling and 0.80 ns rising at ss_cold (probes of link_prbs's deck:
+* the rising decision goes through the mirror), and the link's latency row holds (link_edges);
+* area about that of the two Cc and the release capacitor, 12 x 12, 12 x 12 and 20 x 20 um of
+* MIM over the devices (estimate).
 *
 * Enable sequence. en low opens the copies' footers and presets their outputs to vdd (so sin and,
 * through the hold, cp and cn sit at vdd), and nbias at vss turns off the pair's tail and Ih.
@@ -45,9 +46,9 @@
 * cn to r, so both coupled nodes follow the amplifier's return (its tail is off with en and
 * takes about 15 ns to return) and leave the hold equal: the release is a common-mode step on
 * cp and cn, which the pair rejects, and sin, held by C at low impedance, sees the footer's and
-* the preset's switching for a few tenths of a ns (see the release figures of link_edges in
-* docs/link-budget.md). Footer, preset and hold switch on the same edge: there is no longer a
-* high-impedance decision node for that edge to kick.
+* the preset's switching for a few tenths of a ns (link_prbs: back within 5 mV of its rest
+* 0.51 to 0.65 ns after enl rises, |cp - cn| under 1 mV). Footer, preset and hold switch on the
+* same edge: there is no longer a high-impedance decision node for that edge to kick.
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
 * fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
 .subckt okadrop_schmitt aop aon en nbias rxout vdd vss
@@ -62,23 +63,25 @@ XCcn cn aon sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * side by side, both from the reference copy's output r.
 XRbp r cp vss sky130_fd_pr__res_high_po w=0.35 l=330
 XRbn r cn vss sky130_fd_pr__res_high_po w=0.35 l=330
-* Differential stage. Pair: nfet_01v8_lvt 12/0.5 in 2 fingers, about 12 uA a side: weak to
-* moderate inversion, gm about 0.25 mS (estimate); 6 um2 of gate keeps its offset near 2.2 mV
+* Differential stage. Pair: nfet_01v8_lvt 12/0.5 in 2 fingers, about 17 uA a side: weak to
+* moderate inversion, gm about 0.3 mS (estimate); 6 um2 of gate keeps its offset near 2.2 mV
 * sigma a device (the kit's 5.5 mV um); its gate, about 15 fF differential, is small beside Cc.
 XMi1 dl cp ds vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMi2 sin cn ds vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-* Mirror load: pfet_01v8 4/0.5 (2 um2: about 4.2 mV sigma a device, the kit's 5.9 mV um; its
-* diode node loads about 30 fF, a 0.25 ns pole, estimate). Ml2 is 12% wider than its diode: the
-* diode sits near vdd - 1.15 V while sin sits near VT, 0.3 V higher, and with equal widths that
-* drain difference put the window 11 to 14 mV off centre (schmitt_dc); 4.5 um brings it within
-* 4 mV at the three corners.
+* Mirror load: pfet_01v8 12/0.5 in 2 fingers (6 um2: about 2.4 mV sigma a device, the kit's
+* 5.9 mV um). Wide, so its Vsg is low and its diode rests at 0.44 V at ss_cold: at 4/0.5 the
+* diode fell to 0.28 V in a rising decision while the pair's common source rose to 0.26 V, and
+* the pair device under it left saturation (probes of link_prbs's deck). Ml2 is 8% wider than
+* its diode: the diode sits below sin, which sits at VT, and with equal widths that drain
+* difference put the window 4 to 10 mV off centre (schmitt_dc); 13 um brings it within 4.1 mV
+* at the three corners.
 XMl1 dl dl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 XMl2 sin dl vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.6 ps=27.2
-* Tail: three mirror units from nbias (12/0.5 in 3 fingers, about 24 uA); off with en, as nbias
-* is. Three units rather than two: a faster mirror and a larger swing at sin (the rising
-* decision at ss_cold).
+* Tail: four mirror units from nbias (16/0.5 in 4 fingers, about 34 uA at tt, estimate from
+* amp_dc's unit current); off with en, as nbias is. Four units rather than two: a faster
+* mirror and a larger swing at sin (the rising decision at ss_cold).
 XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* Feedback current (the Schmitt's positive feedback). Mhn, 4.5/0.5 on nbias (about 9 uA, Ih,
+* Feedback current (the Schmitt's positive feedback). Mhn, 5.7/0.5 on nbias (about 12 uA, Ih,
 * sized for the half-window), is a sink that two nfet switches steer by the output state: Ms1 (gate rxout, high in
 * state 1) takes Ih from the mirror's diode dl, so the mirror gives sin Ih more; Ms2 (gate o2,
 * high in state 0) takes Ih from sin. So sin gets +Ih in state 1 and -Ih in state 0, through the
@@ -90,14 +93,15 @@ XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 ad=1.653 as=1.653 pd=1
 XMs1 dl rxout hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2 sin o2 hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sin's load: Rm, res_high_po 0.69 x 10 um (about 5.2 kOhm), to the centring copy C. With C's
-* own output resistance it makes the stage's gain into sin about 2.4 (sin0_minus_r over h_mv at
+* own output resistance it makes the stage's gain into sin about 2.9 (sin0_minus_r over h_mv at
 * tt); at twice the length the rising decision was slower (larger swings to cross).
 XRm c sin vss sky130_fd_pr__res_high_po w=0.69 l=10
 * Decision inverter: pfet_01v8_lvt 2/0.5 and nfet_01v8_lvt 1/0.6 (lvt: at ss_cold, 1.62 V,
 * regular devices leave a trip point where both sides are nearly off). Its copies C and R are
 * the same devices. Channels between the first cut's 0.35/0.4 (faster, but 6.4 mV sigma of
 * offset referred to the stage's input and about 1.5 times the copies' current) and 0.7/0.8
-* (4.3 mV, but a slow rising decision at ss_cold); DC sweeps of this cell, 16 seeds at tt.
+* (4.3 mV, but a slow rising decision at ss_cold), from scratch DC sweeps of this cell with 16
+* seeds at tt; the final cell gives 4.8 to 5.2 mV sigma (schmitt_dc, 20 seeds a corner).
 XM1 out sin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3 out sin nf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Footer: 2/0.15, a few mV below M3's source at the stage's current.
