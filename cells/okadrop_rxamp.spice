@@ -31,9 +31,9 @@
 * gain_diff), short of the plan's 12. The pair's gm (1.82 to 2.08 mS, amp_dc gm) over 76 to
 * 87 fF at each output (amp_dc cout, the capacitance that one pole at f3db implies: the
 * decision's coupled node through Cc, pair drains, bleeder, clamp, load poly, wiring) sets the
-* product of gain and bandwidth (3.8 GHz at tt); a higher load resistance would trade bandwidth for DC gain at about
-* that product and bring the rest level down towards the pair's headroom at ss_cold, vcm = 0.7
-* vdd (an estimate).
+* product of gain and bandwidth (3.8 GHz at tt); a higher load resistance would trade bandwidth
+* for DC gain at about that product and bring the rest level down towards the pair's headroom at
+* ss_cold, vcm = 0.7 vdd (an estimate).
 * Clamp: Mc (lvt) across aop/aon with its gate at vb = tail + Vgs(Md), Md a regular-Vt diode fed
 * by Mbv. Mc is off at rest and turns on as the lower output falls to about tail + (Vgs(Md) -
 * Vgs(Mc)); it then carries current from the higher output into the lower one and holds the

@@ -25,11 +25,12 @@
 *
 * Hysteresis. A sink Ih (about 12 uA at tt, estimate from amp_dc's unit current) is steered by
 * the output state: in state 1 (rxout high) it takes Ih from the mirror's diode, so the mirror
-* gives sin Ih more; in state 0 it takes Ih from sin. So sin rests Ih (Rm + Rc) above VT in state 1 and as far below it in state 0 (sin0_minus_r
-* -134 / -184 / -108 mV), and a pulse must bring Ih of its own through the pair to cross. Referred
-* to the stage's differential input the half-window is about Ih / gm: h_mv 45.8 / 43.8 / 48.5 mV
-* (the plan's 40 +- 8, over by 0.5 mV at ff_hot), centred on the bias within 4.1 mV
-* (centre_minus_bias_mv 0.8 / 4.1 / -1.9; 20 seeds a corner: sigma 4.8 to 5.2 mV, h sigma 2.2).
+* gives sin Ih more; in state 0 it takes Ih from sin. So sin rests Ih (Rm + Rc) above VT in
+* state 1 and as far below it in state 0 (sin0_minus_r -134 / -184 / -108 mV), and a pulse must
+* bring Ih of its own through the pair to cross. Referred to the stage's differential input the
+* half-window is about Ih / gm: h_mv 45.8 / 43.8 / 48.5 mV (the plan's 40 +- 8, over by 0.5 mV
+* at ff_hot), centred on the bias within 4.1 mV (centre_minus_bias_mv 0.8 / 4.1 / -1.9; 20 seeds
+* a corner: sigma 4.8 to 5.2 mV, h sigma 2.2).
 *
 * Cost: 128 / 76 / 201 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
 * threshold and take most of it), 0.23 mW at tt; delay from cp - cn passing 0.1 V to rxout at
@@ -82,13 +83,14 @@ XMl2 sin dl vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=
 * mirror and a larger swing at sin (the rising decision at ss_cold).
 XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * Feedback current (the Schmitt's positive feedback). Mhn, 5.7/0.5 on nbias (about 12 uA, Ih,
-* sized for the half-window), is a sink that two nfet switches steer by the output state: Ms1 (gate rxout, high in
-* state 1) takes Ih from the mirror's diode dl, so the mirror gives sin Ih more; Ms2 (gate o2,
-* high in state 0) takes Ih from sin. So sin gets +Ih in state 1 and -Ih in state 0, through the
-* same sink: the window is symmetric by construction, and the mirror's diode always carries at
-* least its side's current (a first cut that steered a sourced Ih into the diode starved it in
-* state 0 and slowed every rising decision; one that sourced 2 Ih against a sink of Ih was off
-* centre by 12 to 19 mV, docs/design-notes.md). Switches: minimum length, gates at the rails.
+* sized for the half-window), is a sink that two nfet switches steer by the output state: Ms1
+* (gate rxout, high in state 1) takes Ih from the mirror's diode dl, so the mirror gives sin Ih
+* more; Ms2 (gate o2, high in state 0) takes Ih from sin. So sin gets +Ih in state 1 and -Ih in
+* state 0, through the same sink: the window is symmetric by construction, and the mirror's
+* diode always carries at least its side's current (a first cut that steered a sourced Ih into
+* the diode starved it in state 0 and slowed every rising decision; one that sourced 2 Ih
+* against a sink of Ih was off centre by 12 to 19 mV, docs/design-notes.md). Switches: minimum
+* length, gates at the rails.
 XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 ad=1.653 as=1.653 pd=11.98 ps=11.98
 XMs1 dl rxout hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2 sin o2 hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
