@@ -6,17 +6,18 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 * The first data edge comes 500 ns after rx_en rises (the wake-up budget), then: isolated
 * rise and fall (8 bits each), 0110 and 1001, a 32-bit 1010 burst, then 40 ones (R3, R4).
 * Prints: errors, bits_checked, latency_ns (the slowest edge, din to rxout at vdd/2),
-* latency_rise_ns, latency_fall_ns (tools/linkmeas.py on the record); wake_ns: from rx_en
-* rising to the last instant before the first data edge at which the receiver is not ready.
-* Ready means all of: vcm at least 0.55 vdd (the pair's tail headroom); the decision's hold
-* released (enl high); the two coupled nodes cp and cn within 10 mV of each other; the
-* reference copy r (the decision threshold and the coupled nodes' bias) within 5 mV of its level
-* 1 ns before the first edge; and the decision input sin within 10 mV of its own level there
-* (its bias: VT less the state-0 hold). So that a slow drift cannot pass for ready, r and sin
-* must also move less than 2 mV over the last 50 ns before the first edge, and every condition
-* must hold 1 ns before it; otherwise no wake_ns is printed and its row fails.
-* Also vcm_end_v and vcm_drift_mv (vcm at the end of the wait, and its move over the last
-* 50 ns of it).
+* latency_rise_ns, latency_fall_ns (tools/linkmeas.py edges on the record); wake_ns, vcm_end_v
+* and vcm_drift_mv (tools/linkmeas.py wake on the record): from rx_en rising to the last instant
+* before the first data edge at which the receiver is not ready. Ready means all of: vcm at
+* least 0.55 vdd (the pair's tail headroom); the decision's hold released (enl high); the two
+* coupled nodes cp and cn within 10 mV of each other; the reference copy r (the decision
+* threshold and the coupled nodes' bias) within 5 mV of its level 1 ns before the first edge;
+* and the decision input sin within 10 mV of its own level there (its bias: the threshold less
+* the state-0 hold). So that a slow drift cannot pass for ready, r and sin must also move less
+* than 2 mV over the last 50 ns before the first edge, and every condition must hold 1 ns before
+* it; otherwise no wake_ns is printed and its row fails. The record writes the receiver's nodes
+* under fixed names (wvcm, wsin, wr, wcp, wcn, wenl), so its columns are the same whatever the
+* netlist calls the nodes.
 * Simulated span: t0 + 116 ui + 12 ns, 754 ns at ui = 2 ns.
 .param ui=2n
 .param met_r=1 met_c=1
@@ -56,53 +57,19 @@ Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 + v(xdut.xrx.xsch.cp) v(xdut.xrx.xsch.cn) v(xdut.xrx.xsch.enl)
 .tran 5p {tstop} 0 20p
 
-* wake_ns: taken in the control block below, from vectors (a settled node never leaves its
-* band, so "the last time it was out of band" is found with vecmax, which cannot fail).
-.csparam t0c={t0}
-.csparam vddc={vdd}
-
 .control
 * batch mode runs the netlist's analyses again after this block unless it quits
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata link_edges.txt v(vdd) v(din) v(rx_en) v(rxout)
-let vh = vddc/2
-meas tran t_en_x when v(rx_en)=$&vh rise=1
-let ta = t0c - 1n
-let tb = t0c - 51n
-meas tran vcm_end find v(xdut.xrx.vcm) at=$&ta
-meas tran vcm_end50 find v(xdut.xrx.vcm) at=$&tb
-let vcm_drift_mv = (vcm_end - vcm_end50)*1e3
-let vcm_end_v = vcm_end
-echo "vcm_end_v = $&vcm_end_v"
-echo "vcm_drift_mv = $&vcm_drift_mv"
-let before = time lt t0c
-let lastns = (time gt ta) * before
-meas tran r_end find v(xdut.xrx.xsch.r) at=$&ta
-meas tran r_end50 find v(xdut.xrx.xsch.r) at=$&tb
-meas tran s_end find v(xdut.xrx.xsch.sin) at=$&ta
-meas tran s_end50 find v(xdut.xrx.xsch.sin) at=$&tb
-let drift_bad = (abs(r_end - r_end50) gt 0.002) + (abs(s_end - s_end50) gt 0.002)
-let vcm_low = v(xdut.xrx.vcm) lt 0.55*vddc
-let held = v(xdut.xrx.xsch.enl) lt vh
-let cpcn_out = abs(v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)) gt 0.01
-let r_out = abs(v(xdut.xrx.xsch.r) - r_end) gt 0.005
-let s_out = abs(v(xdut.xrx.xsch.sin) - s_end) gt 0.01
-let notready = (vcm_low + held + cpcn_out + r_out + s_out) gt 0
-let t_rdy = vecmax(time*notready*before)
-let end_bad = vecmax(notready*lastns)
-if end_bad gt 0
-  echo "wake: the receiver is not ready at the first data edge (no wake_ns)"
-else
-  if drift_bad gt 0
-    echo "wake: r or sin still drifting over the last 50 ns before the first edge (no wake_ns)"
-  else
-    let wake_ns = (t_rdy - t_en_x)*1e9
-    echo "wake_ns = $&wake_ns"
-  end
-end
+let wvcm = v(xdut.xrx.vcm)
+let wsin = v(xdut.xrx.xsch.sin)
+let wr = v(xdut.xrx.xsch.r)
+let wcp = v(xdut.xrx.xsch.cp)
+let wcn = v(xdut.xrx.xsch.cn)
+let wenl = v(xdut.xrx.xsch.enl)
+wrdata link_edges.txt v(vdd) v(din) v(rx_en) v(rxout) wvcm wsin wr wcp wcn wenl
 quit
 .endc
 .end

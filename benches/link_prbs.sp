@@ -16,19 +16,16 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 * bits, ibias and itau included); vcm_static_v, vcm_burst_v, vcm_step20_mv; tail_vds_min_mv
 * (the amplifier tail's lowest drain voltage in the burst; its Vds - Vdsat is read in the
 * schematic block bench amp_dc, since a device parameter has no name in an extracted core);
-* hold_margin_mv (D1, D2): at each din edge (its vdd/2 crossing at the core's pin, before the
-* pulse it launches reaches the decision, at least 0.4 ns later at every corner), the decision
-* input sin's distance to the threshold of the opposite state, read from this sample's
-* reference copy r (the inverter's threshold VT): r - sin while 0 is held (before a rising
-* edge), sin - r while 1 is held (before a falling edge), so positive holds; the least over the
-* 64 edges, and hold_margin_0_mv / hold_margin_1_mv for each held state; gap_in_mv, at the same
-* instants, the decision's differential input cp - cn signed toward the held state, least over
-* the edges (negative: the undershoot and droop after the pulses push against the held state). The hold's release
-* (D3): release_cpcn_mv, the largest |cp - cn| (the decision's differential input) in the 50 ns
-* after enl rises; release_sin_mv, the largest move of sin - r in those 50 ns away from where it
-* stands 1 ns before data; release_settle_ns, from enl's rise to the last instant at which
-* sin - r is more than 5 mV from that level (0 or less: never); cpcn_data_mv, cp - cn 1 ns before
-* the first data edge.
+* hold_margin_mv, hold_margin_0_mv, hold_margin_1_mv, gap_in_mv and the release figures
+* (release_cpcn_mv, release_sin_mv, release_settle_ns, cpcn_data_mv) come from
+* tools/linkmeas.py hold on the record (D1, D2, D3): at each din edge (its vdd/2 crossing at the
+* core's pin, before the pulse it launches reaches the decision, at least 0.4 ns later at every
+* corner) the decision input sin's distance to the threshold of the opposite state, read from
+* this sample's reference copy r, signed so that positive holds, least over the 64 edges; the
+* decision's differential input cp - cn at the same instants; and the hold's release (its 50 ns
+* window ends 1 ns before data at the latest).
+* The record writes the decision's nodes under fixed names (hsin, hr, hcp, hcn, henl), so its
+* columns are the same whatever the netlist calls the nodes.
 .param ui=2n
 .param met_r=1 met_c=1
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
@@ -76,89 +73,18 @@ Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 .meas tran tail_vds_min min v(xdut.xrx.xamp.tail) from={t0} to={t0+127*ui}
 .meas tran tail_vds_min_mv param='tail_vds_min*1e3'
 
-.csparam vhc={vdd/2}
-.csparam t0c={t0}
-
 .control
 * batch mode runs the netlist's analyses again after this block unless it quits
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata link_prbs.txt v(vdd) v(din) v(rx_en) v(rxout)
-* hold_margin_mv: the din edges are counted first (din starts low, so rises and falls
-* alternate from a rise), so no measure runs past the last; none counted prints no figure.
-let dh = v(din) gt vhc
-let n = length(dh)
-let ntr = floor(mean(abs(dh[1,n-1] - dh[0,n-2])) * (n - 1) + 0.5)
-let nrise = floor((ntr + 1) / 2)
-let nfall = floor(ntr / 2)
-let cdv = v(xdut.xrx.xsch.cp) - v(xdut.xrx.xsch.cn)
-let hm0 = 10
-let hm1 = 10
-let dr = 10
-let k = 1
-while k le nrise
-  meas tran te when v(din)=$&vhc rise=$&k
-  meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
-  meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
-  meas tran d_at find cdv at=$&te
-  let m = r_at - s_at
-  if m lt hm0
-    let hm0 = m
-  end
-  if -d_at lt dr
-    let dr = -d_at
-  end
-  let k = k + 1
-end
-let k = 1
-while k le nfall
-  meas tran te when v(din)=$&vhc fall=$&k
-  meas tran s_at find v(xdut.xrx.xsch.sin) at=$&te
-  meas tran r_at find v(xdut.xrx.xsch.r) at=$&te
-  meas tran d_at find cdv at=$&te
-  let m = s_at - r_at
-  if m lt hm1
-    let hm1 = m
-  end
-  if d_at lt dr
-    let dr = d_at
-  end
-  let k = k + 1
-end
-echo "hold_edges = $&ntr"
-* The release: enl's first rise after the preset (it is counted first, so a missing release
-* prints no release figures).
-let eh = v(xdut.xrx.xsch.enl) gt vhc
-let nrel = floor(mean(abs(eh[1,n-1] - eh[0,n-2])) * (n - 1) + 0.5)
-if nrel gt 0
-  meas tran t_rel when v(xdut.xrx.xsch.enl)=$&vhc rise=1
-  let tpre = t0c - 1n
-  let srv = v(xdut.xrx.xsch.sin) - v(xdut.xrx.xsch.r)
-  meas tran sr_pre find srv at=$&tpre
-  meas tran cpcn_pre find cdv at=$&tpre
-  let wrel = (time gt t_rel) * (time lt t_rel + 50n)
-  let release_cpcn_mv = vecmax(abs(cdv) * wrel) * 1000
-  let release_sin_mv = vecmax(abs(srv - sr_pre) * wrel) * 1000
-  let cpcn_data_mv = cpcn_pre * 1000
-  echo "release_cpcn_mv = $&release_cpcn_mv"
-  echo "release_sin_mv = $&release_sin_mv"
-  echo "cpcn_data_mv = $&cpcn_data_mv"
-  let bad = (abs(srv - sr_pre) gt 0.005) * (time gt t_rel) * (time lt tpre)
-  let release_settle_ns = (vecmax(time * bad) - t_rel) * 1e9
-  echo "release_settle_ns = $&release_settle_ns"
-end
-if nrise gt 0 & nfall gt 0
-  let hold_margin_0_mv = hm0 * 1000
-  let hold_margin_1_mv = hm1 * 1000
-  let hold_margin_mv = min(hm0, hm1) * 1000
-  echo "hold_margin_0_mv = $&hold_margin_0_mv"
-  echo "hold_margin_1_mv = $&hold_margin_1_mv"
-  echo "hold_margin_mv = $&hold_margin_mv"
-  let gap_in_mv = dr * 1000
-  echo "gap_in_mv = $&gap_in_mv"
-end
+let hsin = v(xdut.xrx.xsch.sin)
+let hr = v(xdut.xrx.xsch.r)
+let hcp = v(xdut.xrx.xsch.cp)
+let hcn = v(xdut.xrx.xsch.cn)
+let henl = v(xdut.xrx.xsch.enl)
+wrdata link_prbs.txt v(vdd) v(din) v(rx_en) v(rxout) hsin hr hcp hcn henl
 quit
 .endc
 .end

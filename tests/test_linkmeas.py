@@ -612,3 +612,209 @@ def test_checker_prbs_is_the_typed_recurrence():
     while len(p9) < 511:
         p9.append(p9[-9] ^ p9[-5])
     assert linkmeas.prbs("prbs9") == p9
+
+
+# hold ------------------------------------------------------------------------------------
+# A short NRZ pattern; before each din edge the decision input sits a known distance from its
+# threshold (r at 0.9 V), and the differential input at a known value, each set 0.5 ns after
+# the previous edge. Positive margins hold: below r before a rising edge, above it before a
+# falling one.
+
+HB = [1, 1, 0, 1, 0, 0, 1, 0]          # edges: rise 0, fall 2, rise 3, fall 4, rise 6, fall 7
+R_LEVEL = 0.9
+
+
+def hold_edges(bits=HB):
+    level, out = 0, []
+    for k, b in enumerate(bits):
+        if b != level:
+            out.append((T0 + k * UI, 1 if b else -1))
+            level = b
+    return out
+
+
+def held_steps(values, edges, base):
+    """Corners: values[j] (V) from 0.5 ns after edge j-1 (from 0 for j = 0) to edge j."""
+    pts = [(0.0, base + values[0])]
+    for j in range(1, len(values)):
+        tj = edges[j - 1][0] + 0.5 * NS
+        pts += [(tj, base + values[j - 1]), (tj + 0.1 * NS, base + values[j])]
+    return pts
+
+
+def hold_wave(tmp_path, margins_mv, gaps_mv, bits=HB, enl=None, extra=None, name="h.dat"):
+    edges = hold_edges(bits)
+    assert len(margins_mv) == len(gaps_mv) == len(edges)
+    # in - ref = -margin before a rising edge (0 held), +margin before a falling one (1 held);
+    # pos - neg likewise signed toward the held state.
+    sin = [(-m if d > 0 else m) * 1e-3 for m, (_, d) in zip(margins_mv, edges)]
+    cd = [(-g if d > 0 else g) * 1e-3 for g, (_, d) in zip(gaps_mv, edges)]
+    sig = {"v(vdd)": [(0, VDD)], "v(din)": nrz(bits), "v(rx_en)": EN,
+           "hsin": held_steps(sin, edges, R_LEVEL), "hr": [(0, R_LEVEL)],
+           "hcp": held_steps([x / 2 for x in cd], edges, 0.8),
+           "hcn": held_steps([-x / 2 for x in cd], edges, 0.8)}
+    if enl is not None:
+        sig["henl"] = enl
+    sig.update(extra or {})
+    return write_wave(tmp_path / name, T0 + len(bits) * UI + 4 * NS, sig)
+
+
+HOLD = ["--in", "hsin", "--ref", "hr", "--pos", "hcp", "--neg", "hcn"]
+
+
+def test_hold_known_answer(tmp_path):
+    # rises carry 80, 30, 70 mV; falls 50, 60, 45 mV; the input's gap values 8, -5, 3, 2, 4, 6.
+    f = hold_wave(tmp_path, [80, 50, 30, 60, 70, 45], [8, -5, 3, 2, 4, 6])
+    fig = ok("hold", "--file", f, *HOLD)
+    assert fig["hold_edges"] == 6
+    assert fig["hold_margin_0_mv"] == pytest.approx(30, abs=1e-3)
+    assert fig["hold_margin_1_mv"] == pytest.approx(45, abs=1e-3)
+    assert fig["hold_margin_mv"] == pytest.approx(30, abs=1e-3)
+    assert fig["gap_in_mv"] == pytest.approx(-5, abs=1e-3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_hold_least_picked_in_both_orders(tmp_path, first):
+    m = [90, 90, 90, 90, 90, 90]
+    m[0 if first else 4] = 12            # a rising edge, first or late
+    m[1 if first else 5] = 17            # a falling edge, first or last
+    fig = ok("hold", "--file", hold_wave(tmp_path, m, [1] * 6), *HOLD)
+    assert (fig["hold_margin_0_mv"], fig["hold_margin_1_mv"]) == (pytest.approx(12, abs=1e-3),
+                                                                  pytest.approx(17, abs=1e-3))
+    assert fig["hold_margin_mv"] == pytest.approx(12, abs=1e-3)
+
+
+def test_hold_states_are_not_swapped(tmp_path):
+    # 0 held with 100 mV everywhere, 1 held with 10 mV: swapping the edge directions would print
+    # 10 and 100.
+    fig = ok("hold", "--file", hold_wave(tmp_path, [100, 10] * 3, [0] * 6), *HOLD)
+    assert fig["hold_margin_0_mv"] == pytest.approx(100, abs=1e-3)
+    assert fig["hold_margin_1_mv"] == pytest.approx(10, abs=1e-3)
+
+
+def test_hold_input_on_the_wrong_side_is_negative(tmp_path):
+    # Before the second falling edge the input sits 20 mV below the threshold while 1 is held.
+    fig = ok("hold", "--file", hold_wave(tmp_path, [50, 50, 50, -20, 50, 50], [0] * 6), *HOLD)
+    assert fig["hold_margin_1_mv"] == pytest.approx(-20, abs=1e-3)
+    assert fig["hold_margin_mv"] == pytest.approx(-20, abs=1e-3)
+
+
+def test_hold_needs_both_directions(tmp_path):
+    bits = [0, 0, 1, 1, 1, 1, 1, 1]      # one rising edge only
+    f = hold_wave(tmp_path, [40], [0], bits=bits)
+    fails("hold", "--file", f, *HOLD, says="needs a rising and a falling edge")
+
+
+@pytest.mark.parametrize("col", ["--in", "--ref", "--pos", "--neg", "--din", "--en"])
+def test_hold_missing_column_fails(tmp_path, col):
+    f = hold_wave(tmp_path, [50] * 6, [0] * 6)
+    args = HOLD + ["--din", "v(din)", "--en", "v(rx_en)"]
+    args[args.index(col) + 1] = "nowhere"
+    fails("hold", "--file", f, *args, says="no column nowhere")
+
+
+def test_hold_release_figures(tmp_path):
+    # enl rises at 15 ns (after the enable at 10 ns); for 3 ns after it the decision input sits
+    # 12 mV above its level 1 ns before the first din edge, and cp - cn blips by 0.8 mV; 1 ns
+    # before that edge cp - cn is 0.3 mV, set by the first gap value.
+    t_rel = 15 * NS
+    edges = hold_edges()
+    base = R_LEVEL - 0.050                   # the first edge rises: 50 mV below r
+    sin = [(0, base), (t_rel, base), (t_rel + 0.01 * NS, base + 0.012),
+           (t_rel + 3 * NS, base + 0.012), (t_rel + 3.01 * NS, base)]
+    sin += held_steps([-0.050, 0.050, -0.050, 0.050, -0.050, 0.050], edges, R_LEVEL)[1:]
+    cp = [(0, 0.8 - 0.00015), (t_rel + 1 * NS, 0.8 - 0.00015), (t_rel + 1.1 * NS, 0.8 + 0.00095),
+          (t_rel + 1.2 * NS, 0.8 - 0.00015)]       # cn sits at 0.8 + 0.15 mV: blip of +0.8 mV
+    f = hold_wave(tmp_path, [50] * 6, [0] * 6, enl=[(0, 0), (t_rel, 0), (t_rel + 0.1 * NS, VDD)],
+                  extra={"hsin": sin, "hcp": cp, "hcn": [(0, 0.8 + 0.00015)]})
+    fig = ok("hold", "--file", f, *HOLD, "--enl", "henl")
+    assert fig["release_sin_mv"] == pytest.approx(12, abs=0.01)
+    assert fig["release_settle_ns"] == pytest.approx(3 - 0.05, abs=0.1)  # last sample > 5 mV
+    assert fig["release_cpcn_mv"] == pytest.approx(0.8, abs=0.05)
+    assert fig["cpcn_data_mv"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_hold_release_must_come_before_data(tmp_path):
+    late = T0 + 3 * UI                      # enl rises after the first din edge
+    f = hold_wave(tmp_path, [50] * 6, [0] * 6, enl=[(0, 0), (late, 0), (late + 0.1 * NS, VDD)])
+    fails("hold", "--file", f, *HOLD, "--enl", "henl", says="no release")
+    f = hold_wave(tmp_path, [50] * 6, [0] * 6, enl=[(0, 0)], name="never.dat")
+    fails("hold", "--file", f, *HOLD, "--enl", "henl", says="no release")
+
+
+# wake ------------------------------------------------------------------------------------
+# From a cold start: the enable rises at 10 ns, the first din edge comes at 300 ns; each
+# readiness condition turns true at a time of the test's choosing.
+
+W_EN = [(0, 0), (10 * NS, 0), (10.1 * NS, VDD)]
+W_T0 = 300 * NS
+WAKE = ["--in", "wsin", "--ref", "wr", "--pos", "wcp", "--neg", "wcn", "--vcm", "wvcm",
+        "--enl", "wenl"]
+
+
+def step_at(t, before, after, tr=0.1 * NS):
+    return [(0, before), (t, before), (t + tr, after)]
+
+
+def wake_wave(tmp_path, vcm_t=100 * NS, enl_t=110 * NS, cp_t=60 * NS, r_t=40 * NS, sin_t=50 * NS,
+              vcm_end=0.6 * VDD, r_drift=0.0, name="k.dat"):
+    sig = {"v(vdd)": [(0, VDD)], "v(din)": nrz([1, 0, 1, 1], t0=W_T0), "v(rx_en)": W_EN,
+           # vcm climbs from 0 to 0.55 vdd at vcm_t, then on to its end level 60 ns later
+           "wvcm": [(0, 0), (10 * NS, 0), (vcm_t, 0.55 * VDD), (vcm_t + 60 * NS, vcm_end)],
+           "wenl": step_at(enl_t, 0, VDD),
+           # cp - cn is 30 mV until cp_t; r and sin come down from vdd to their levels
+           "wcp": step_at(cp_t, 0.815, 0.8), "wcn": [(0, 0.785), (cp_t, 0.785), (cp_t + 0.1 * NS, 0.8)],
+           "wr": step_at(r_t, VDD, 0.9) + [(W_T0 - 60 * NS, 0.9), (W_T0, 0.9 + r_drift)],
+           "wsin": step_at(sin_t, VDD, 0.75)}
+    return write_wave(tmp_path / name, W_T0 + 4 * UI + 4 * NS, sig)
+
+
+@pytest.mark.parametrize("last,when", [("vcm_t", 230), ("enl_t", 200), ("cp_t", 180),
+                                        ("r_t", 170), ("sin_t", 210)])
+def test_wake_each_condition_can_be_the_last(tmp_path, last, when):
+    kw = {last: when * NS}
+    fig = ok("wake", "--file", wake_wave(tmp_path, **kw), *WAKE)
+    # ready at the end of the last condition's 0.1 ns step (vcm: where its ramp crosses)
+    want = when - 10.05 + (0 if last == "vcm_t" else 0.1)
+    assert fig["wake_ns"] == pytest.approx(want, abs=0.1)
+    assert fig["vcm_end_v"] == pytest.approx(0.6 * VDD, abs=1e-6)
+
+
+def test_wake_in_ns_not_seconds(tmp_path):
+    fig = ok("wake", "--file", wake_wave(tmp_path), *WAKE)
+    assert fig["wake_ns"] == pytest.approx(110 - 10.05 + 0.1, abs=0.1)   # enl is last
+
+
+def test_wake_not_ready_prints_no_wake(tmp_path):
+    # vcm stops at 0.5 vdd: never ready. The run's other figures stand; wake_ns is absent.
+    code, fig, err = run("wake", "--file", wake_wave(tmp_path, vcm_end=0.5 * VDD, vcm_t=500 * NS),
+                         *WAKE)
+    assert code == 0 and "wake_ns" not in fig and "not ready" in err
+
+
+def test_wake_drift_prints_no_wake(tmp_path):
+    code, fig, err = run("wake", "--file", wake_wave(tmp_path, r_drift=0.004), *WAKE)
+    assert code == 0 and "wake_ns" not in fig and "still moves" in err
+
+
+def test_wake_needs_a_data_edge(tmp_path):
+    f = write_wave(tmp_path / "n.dat", 400 * NS,
+                   {"v(vdd)": [(0, VDD)], "v(din)": [(0, 0)], "v(rx_en)": W_EN, "wvcm": [(0, 1)],
+                    "wenl": [(0, VDD)], "wcp": [(0, 0.8)], "wcn": [(0, 0.8)], "wr": [(0, 0.9)],
+                    "wsin": [(0, 0.8)]})
+    fails("wake", "--file", f, *WAKE, says="no edge after the enable")
+
+
+@pytest.mark.parametrize("col", ["--vcm", "--enl", "--in", "--ref"])
+def test_wake_missing_column_fails(tmp_path, col):
+    args = list(WAKE)
+    args[args.index(col) + 1] = "nowhere"
+    fails("wake", "--file", wake_wave(tmp_path), *args, says="no column nowhere")
+
+
+@pytest.mark.parametrize("case,says", [("garbled_number.dat", "not a number"),
+                                       ("no_header.dat", "no line of vector names"),
+                                       ("empty.dat", "empty")])
+@pytest.mark.parametrize("mode,args", [("hold", HOLD), ("wake", WAKE)])
+def test_hold_and_wake_garbled_files_fail(case, says, mode, args):
+    fails(mode, "--file", CASES / case, *args, says=says)

@@ -6,6 +6,10 @@
     python3 tools/linkmeas.py edges  --file F [--din --en --out --max-delay-ns 4] [--pattern edges]
     python3 tools/linkmeas.py pulses --file F --stim COL --out COL --name NAME [--gap-check]
                                      [--ui-ns 2]
+    python3 tools/linkmeas.py hold   --file F --in COL --ref COL --pos COL --neg COL
+                                     [--din v(din) --en v(rx_en)] [--enl COL]
+    python3 tools/linkmeas.py wake   --file F --in COL --ref COL --pos COL --neg COL --vcm COL
+                                     --enl COL [--din v(din) --en v(rx_en)]
 
 The wave file is what ngspice writes with `set wr_singlescale`, `set wr_vecnames` and
 `wrdata FILE vec ...`: a line of vector names starting with `time`, then rows of numbers.
@@ -33,6 +37,29 @@ peak. rxout must be high after a + pulse and low after a - pulse just before the
 Prints NAME (pulses wrong), NAME_checked, and NAME_delay_max_ns / NAME_delay_min_ns (half-max
 start of a pulse to its rxout edge) when every pulse has one rxout edge of its sign.
 --gap-check also requires the stimulus to be okadrop_pat_pulses (count, signs, gaps).
+
+hold: the decision's hold before each data edge. At each din crossing after the enable (before the
+pulse that edge launches reaches the decision), the decision input (--in) against its threshold
+(--ref), signed by the state the receiver holds there, so that positive holds: ref - in before a
+rising din edge (0 is held), in - ref before a falling one (1 is held). Prints hold_edges,
+hold_margin_0_mv and hold_margin_1_mv (least in each held state), hold_margin_mv (the lesser),
+and gap_in_mv: at the same instants the decision's differential input --pos minus --neg, signed
+toward the held state, least over the edges. With --enl (the decision's hold-release signal):
+release_cpcn_mv, the largest |pos - neg| in the 50 ns after enl's first rise past the enable
+(ending 1 ns before the first din edge at the latest); release_sin_mv, the largest move of
+in - ref in that window away from its value 1 ns before the first din edge; release_settle_ns, from enl's rise to the last instant before that at which
+in - ref is more than 5 mV from that value (0: never); cpcn_data_mv, pos - neg 1 ns before the
+first din edge. Fails without a rising and a falling din edge after the enable, or with enl not
+rising before the first din edge.
+wake: the receiver's start-up from a cold start. From the enable's first rise to the last instant
+before the first din edge at which the receiver is not ready, in ns (wake_ns). Ready is all of:
+--vcm at least 0.55 of the supply; --enl high (the hold released); |pos - neg| at most 10 mV;
+--ref within 5 mV and --in within 10 mV of their values 1 ns before the first din edge. No
+wake_ns is printed when a condition still fails 1 ns before that edge or when ref or in moves
+more than 2 mV over the last 50 ns before it (still drifting). Also prints
+vcm_end_v and vcm_drift_mv (vcm 1 ns before the edge, and its move over the 50 ns before that).
+A receiver not ready, or still drifting, prints no wake_ns (and says why on stderr) and exits 0,
+so the run's other figures stand and the wake row fails.
 
 Figures are printed as `name = number`. Any missing, garbled or too short input ends the
 run with a message on stderr and a non-zero exit, and no figure that was not measured is
@@ -482,6 +509,126 @@ def cmd_pulses(args):
     return 0
 
 
+# hold and wake -----------------------------------------------------------------------------
+
+def sample(t, v, tc):
+    """v at time tc on the straight line between samples."""
+    if tc < t[0] - EPS_S or tc > t[-1] + EPS_S:
+        raise MeasError("sampled at %.4f ns, outside the record" % (tc * 1e9))
+    i = bisect.bisect_right(t, tc)
+    if i <= 0:
+        return v[0]
+    if i >= len(t):
+        return v[-1]
+    ta, tb = t[i - 1], t[i]
+    return v[i - 1] + (v[i] - v[i - 1]) * (tc - ta) / (tb - ta) if tb > ta else v[i]
+
+
+def _enable_and_edges(wave, args):
+    thr = thresholds(wave, args)
+    en = Logic(wave.t, wave.column(args.en), thr, args.en)
+    rises = [tc for tc, d in zip(en.times, en.dirs) if d > 0]
+    if not rises:
+        raise MeasError("%s has no rising edge (no enable)" % args.en)
+    din = Logic(wave.t, wave.column(args.din), thr, args.din)
+    return thr, rises[0], din.edges_after(rises[0])
+
+
+def _rise_after(wave, col, thr, t0, name):
+    """The first rising crossing of col after t0, or None."""
+    lg = Logic(wave.t, col, thr, name)
+    return next((tc for tc, d in lg.edges_after(t0) if d > 0), None)
+
+
+def cmd_hold(args):
+    wave = Wave(resolve(args.file))
+    t = wave.t
+    thr, t_en, dedges = _enable_and_edges(wave, args)
+    vin, vref = wave.column(args.inp), wave.column(args.ref)
+    vpos, vneg = wave.column(args.pos), wave.column(args.neg)
+    if not any(d > 0 for _, d in dedges) or not any(d < 0 for _, d in dedges):
+        raise MeasError("%s needs a rising and a falling edge after the enable (it has %d edges)"
+                        % (args.din, len(dedges)))
+    m0 = m1 = gap = math.inf
+    for tc, d in dedges:
+        diff = sample(t, vin, tc) - sample(t, vref, tc)
+        cd = sample(t, vpos, tc) - sample(t, vneg, tc)
+        if d > 0:                       # din rises: 0 is held until the pulse arrives
+            m0 = min(m0, -diff)
+            gap = min(gap, -cd)
+        else:                           # din falls: 1 is held
+            m1 = min(m1, diff)
+            gap = min(gap, cd)
+    lines = [fmt("hold_edges", len(dedges)), fmt("hold_margin_0_mv", m0 * 1e3),
+             fmt("hold_margin_1_mv", m1 * 1e3), fmt("hold_margin_mv", min(m0, m1) * 1e3),
+             fmt("gap_in_mv", gap * 1e3)]
+    if args.enl:
+        venl = wave.column(args.enl)
+        t_first = dedges[0][0]
+        t_rel = _rise_after(wave, venl, thr, t_en, args.enl)
+        if t_rel is None or t_rel >= t_first:
+            raise MeasError("%s does not rise between the enable and the first din edge (no "
+                            "release)" % args.enl)
+        t_pre = t_first - 1e-9
+        sr_pre = sample(t, vin, t_pre) - sample(t, vref, t_pre)
+        cd_pre = sample(t, vpos, t_pre) - sample(t, vneg, t_pre)
+        # The 50 ns after the release, and never into the data.
+        win = [i for i, tt in enumerate(t) if t_rel <= tt <= min(t_rel + 50e-9, t_pre)]
+        dev = [abs(vin[i] - vref[i] - sr_pre) for i in win]
+        cdw = [abs(vpos[i] - vneg[i]) for i in win]
+        out = [t[i] for i, tt in enumerate(t)
+               if t_rel <= tt < t_pre and abs(vin[i] - vref[i] - sr_pre) > 5e-3]
+        lines += [fmt("release_cpcn_mv", max(cdw) * 1e3), fmt("release_sin_mv", max(dev) * 1e3),
+                  fmt("release_settle_ns", (max(out) - t_rel) * 1e9 if out else 0.0),
+                  fmt("cpcn_data_mv", cd_pre * 1e3)]
+    print("\n".join(lines))
+    return 0
+
+
+def cmd_wake(args):
+    wave = Wave(resolve(args.file))
+    t = wave.t
+    thr, t_en, dedges = _enable_and_edges(wave, args)
+    if not dedges:
+        raise MeasError("%s has no edge after the enable: no first data edge" % args.din)
+    t_first = dedges[0][0]
+    t_end, t_50 = t_first - 1e-9, t_first - 51e-9
+    if t_50 <= t_en:
+        raise MeasError("the first din edge comes %.1f ns after the enable; wake needs at least "
+                        "51 ns of record before it" % ((t_first - t_en) * 1e9))
+    vin, vref = wave.column(args.inp), wave.column(args.ref)
+    vpos, vneg = wave.column(args.pos), wave.column(args.neg)
+    vcm, venl = wave.column(args.vcm), wave.column(args.enl)
+    supply = [2 * x for x in thr]
+    r_end, s_end = sample(t, vref, t_end), sample(t, vin, t_end)
+    drift_r = abs(r_end - sample(t, vref, t_50))
+    drift_s = abs(s_end - sample(t, vin, t_50))
+    vcm_end = sample(t, vcm, t_end)
+    lines = [fmt("vcm_end_v", vcm_end), fmt("vcm_drift_mv", (vcm_end - sample(t, vcm, t_50)) * 1e3)]
+
+    def not_ready(i):
+        return (vcm[i] < 0.55 * supply[i] or venl[i] < thr[i] or abs(vpos[i] - vneg[i]) > 10e-3
+                or abs(vref[i] - r_end) > 5e-3 or abs(vin[i] - s_end) > 10e-3)
+
+    bad = [t[i] for i in range(len(t)) if t[i] < t_first and not_ready(i)]
+    end_bad = [tt for tt in bad if tt > t_end]
+    print("\n".join(lines))
+    # A receiver that is not ready is a measured outcome, not a broken record: no wake_ns is
+    # printed (its row then fails), and the other figures of the run stand.
+    if end_bad:
+        print("linkmeas: the receiver is not ready 1 ns before the first data edge; no wake_ns",
+              file=sys.stderr)
+        return 0
+    if drift_r > 2e-3 or drift_s > 2e-3:
+        print("linkmeas: the threshold or the decision input still moves over the last 50 ns "
+              "before the first data edge (%.2f / %.2f mV); no wake_ns"
+              % (drift_r * 1e3, drift_s * 1e3), file=sys.stderr)
+        return 0
+    t_rdy = max([tt for tt in bad if tt > t_en], default=t_en)
+    print(fmt("wake_ns", (t_rdy - t_en) * 1e9))
+    return 0
+
+
 # CLI -----------------------------------------------------------------------------------
 
 def parser():
@@ -515,13 +662,29 @@ def parser():
     s.add_argument("--name", required=True, help="figure name: prints NAME and NAME_checked")
     s.add_argument("--gap-check", action="store_true",
                    help="also check that the stimulus is okadrop_pat_pulses")
+    for mode, helptext in (("hold", "the decision's hold margin before each data edge"),
+                           ("wake", "start-up from a cold start to the receiver being ready")):
+        s = sub.add_parser(mode, help=helptext)
+        s.add_argument("--file", required=True, help="wrdata file (relative: in $SIGNOFF_DIR)")
+        s.add_argument("--vdd", type=float, help="supply in volts (default: the supply column)")
+        s.add_argument("--supply", default="v(vdd)", help="supply column (default v(vdd))")
+        s.add_argument("--din", default="v(din)")
+        s.add_argument("--en", default="v(rx_en)")
+        s.add_argument("--in", dest="inp", required=True, help="the decision input column")
+        s.add_argument("--ref", required=True, help="the decision threshold column")
+        s.add_argument("--pos", required=True, help="the decision's + differential input column")
+        s.add_argument("--neg", required=True, help="the decision's - differential input column")
+        s.add_argument("--enl", required=(mode == "wake"), help="the decision's hold-release column")
+        if mode == "wake":
+            s.add_argument("--vcm", required=True, help="the line's common-mode column")
     return p
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        return {"prbs": cmd_prbs, "edges": cmd_edges, "pulses": cmd_pulses}[args.mode](args)
+        return {"prbs": cmd_prbs, "edges": cmd_edges, "pulses": cmd_pulses, "hold": cmd_hold,
+                "wake": cmd_wake}[args.mode](args)
     except MeasError as e:
         print("linkmeas: error: %s" % e, file=sys.stderr)
         return 1

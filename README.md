@@ -106,7 +106,8 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
   bias, the core's pin wire loads, generated stimulus patterns from `tools/mkpattern.py`).
 - `crossings/`: the side configuration with the specification's crossings as corners, and the
   script behind `make crossings` (outside CI).
-- `tools/linkmeas.py`: error counting, latency and pulse decoding on the benches' records;
+- `tools/linkmeas.py`: error counting, latency, pulse decoding, the decision's hold margin and
+  the receiver's wake-up on the benches' records;
   `tools/bincheck.py`: every cell's MOSFET geometries against the kit's model bins, with
   ngspice's model checks on (signoff's runs have them off); both tested in `tests/`.
 - `signoff/`: the configuration, the locked limits copies (okadrop, and okadrop_core for the

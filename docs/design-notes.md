@@ -237,3 +237,15 @@ and a test with an enable that only falls; all 38 bugs are now caught.
 
 **Check order.** A wrong din pattern was reported as "record too short". Fix: the pattern is
 checked first, on the bits the record holds.
+
+**Hold margin and wake-up were first measured in the decks' control language, untested.** The
+hold margin (a worst-of over the edges, signed by the held state) and wake_ns (the locked
+startup row's figure) were computed in link_prbs's and link_edges's control blocks. Fix: both
+moved to tools/linkmeas.py (`hold`, `wake`) with known-answer tests (each state's least in
+both orders, states not swapped, a wrong-side input negative, each readiness condition as the
+last, drift, missing and garbled input); the decks write the probed nodes under fixed names.
+On the same run at ss_cold the figures are unchanged (wake 198.8 ns, hold 99.5 mV). A test
+found that the release window (50 ns after enl rises) ran into the data when data followed
+the release closely; it now ends 1 ns before the first data edge at the latest. Nine
+deliberate bugs applied to a copy of the two subcommands (sign, edge direction, worst-of,
+units, each readiness condition, the drift check) were all caught.
