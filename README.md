@@ -31,7 +31,8 @@ Pulsed-Current-Mode Transmission Line Interconnect" (Maekawa, Amakawa, Ito, Ishi
 
 Every figure below is from the **schematic** (all blocks as transistors with estimated wire
 loads; the layout is not drawn or extracted yet), from the run `signoff run
-signoff/okadrop.toml` of 2026-12-22 (commit 2093518) at the corners tt (1.8 V, 27 C), ss_cold
+signoff/okadrop.toml` of 2026-12-22 (commit 2093518; `.ci/run` at 67ed27b gives the same
+figures) at the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), except the eye and model rows, which wait
 for the model. Worst corner shown; docs/link-budget.md has every corner and the crossings.
 

@@ -4,7 +4,9 @@ The plan's level diagram (architecture, after "Highly Energy-Efficient On-Chip
 Pulsed-Current-Mode Transmission Line Interconnect", section 3.1) with each estimate replaced
 by a run. Every figure here is from the **schematic** (transistors with estimated wire loads;
 no layout is drawn or extracted yet), at commit 845c8df or its parent 2093518 (the same cells,
-benches and line). The runs:
+benches and line). `.ci/run` on a clean clone at commit 67ed27b (hold margin and wake-up then
+read by tools/linkmeas.py) gave every row's figure again, the hold margins within 0.001 mV. The
+runs:
 
 - **S**: `signoff run signoff/okadrop.toml` (whole sign-off, 2026-12-22): tx_tau, schmitt_dc,
   amp_dc, rx_sens (20 fixed-seed mismatch samples a corner), rx_supply, idle, link_prbs (with 10

@@ -4,7 +4,8 @@ Each finding of the plan's review (R1 to R8), of the second review (C1 to C3), o
 the first cut (D1 to D3), of the review of the revised plan (P1 to P5) and the specification's
 crossings (X), with the run that shows it handled, its figure and its status. All figures are
 from the schematic (no layout is drawn or extracted yet), at commit 845c8df or its parent
-2093518 (same cells and benches). Runs:
+2093518 (same cells and benches); `.ci/run` at commit 67ed27b gave every row's figure again, the
+hold margins within 0.001 mV. Runs:
 
 - **S**: `signoff run signoff/okadrop.toml` (whole sign-off, 2026-12-22, 6 min on 8 cores).
 - **X**: `make crossings` (2026-12-22, commit 2093518), build/crossings/summary.txt.
