@@ -34,7 +34,7 @@
 * 1.16 mA at tt, 0.90 mA at ss_cold and 1.35 mA at ff_hot, and the nominal pulse reaches the far
 * end at 117, 99 and 128 mV (tx_tau's far_mv, schematic): 10.4 dB over the receiver's 30 mV at
 * ss_cold, against the plan's 10 dB margin. Energy per edge at the nominal itau 2.74 pJ at tt,
-* 1.91 pJ of it the pulse (tx_tau); the whole link draws 1.40 mW at 500 Mb/s PRBS at tt
+* 1.91 pJ of it the pulse (tx_tau); the whole link draws 1.41 mW at 500 Mb/s PRBS at tt
 * (link_prbs, schematic).
 * Loop resistance in the held pulse state (DC runs, schematic; tt / ss_cold / ff_hot): up pfets
 * 199 / 297 / 170 Ohm, up ballast 275 / 306 / 252 Ohm, down ballast 642 / 715 / 588 Ohm, down
