@@ -740,6 +740,10 @@ def test_hold_release_must_come_before_data(tmp_path):
     fails("hold", "--file", f, *HOLD, "--enl", "henl", says="no release")
     f = hold_wave(tmp_path, [50] * 6, [0] * 6, enl=[(0, 0)], name="never.dat")
     fails("hold", "--file", f, *HOLD, "--enl", "henl", says="no release")
+    just = T0 - 0.5 * NS                    # within 1 ns of the first din edge
+    f = hold_wave(tmp_path, [50] * 6, [0] * 6, enl=[(0, 0), (just, 0), (just + 0.01 * NS, VDD)],
+                  name="just.dat")
+    fails("hold", "--file", f, *HOLD, "--enl", "henl", says="no release window")
 
 
 # wake ------------------------------------------------------------------------------------

@@ -229,6 +229,14 @@ class Logic:
         return bisect.bisect_left(self.times, b) - bisect.bisect_left(self.times, a)
 
 
+def first_rise(logic, name):
+    """The enable: the signal's first rising crossing."""
+    rises = [tc for tc, d in zip(logic.times, logic.dirs) if d > 0]
+    if not rises:
+        raise MeasError("%s has no rising edge (no enable)" % name)
+    return rises[0]
+
+
 def thresholds(wave, args):
     if args.vdd is not None:
         if args.vdd <= 0:
@@ -301,10 +309,7 @@ def link(wave, args, mode):
     if max_delay < 0 or step <= 0:
         raise MeasError("--max-delay-ns must be >= 0 and --step-ps > 0")
 
-    rises = [tc for tc, d in zip(en.times, en.dirs) if d > 0]
-    if not rises:
-        raise MeasError("%s has no rising edge (no enable)" % args.en)
-    t_en = rises[0]
+    t_en = first_rise(en, args.en)
     en_off = [tc for tc, d in en.edges_after(t_en) if d < 0]
     t_en_off = en_off[0] if en_off else math.inf
 
@@ -526,12 +531,9 @@ def sample(t, v, tc):
 
 def _enable_and_edges(wave, args):
     thr = thresholds(wave, args)
-    en = Logic(wave.t, wave.column(args.en), thr, args.en)
-    rises = [tc for tc, d in zip(en.times, en.dirs) if d > 0]
-    if not rises:
-        raise MeasError("%s has no rising edge (no enable)" % args.en)
+    t_en = first_rise(Logic(wave.t, wave.column(args.en), thr, args.en), args.en)
     din = Logic(wave.t, wave.column(args.din), thr, args.din)
-    return thr, rises[0], din.edges_after(rises[0])
+    return thr, t_en, din.edges_after(t_en)
 
 
 def _rise_after(wave, col, thr, t0, name):
@@ -574,6 +576,9 @@ def cmd_hold(args):
         cd_pre = sample(t, vpos, t_pre) - sample(t, vneg, t_pre)
         # The 50 ns after the release, and never into the data.
         win = [i for i, tt in enumerate(t) if t_rel <= tt <= min(t_rel + 50e-9, t_pre)]
+        if not win:
+            raise MeasError("%s rises within 1 ns of the first din edge: no release window"
+                            % args.enl)
         dev = [abs(vin[i] - vref[i] - sr_pre) for i in win]
         cdw = [abs(vpos[i] - vneg[i]) for i in win]
         out = [t[i] for i, tt in enumerate(t)
