@@ -1,4 +1,6 @@
 okadrop link_edges: wake-up from a cold start, then isolated and dense edges
+* Harness: benches/lib/okadrop_link.spice (supplies, standard-cell drivers and load, ibias,
+* tau bias, core, line, pin loads).
 * Holds okadrop_core with okadrop_line, as link_prbs does (standard-cell drivers and load,
 * ibias following rx_en, tau bias at its nominal current).
 * Cold start: rx_en low at the operating point and vcm held at 0 V (a receiver that has
@@ -20,37 +22,15 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 * netlist calls the nodes.
 * Simulated span: t0 + 116 ui + 12 ns, 754 ns at ui = 2 ns.
 .param ui=2n
-.param met_r=1 met_c=1
-* With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
-* steps that end in "timestep too small" at the first data edge at some corners; trtol 1
-* keeps the steps short enough there, and 0.1 fF from every node to ground (far below any
-* wire load) keeps the matrix conditioned at the breakpoints. With ss devices and low res,
-* cap and metal together (a crossing, make crossings) trapezoidal integration still stopped
-* there; Gear integration runs, and moves the ss_cold figures by under 0.1%.
-.option cshunt=1e-16 trtol=1 method=gear
 .param t_en=10.1n
 .param t0={t_en+500n}
 .param tstop={t0+116*ui+12n}
-.include $ROOT/benches/lib/okadrop_bench.spice
-.include $ROOT/cells/okadrop_core.spice
-.include $ROOT/cells/okadrop_tx_top.spice
-.include $ROOT/cells/okadrop_rx_top.spice
-.include $ROOT/line/okadrop_line.spice
-.include $ROOT/benches/lib/okadrop_patterns.spice
-.include $ROOT/benches/lib/okadrop_tau_bias.spice
-.include $ROOT/benches/lib/okadrop_pins.spice
 
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vdd}
+.param itau_link={itau_nom}
+.include $ROOT/benches/lib/okadrop_link.spice
+
 Xpat dsrc 0 okadrop_pat_edges t0={t0} ui={ui} tr=100p vhi={vdd}
-Xdrv dsrc 0 0 vddd vddd din sky130_fd_sc_hd__buf_2
 Ven ensrc 0 PWL(0 0 10n 0 10.1n {vdd})
-Xendrv ensrc 0 0 vddd vddd rx_en sky130_fd_sc_hd__buf_2
-Gib vdd ibias rx_en 0 {ibias_nom/vdd}
-Xbias vcn vcp vdd 0 okadrop_tau_bias itau={itau_nom}
-Xdut din vcn vcp txp txn rxp rxn rx_en ibias rxout vdd 0 okadrop_core
-Xline txp txn rxp rxn okadrop_line
-Xload rxout 0 0 vddd vddd rxload sky130_fd_sc_hd__inv_2
 .ic v(xdut.xrx.vcm)=0
 
 .save v(vdd) v(din) v(rx_en) v(rxout) v(xdut.xrx.vcm) v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r)
