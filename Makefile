@@ -4,13 +4,15 @@
 #   make bincheck every cell's MOSFET geometries against the kit's model bins
 #   make signoff  the whole sign-off, as CI runs it (long: start it in the background)
 #   make crossings each block's shortest bench at the specification's crossings, outside CI
+#   make gds      the drawn core (build/gds/okadrop_core.gds) and its LVS schematic
+#   make layout-png docs/okadrop_core_layout.png from the GDS
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/okadrop.toml
 
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
-.PHONY: all generated check-generated link test bincheck signoff sim crossings clean
+.PHONY: all generated check-generated link test bincheck signoff sim crossings clean gds lvs-netlist layout-png
 
 all: generated
 
@@ -37,11 +39,30 @@ build:
 
 check-generated: | build
 
-link: generated
+# The drawn core: layout/okadrop_core.py draws it from the kit's layers; tools/mklvs.py writes
+# the schematic that LVS reads (cells/ less the estimated wire-load capacitors).
+GDS := build/gds/okadrop_core.gds
+LVSNET := build/lvs/okadrop_core.spice
+
+gds: $(GDS) $(LVSNET)
+
+$(GDS): layout/okadrop_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/okadrop_core.py $@
+
+lvs-netlist: $(LVSNET)
+
+$(LVSNET): tools/mklvs.py $(wildcard cells/*.spice)
+	$(PYTHON) tools/mklvs.py $@
+
+layout-png: $(GDS)
+	$(PYTHON) tools/layout_png.py $(GDS) docs/okadrop_core_layout.png
+
+link: generated gds
 	$(SIGNOFF) sim $(CONFIG) link_prbs --corner tt
 
 # BENCH=name CORNER=tt: one bench at one corner while designing.
-sim: generated
+sim: generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 test: generated
@@ -53,7 +74,7 @@ test: generated
 bincheck:
 	$(PYTHON) tools/bincheck.py --limits signoff/okadrop.limits.toml cells/*.spice
 
-signoff: generated
+signoff: generated gds
 	$(SIGNOFF) run $(CONFIG)
 
 # tx_tau, schmitt_dc, amp_dc, rx_sens, link_edges and link_prbs (nominal devices) at the
@@ -61,7 +82,7 @@ signoff: generated
 # (default 2), never stopping at a failure; build/crossings/summary.txt lists every bench x
 # corner. Not in CI.
 J ?= 2
-crossings: generated
+crossings: generated gds
 	SIGNOFF=$(SIGNOFF) J=$(J) sh crossings/run.sh
 
 clean:

@@ -299,3 +299,92 @@ def draw_rxamp(ly):
 def draw_schmitt(ly):
     """Receiver decision: okadrop_schmitt with its coupling and release-delay MIMs."""
     raise NotImplementedError
+
+
+# ---- the core ------------------------------------------------------------------------------
+def _m2v(c, x, y1, y2, w=0.3):
+    """A vertical met2 wire of width w centred on x."""
+    c.rect("m2", x - w / 2, min(y1, y2), x + w / 2, max(y1, y2))
+
+
+def _m2h(c, x1, x2, y, w=0.3):
+    c.rect("m2", min(x1, x2), y - w / 2, max(x1, x2), y + w / 2)
+
+
+def _m3v(c, x, y1, y2, w=0.3):
+    c.rect("m3", x - w / 2, min(y1, y2), x + w / 2, max(y1, y2))
+
+
+def _m3h(c, x1, x2, y, w=0.3):
+    c.rect("m3", min(x1, x2), y - w / 2, max(x1, x2), y + w / 2)
+
+
+def _via2_row(c, x1, x2, y):
+    """via2 cuts along a met2/met3 overlap row at y (both metals drawn by the caller)."""
+    n = max(1, int((x2 - x1 - 0.2) / 0.6))
+    for i in range(n):
+        x = x1 + 0.3 + i * 0.6
+        c.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def place(top, block, x, y, mirror_y=False):
+    """Insert a block at (x, y) (its lower-left corner in the core) and return its ports in
+    core coordinates. mirror_y flips it about its horizontal mid-line."""
+    if mirror_y:
+        trans = db.DCplxTrans(1.0, 0.0, True, db.DVector(x, y + block.h))
+        ports = {n: [(x + px, y + block.h - py) for px, py in pts]
+                 for n, pts in block.ports.items()}
+    else:
+        trans = db.DCplxTrans(db.DVector(x, y))
+        ports = {n: [(x + px, y + py) for px, py in pts] for n, pts in block.ports.items()}
+    top.cell.insert(db.DCellInstArray(block.c.cell.cell_index(), trans))
+    return ports
+
+
+def _hop(c, x, y1, y2):
+    """A met2 net crossing a met2 strap on met3: vias to met3 at y1 and y2, met3 between."""
+    c.via_m2_m3(x, y1)
+    c.via_m2_m3(x, y2)
+    _m3v(c, x, y1, y2, 0.33)
+
+
+def draw_core(ly):
+    """okadrop_core: the transmitter column on the left, the receiver column on the right
+    (decision below, amplifier and termination above it, mirrored so that their vdd sides
+    face one strap), met2 supply straps across the core, the vcm MIM over the receiver front
+    and the free corner above the transmitter."""
+    top = Canvas(ly, "okadrop_core")
+    tx, sch, amp = draw_tx(ly), draw_schmitt(ly), draw_rxamp(ly)
+    pin_ch = 3.0            # left pin channel: the transmitter's ports run out to x = 0
+    ys = 5.0                # bottom of the lower blocks: vss strap at y 1 to 4 below them
+    gap = 4.0               # between the columns: the met3 tie of the two vss straps
+    x_tx = pin_ch
+    x_rx = x_tx + tx.w + gap
+    w_rx = max(sch.w, amp.w)
+    x_end = x_rx + w_rx + 4.0     # right channel: rx_en joins both receiver blocks
+    width = x_end + 3.0           # right pin channel
+    p_tx = place(top, tx, x_tx, ys)
+    p_sch = place(top, sch, x_rx, ys)
+    y_vdd = ys + max(tx.h, sch.h) + 2.0          # vdd strap y_vdd .. y_vdd + 3
+    y_amp = y_vdd + 3.0 + 3.0                    # the amplifier's vdd side
+    p_amp = place(top, amp, x_rx, y_amp, mirror_y=True)
+    y_vss2 = y_amp + amp.h + 1.0                 # upper vss strap y_vss2 .. + 3
+    height = y_vss2 + 4.0
+    # supply straps (met2, 3 um)
+    top.rect("m2", 0.5, 1.0, width - 0.5, 4.0)
+    top.rect("m2", 0.5, y_vdd, width - 0.5, y_vdd + 3.0)
+    top.rect("m2", 0.5, y_vss2, width - 0.5, y_vss2 + 3.0)
+    for ports, vss_to, vdd_to in ((p_tx, 4.0, y_vdd), (p_sch, 4.0, y_vdd),
+                                  (p_amp, y_vss2, y_vdd + 3.0)):
+        for x, y in ports.get("vss", []):
+            _m2v(top, x, y, vss_to, 1.0)
+        for x, y in ports.get("vdd", []):
+            _m2v(top, x, y, vdd_to, 1.0)
+    # the two vss straps joined on met3 between the columns and at the right edge
+    for xm in (x_tx + tx.w + gap / 2, width - 1.5):
+        _m3v(top, xm, 1.0, y_vss2 + 3.0, 1.2)
+        for yv in (2.5, y_vss2 + 1.5):
+            top.rect("m3", xm - 0.6, yv - 1.0, xm + 0.6, yv + 1.0)
+            for k in (-0.6, 0.0, 0.6):
+                top.rect("via2", xm - 0.1, yv + k - 0.1, xm + 0.1, yv + k + 0.1)
+    return top, {"tx": p_tx, "sch": p_sch, "amp": p_amp}, (width, height)
