@@ -291,9 +291,420 @@ def draw_tx(ly):
     raise NotImplementedError
 
 
+# ---- receiver front: okadrop_term + okadrop_rxamp ------------------------------------------
+# The input pair's finger order, left to right, one letter a finger: A is XM1 (gate rxp, drain
+# aon), B is XM2 (gate rxn, drain aop). Two neighbouring fingers share a drain strip, so the
+# order goes by pairs; the pairs run ABBAABBA, a common centroid (both devices' drain strips
+# centre on the array's middle strip). Each finger's gate contact and its drain strip's stub
+# are drawn from its own letter, so one wrong letter wires that finger to the other device.
+_RXAMP_PAIR_ORDER = "AABBBBAAAABBBBAA"
+_RXAMP_PAIR_NETS = {"A": ("rxp", "aon"), "B": ("rxn", "aop")}  # gate, drain
+
+
+def _rxamp_vias(c, x1, y1, x2, y2):
+    """met1 and met2 over a box joined by as many vias as fit."""
+    c.rect("m1", x1, y1, x2, y2)
+    c.rect("m2", x1, y1, x2, y2)
+    c.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.085)
+
+
+def _rxamp_ptap_v(c, x1, y1, x2, y2):
+    """A vertical substrate tap strip (to vss) with li and a met1 strip over it."""
+    c.rect("tap", x1, y1, x2, y2)
+    c.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    c.cuts("licon", x1, y1, x2, y2, 0.17, 0.17, 0.12)
+    c.rect("li", x1 + 0.04, y1, x2 - 0.04, y2)
+    c.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19, 0.12)
+    c.rect("m1", x1, y1, x2, y2)
+
+
+def _rxamp_pair(c, x0, y0, order, wf, l, ygate, yline):
+    """The input pair as one diffusion of len(order) fingers of wf x l (nfet_01v8_lvt).
+
+    Even strips are the common source (tail), odd strips drains; fingers 2j and 2j+1 share
+    drain strip 2j+1. Gate contacts are poly heads below the diffusion with li stubs down to
+    the met1 gate lines ygate[net]; source and drain strips rise on met1 stubs to the met2
+    lines yline[net] (tail, aon, aop). Poly-only dummy fingers, two a side, at the array
+    pitch. Returns the strips' x, the fingers' centres, each drain net's strips and each gate
+    net's fingers, the diffusion's right end and the dummies' x.
+    """
+    nf = len(order)
+    pitch = SD + l
+    xr = x0 + (nf + 1) * SD + nf * l
+    c.rect("diff", x0, y0, xr, y0 + wf)
+    c.rect("nsdm", x0 - 0.125, y0 - 0.125, xr + 0.125, y0 + wf + 0.125)
+    dum = [x0 - 0.1 - l - k * pitch for k in range(2)] + [xr + 0.1 + k * pitch for k in range(2)]
+    for xd in dum:  # dummies: poly only, floating
+        c.rect("poly", xd, y0 - 0.2, xd + l, y0 + wf + 0.13)
+    c.rect("lvtn", min(dum) - 0.18, y0 - 0.18, max(dum) + l + 0.18, y0 + wf + 0.18)
+    gx = [x0 + SD + i * pitch + l / 2 for i in range(nf)]
+    c.rect("npc", gx[0] - 0.2, y0 - 0.56, gx[-1] + 0.2, y0 - 0.19)
+    for i, dev in enumerate(order):
+        g = gx[i]
+        c.rect("poly", g - l / 2, y0 - 0.54, g + l / 2, y0 + wf + 0.13)
+        c.rect("poly", g - 0.135, y0 - 0.54, g + 0.135, y0 - 0.21)
+        c.rect("licon", g - 0.085, y0 - 0.46, g + 0.085, y0 - 0.29)
+        yg = ygate[_RXAMP_PAIR_NETS[dev][0]]
+        c.rect("li", g - 0.085, yg - 0.085, g + 0.085, y0 - 0.21)
+        c.rect("mcon", g - 0.085, yg - 0.085, g + 0.085, yg + 0.085)
+    xs = [x0 + SD / 2 + k * pitch for k in range(nf + 1)]
+    n = max(1, int((wf - 0.12 + 0.17) / 0.34 + 1e-6))
+    yb = y0 + wf / 2 - (n * 0.34 - 0.17) / 2
+    top = y0 + wf + 0.47
+    for x in xs:
+        for j in range(n):
+            c.rect("licon", x - 0.085, yb + j * 0.34, x + 0.085, yb + j * 0.34 + 0.17)
+        c.rect("li", x - 0.085, yb - 0.08, x + 0.085, top)
+        c.rect("mcon", x - 0.085, top - 0.17, x + 0.085, top)
+
+    def stub(x, y):
+        c.rect("m1", x - 0.115, top - 0.23, x + 0.115, y + 0.13)
+        c.via_m1_m2(x, y)
+
+    for k in range(0, nf + 1, 2):
+        stub(xs[k], yline["tail"])
+    drains = {}
+    for i, dev in enumerate(order):
+        k = i + 1 if i % 2 == 0 else i
+        net = _RXAMP_PAIR_NETS[dev][1]
+        stub(xs[k], yline[net])
+        drains.setdefault(net, []).append(xs[k])
+    gates = {}
+    for i, dev in enumerate(order):
+        gates.setdefault(_RXAMP_PAIR_NETS[dev][0], []).append(gx[i])
+    return {"xs": xs, "gx": gx, "drains": drains, "gates": gates, "xr": xr,
+            "dum": dum}
+
+
+def _rxamp_hm1(c, x1, x2, y, h=0.26):
+    c.rect("m1", x1, y - h / 2, x2, y + h / 2)
+
+
+def _rxamp_vm1(c, x, y1, y2, w=0.23):
+    c.rect("m1", x - w / 2, y1, x + w / 2, y2)
+
+
+def _rxamp_hm2(c, x1, x2, y, h=0.3):
+    c.rect("m2", x1, y - h / 2, x2, y + h / 2)
+
+
+def _rxamp_vm2(c, x, y1, y2, w=0.3):
+    c.rect("m2", x - w / 2, y1, x + w / 2, y2)
+
+
 def draw_rxamp(ly):
     """Receiver front: okadrop_term (its vcm MIM is the core's) and okadrop_rxamp."""
-    raise NotImplementedError
+    b = Block(ly, "okadrop_core_rxamp")
+    c = b.c
+    W, H = 50.0, 34.9
+    b.w, b.h = W, H
+    hm1, vm1, hm2, vm2 = (lambda *a, **k: _rxamp_hm1(c, *a, **k),
+                          lambda *a, **k: _rxamp_vm1(c, *a, **k),
+                          lambda *a, **k: _rxamp_hm2(c, *a, **k),
+                          lambda *a, **k: _rxamp_vm2(c, *a, **k))
+
+    # ---- rails and tracks --------------------------------------------------------------
+    Y_EN, Y_VCM = 0.45, 1.4          # bottom tracks (met1): en 0.3 high, vcm 1 um high
+    Y_VSS, Y_VDD = 2.45, 34.0         # substrate tap rail (vss), well tap rail (vdd)
+    rail(c, 0.6, 43.3, Y_VSS, "p")
+    rail(c, 0.6, 49.4, Y_VDD, "n")
+    c.rect("nwell", 0.42, Y_VDD - 0.45, 49.58, Y_VDD + 0.45)   # the rail's well, 0.9 high
+    c.rect("m1", 5.35, Y_EN - 0.15, 48.95, Y_EN + 0.15)      # en track
+    c.rect("m1", 0.3, Y_VCM - 0.5, 44.7, Y_VCM + 0.5)        # vcm track
+
+    # ---- amplifier core: tail, pair, lines ---------------------------------------------
+    XC = 17.0
+    # XMt: tail, 24 fingers of 4/0.5; its 12 drain strips (lower strap) are the tail node,
+    # its 13 source strips (upper strap) vss, as the schematic's junction areas count them
+    mt = mos(c, XC - mos_width(0.5, 24) / 2, 3.35, "n", 96, 0.5, nf=24)
+    Y_MT_TAIL, Y_MT_VSS = mt["d"][2], mt["s"][2]
+    X_NG = 32.3
+    hm1(XC, X_NG + 0.16, mt["g"][1])                          # ng from the tail's gate bar
+    c.via_m1_m2(X_NG, mt["g"][1])
+    vm2(X_NG, mt["g"][1] - 0.13, H)                           # ng to the top edge
+    b.port("ng", X_NG, H)
+
+    # XM1/XM2: the pair, common centroid, under the lines
+    PY0, PWF, PL = 9.85, 5.0, 0.25
+    px0 = XC - ((len(_RXAMP_PAIR_ORDER) + 1) * SD + len(_RXAMP_PAIR_ORDER) * PL) / 2
+    YG = {"rxp": PY0 - 1.25, "rxn": PY0 - 0.75}
+    YT = PY0 + PWF + 0.85
+    YL = {"tail": YT, "aon": YT + 0.5, "aop": YT + 1.0}
+    pr = _rxamp_pair(c, px0, PY0, _RXAMP_PAIR_ORDER, PWF, PL, YG, YL)
+    X_AON, X_AOP = XC - 6.6, XC + 6.6
+    X_TL, X_TR = XC - 5.1, XC + 5.1                           # tail risers, both sides
+    X_MDS = 24.445                                            # XMd source (tail)
+    hm2(X_TL - 0.3, X_MDS + 0.15, YL["tail"])
+    hm2(X_AON - 0.15, max(pr["drains"]["aon"]) + 0.16, YL["aon"])
+    hm2(min(pr["drains"]["aop"]) - 0.16, X_AOP + 0.15, YL["aop"])
+    for x in (X_TL, X_TR):
+        for dx in (-0.16, 0.16):
+            c.via_m1_m2(x + dx, Y_MT_TAIL)
+        vm2(x, Y_MT_TAIL - 0.13, YL["tail"] + 0.15, w=0.6)
+    # gate lines (met1) run right to the termination
+    X_RXP_END, X_RXN_END = 42.0, 43.0
+    hm1(min(pr["gates"]["rxp"]) - 0.2, X_RXP_END + 0.16, YG["rxp"], h=0.3)
+    hm1(min(pr["gates"]["rxn"]) - 0.2, X_RXN_END + 0.16, YG["rxn"], h=0.3)
+    # substrate taps beside the pair, up to a tap rail above the lines
+    Y_TAP2 = 17.3
+    for xt in (XC - 6.3, XC + 5.89):
+        _rxamp_ptap_v(c, xt, PY0, xt + 0.41, PY0 + PWF)
+        c.rect("m1", xt, PY0, xt + 0.41, Y_TAP2)
+    rail(c, XC - 6.3, 28.9, Y_TAP2, "p")
+    # vss straps through the core: bottom edge, vss rail, tail's vss strap, pair taps
+    for xs in (XC - 6.4, XC + 6.4):
+        c.rect("m2", xs - 0.6, 0, xs + 0.6, PY0 + PWF - 0.3)
+        _rxamp_vias(c, xs - 0.55, Y_VSS - 0.2, xs + 0.55, Y_VSS + 0.2)
+        for dx in (-0.35, 0.35):
+            c.via_m1_m2(xs + dx, Y_MT_VSS)
+        for k in range(5):
+            c.via_m1_m2(xs + (0.305 if xs < XC else -0.305), PY0 + 0.6 + k * 0.9)
+        b.port("vss", xs, 0)
+
+    # ---- clamp, loads, bleeders (above the lines) ----------------------------------------
+    # XMc: clamp on the pair's axis, aon on its left strip, aop on its right, each run out
+    # to its riser (equal lengths); gate (vb) above
+    mc = mos(c, XC - 0.365, 22.6, "nlvt", 4, 0.15, flip=True)
+    hm1(X_AON - 0.16, mc["s"][1], mc["s"][2])
+    c.via_m1_m2(X_AON, mc["s"][2])
+    hm1(mc["d"][0], X_AOP + 0.16, mc["d"][2])
+    c.via_m1_m2(X_AOP, mc["d"][2])
+    vm2(X_AON, YL["aon"] - 0.15, H)                            # aon to the top edge
+    vm2(X_AOP, YL["aop"] - 0.15, H)                            # aop to the top edge
+    b.port("aon", X_AON, H)
+    b.port("aop", X_AOP, H)
+    # XRLn / XRLp: res_high_po 0.69 x 16 in 3 legs, side by side on the pair's axis, the same
+    # way round: output at the first leg's foot (met1 from the riser), vdd at the last top
+    YR = 23.7
+    XRL = 3 * 0.69 + 2 * 0.6
+    rln = res_hpo(c, XC - 0.62 - XRL, YR, 0.69, 16 / 3, legs=3)
+    rlp = res_hpo(c, XC + 0.62, YR, 0.69, 16 / 3, legs=3)
+    for r, x in ((rln, X_AON), (rlp, X_AOP)):
+        c.stack(*r["a"], "m1")
+        hm1(min(x, r["a"][0]) - 0.16, max(x, r["a"][0]) + 0.16, r["a"][1])
+        c.via_m1_m2(x, r["a"][1])
+        c.via_li_m1(*r["b"])
+        vm1(r["b"][0], r["b"][1] - 0.13, Y_VDD)
+    # XMbn / XMbp: bleeders, alike, mirrored about the axis just outside the loads, each
+    # drain on a short met2 run to its riser; gates on the pb line across the loads
+    YP = 28.0
+    mbn = mos(c, XC - 6.2, YP, "p", 4, 1.0)
+    mbp = mos(c, XC + 6.2 - mos_width(1.0, 1), YP, "p", 4, 1.0)
+    for m, x in ((mbn, X_AON), (mbp, X_AOP)):
+        xd = (m["d"][0] + m["d"][1]) / 2
+        c.via_m1_m2(xd, m["d"][2])
+        hm2(min(xd, x) - 0.15, max(xd, x) + 0.15, m["d"][2], h=0.26)
+        xs_ = (m["s"][0] + m["s"][1]) / 2
+        vm1(xs_, m["s"][2], Y_VDD)
+    c.rect("nwell", mbn["box"][0] - 0.2, YP - 0.2, mbn["box"][2] + 0.2, Y_VDD)
+    # XMd: vb diode into the tail node; XMbv, XMb0: the bleeder bias pfets
+    md = mos(c, 24.3, 18.3, "n", 0.5, 1.0)
+    mbv = mos(c, 24.3, YP, "p", 1, 1.0)
+    mb0 = mos(c, 26.6, YP, "p", 1, 1.0)
+    c.rect("nwell", mbp["box"][0] - 0.2, YP - 0.2, mb0["box"][2] + 0.2, Y_VDD)
+    X_PB = 31.2
+    hm1(mbn["g"][0] - 0.17, X_PB + 0.16, mbn["g"][1])          # pb line
+    c.via_m1_m2(X_PB, mbn["g"][1])
+    xd = (md["d"][0] + md["d"][1]) / 2                          # XMd drain = gate = vb
+    hm1(md["g"][0] - 0.17, xd + 0.115, md["g"][1])
+    vm1(xd, md["g"][1] - 0.13, mc["g"][1] + 0.13)
+    hm1(mc["g"][0] - 0.17, xd + 0.115, mc["g"][1])             # vb line to XMc's gate
+    c.via_m1_m2(xd, mc["g"][1])
+    vm2(xd, mc["g"][1] - 0.13, mbv["d"][2] + 0.13)             # XMbv drain = vb
+    c.via_m1_m2(xd, mbv["d"][2])
+    xs_ = (md["s"][0] + md["s"][1]) / 2                         # XMd source = tail
+    c.via_m1_m2(xs_, md["s"][2])
+    vm2(xs_, YL["tail"] - 0.15, md["s"][2] + 0.13)
+    xd0 = (mb0["d"][0] + mb0["d"][1]) / 2                       # XMb0 drain = gate = pb
+    vm1(xd0, mb0["g"][1] - 0.13, mb0["d"][2] + 0.13)
+    for m in (mbv, mb0):
+        vm1((m["s"][0] + m["s"][1]) / 2, m["s"][2], Y_VDD)
+
+    # ---- termination: Rtp / Rtn and the vcm bar -----------------------------------------
+    # XRtp (lower) and XRtn (upper): res_generic_po 4 x 4, side by side, vcm at the left
+    # heads, the line at the right heads; 1 um wires and via arrays for the line's current.
+    XT = 44.3
+    rtp = res_gpo(c, XT, 3.4, 4.0, 4.0, horizontal=True)
+    rtn = res_gpo(c, XT, 8.6, 4.0, 4.0, horizontal=True)
+    c.rect("m1", 43.7, Y_VCM - 0.5, 44.7, rtn["box"][3])  # vcm bar
+    for r in (rtp, rtn):
+        xa, ya = r["a"]
+        c.cuts("mcon", xa - 0.085, r["box"][1] + 0.08, xa + 0.085, r["box"][3] - 0.08,
+               0.17, 0.19, 0.0)
+        xb, yb = r["b"]
+        c.cuts("mcon", xb - 0.085, r["box"][1] + 0.08, xb + 0.085, r["box"][3] - 0.08,
+               0.17, 0.19, 0.0)
+        c.rect("m1", xb - 0.16, r["box"][1], xb + 0.16, r["box"][3])
+    # rxp: right head to the port (1 um of met2) and back over Rtp to the rxp gate line
+    Y_RXP, Y_RXN = 6.4, 9.5
+    for r in (rtp, rtn):                                         # 3 x 6 vias a head
+        xb, yb = r["b"]
+        _rxamp_vias(c, xb - 0.8, yb - 1.0, xb + 0.16, yb + 1.0)
+    c.rect("m2", X_RXP_END - 0.15, Y_RXP - 0.5, W, Y_RXP + 0.5)
+    vm2(X_RXP_END, Y_RXP, YG["rxp"] + 0.13)
+    c.via_m1_m2(X_RXP_END, YG["rxp"])
+    c.rect("m2", X_RXN_END - 0.15, Y_RXN - 0.5, W, Y_RXN + 0.5)
+    c.via_m1_m2(X_RXN_END, YG["rxn"])
+    b.port("rxp", W, Y_RXP)
+    b.port("rxn", W, Y_RXN)
+    # vcm port: the vcm track's left end, 1 um of met2 to the left edge
+    c.rect("m2", 0, Y_VCM - 0.5, 1.1, Y_VCM + 0.5)
+    c.cuts("via", 0.3, Y_VCM - 0.5, 1.1, Y_VCM + 0.5, 0.15, 0.17, 0.085)
+    b.port("vcm", 0, Y_VCM)
+    # en port: bottom right, onto the en track
+    c.rect("m2", 48.4, 0.32, W, 0.92)
+    c.via_m1_m2(48.8, Y_EN)
+    b.port("en", W, 0.62)
+
+    # ---- divider (left column): XRbot, XRtop, XMsn, XMsp and the term's enb inverter -----
+    # XRbot 0.69 x 28.3 in 4 legs (both ends at the foot), XRtop 0.69 x 17.9 in 3 legs
+    rbot = res_hpo(c, 0.6, 9.0, 0.69, 28.3 / 4, legs=4)
+    rtop = res_hpo(c, 6.5, 9.0, 0.69, 17.9 / 3, legs=3)
+    Y_DV, Y_DN = 10.6, 9.6                                      # vcm / nbot contact heights
+    for x in (rbot["a"][0], rtop["a"][0]):
+        c.via_li_m1(x, Y_DV)
+    hm1(rbot["a"][0] - 0.17, rtop["a"][0] + 0.17, Y_DV)
+    c.via_m1_m2(rbot["a"][0], Y_DV)
+    vm2(rbot["a"][0], Y_VCM, Y_DV + 0.13)                        # divider tap to vcm
+    # XMsn (term): nbot to vss, gate en; XMin (term): enb; flipped, straps on the vss rail
+    msnt = mos(c, 3.0, 7.7, "n", 4, 0.15, flip=True)
+    mint = mos(c, 1.0, 4.12, "n", 0.42, 0.15, flip=True)
+    for m in (msnt, mint):
+        xs_ = (m["s"][0] + m["s"][1]) / 2
+        vm1(xs_, Y_VSS, m["s"][2])
+    X_ENT = 5.5
+    c.via_m1_m2(X_ENT, Y_EN)
+    vm2(X_ENT, Y_EN - 0.13, YP - 0.245)
+    for m in (msnt, mint):
+        hm1(m["g"][0] - 0.17, X_ENT + 0.16, m["g"][1])
+        c.via_m1_m2(X_ENT, m["g"][1])
+    xd = (msnt["d"][0] + msnt["d"][1]) / 2                       # nbot
+    c.via_m1_m2(xd, msnt["d"][2])
+    vm2(xd, msnt["d"][2] - 0.13, Y_DN + 0.15)
+    hm2(xd - 0.15, rbot["b"][0] + 0.15, Y_DN)
+    c.stack(rbot["b"][0], Y_DN, "m2")
+    # XMsp (term): ntop to vdd, gate enb (2 fingers of 4); XMip (term)
+    mspt = mos(c, 6.5, YP, "p", 8, 0.15, nf=2)
+    mipt = mos(c, 1.0, YP, "p", 0.84, 0.15)
+    c.rect("nwell", 0.8, YP - 0.2, 7.885, Y_VDD)
+    for m in (mspt, mipt):
+        vm1((m["s"][0] + m["s"][1]) / 2, m["s"][2], Y_VDD)
+    xd = (mipt["d"][0] + mipt["d"][1]) / 2                       # enb (term)
+    c.via_m1_m2(xd, mipt["d"][2])
+    xe = (mint["d"][0] + mint["d"][1]) / 2
+    c.via_m1_m2(xe, mint["d"][2])
+    vm2(xe, mint["d"][2] - 0.13, mipt["d"][2] + 0.13)
+    Y_EBT = 22.8
+    vm1(mspt["g"][0], Y_EBT - 0.13, mspt["g"][1])
+    hm1(xe - 0.16, mspt["g"][0] + 0.115, Y_EBT)
+    c.via_m1_m2(xe, Y_EBT)
+    hm1(mipt["g"][0] - 0.17, X_ENT + 0.16, mipt["g"][1])          # en to XMip (term)
+    c.via_m1_m2(X_ENT, mipt["g"][1])
+    xd = (mspt["d"][0] + mspt["d"][1]) / 2                       # ntop
+    c.via_m1_m2(xd, mspt["d"][2])
+    vm2(xd, 21.5 - 0.15, mspt["d"][2] + 0.13)
+    hm2(xd - 0.15, rtop["b"][0] + 0.15, 21.5)
+    vm2(rtop["b"][0], rtop["b"][1], 21.5)
+    c.stack(*rtop["b"], "m2")
+    c.rect("m2", 2.2, 0, 3.4, Y_VSS + 0.2)                       # vss strap (left)
+    _rxamp_vias(c, 2.25, Y_VSS - 0.2, 3.35, Y_VSS + 0.2)
+    b.port("vss", 2.8, 0)
+
+    # ---- bias and enable (right column) ---------------------------------------------------
+    X_EN = 33.0
+    c.via_m1_m2(X_EN, Y_EN)
+    vm2(X_EN, Y_EN - 0.13, YP - 0.245)                            # en up to XMip
+    Y_B, YB0 = 12.3, 13.6                                        # tap rail, diffusions' foot
+    rail(c, 33.4, 43.3, Y_B, "p")
+    # flipped nfets, straps on the tap rail: XMbm, XMin, XMpd, XMsn, XM0
+    mbm = mos(c, 34.0, YB0 + 4, "n", 4, 0.5, flip=True)
+    mina = mos(c, 36.2, YB0 + 0.42, "n", 0.42, 0.15, flip=True)
+    mpd = mos(c, 38.4, YB0 + 0.42, "n", 0.42, 0.15, flip=True)
+    msn = mos(c, 40.6, YB0 + 1, "nlvt", 1, 0.15, flip=True)
+    m0 = mos(c, 42.1, YB0 + 8, "n", 8, 0.5, flip=True)
+    # a substrate tap along XM0's 8 um finger, joined to the tap rail by li under the vcm bar
+    tx1, tx2 = 43.81, 44.22
+    c.rect("tap", tx1, 12.9, tx2, YB0 + 8)
+    c.rect("psdm", tx1 - 0.125, 12.775, tx2 + 0.125, YB0 + 8.125)
+    c.rect("psdm", 43.3, Y_B - 0.33, tx2, 12.9)
+    c.cuts("licon", tx1, 12.9, tx2, YB0 + 8, 0.17, 0.17, 0.12)
+    c.rect("li", tx1 + 0.04, Y_B - 0.15, tx2 - 0.04, YB0 + 8)
+    c.rect("li", 43.2, Y_B - 0.15, tx2 - 0.04, Y_B + 0.15)
+    cx = lambda t: (t[0] + t[1]) / 2
+    for m in (mbm, mina, mpd, m0):
+        vm1(cx(m["s"]), Y_B, m["s"][2])
+    Y_S1 = mbm["d"][2]
+    hm1(X_PB - 0.16, mbm["d"][1], Y_S1)                          # pb from XMbm
+    c.via_m1_m2(X_PB, Y_S1)
+    vm2(X_PB, Y_S1 - 0.13, mbn["g"][1] + 0.13)
+    Y_NG = mbm["g"][1]                                           # ng line (met1)
+    hm1(X_NG - 0.16, 41.96, Y_NG)
+    c.via_m1_m2(X_NG, Y_NG)
+    X_EBV, X_NGA, X_NGB, X_NGC = 37.4, 39.6, 41.8, 40.4
+    hm1(mina["d"][0], X_EBV + 0.16, Y_S1)                        # XMin drain: enb
+    c.via_m1_m2(X_EBV, Y_S1)
+    hm1(mpd["d"][0], X_NGA + 0.16, Y_S1)                         # XMpd drain: ng
+    c.via_m1_m2(X_NGA, Y_S1)
+    vm2(X_NGA, Y_S1 - 0.13, Y_NG + 0.13)
+    c.via_m1_m2(X_NGA, Y_NG)
+    hm1(msn["d"][0], X_NGB + 0.16, Y_S1)                         # XMsn drain: ng
+    c.via_m1_m2(X_NGB, Y_S1)
+    vm2(X_NGB, Y_S1 - 0.13, Y_NG + 0.13)
+    c.via_m1_m2(X_NGB, Y_NG)
+    hm1(X_EBV - 0.16, mpd["g"][0] + 0.17, mpd["g"][1])            # XMpd gate: enb
+    c.via_m1_m2(X_EBV, mpd["g"][1])
+    Y_ENL = 15.6                                                  # en line (met1)
+    hm1(X_EN - 0.16, msn["g"][0] + 0.17, Y_ENL)
+    c.via_m1_m2(X_EN, Y_ENL)
+    for m in (mina, msn):
+        vm1(m["g"][0], m["g"][1], Y_ENL)
+    # ibias: XM0 drain strip carries it up to its gate; XMsn's source under the rail
+    x0d = cx(m0["d"])
+    vm1(x0d, m0["d"][2] - 0.13, m0["g"][1] + 0.13)
+    hm1(m0["g"][0] - 0.17, x0d + 0.115, m0["g"][1])
+    c.via_m1_m2(x0d, m0["d"][2])
+    xsn = cx(msn["s"])
+    hm1(40.2 - 0.16, xsn, msn["s"][2])
+    c.via_m1_m2(40.2, msn["s"][2])
+    vm2(40.2, 11.8 - 0.15, msn["s"][2])
+    hm2(40.05, x0d + 0.15, 11.8)
+    vm2(x0d, 11.8 - 0.15, m0["d"][2])
+    Y_IB = 15.0
+    c.via_m1_m2(x0d, Y_IB)
+    c.rect("m2", x0d - 0.16, Y_IB - 0.2, W, Y_IB + 0.2)
+    b.port("ibias", W, Y_IB)
+    # pfets at the well rail: XMip, XMsp (lvt, the enable gate's other half)
+    mipa = mos(c, 36.2, YP, "p", 0.84, 0.15)
+    mspa = mos(c, 39.0, YP, "plvt", 1, 0.35)
+    c.rect("nwell", 36.0, YP - 0.2, 40.13, Y_VDD)
+    vm1(cx(mipa["s"]), mipa["s"][2], Y_VDD)
+    hm1(X_EN - 0.16, mipa["g"][0] + 0.17, mipa["g"][1])           # en to XMip
+    c.via_m1_m2(X_EN, mipa["g"][1])
+    hm1(mipa["d"][0], X_EBV + 0.16, mipa["d"][2])                 # XMip drain: enb
+    c.via_m1_m2(X_EBV, mipa["d"][2])
+    vm2(X_EBV, Y_S1 - 0.13, mipa["d"][2] + 0.13)
+    hm1(X_EBV - 0.16, mspa["g"][0] + 0.17, mspa["g"][1])          # XMsp gate: enb
+    c.via_m1_m2(X_EBV, mspa["g"][1])
+    hm1(mspa["d"][0], X_NGC + 0.16, mspa["d"][2])                 # XMsp drain: ng
+    c.via_m1_m2(X_NGC, mspa["d"][2])
+    vm2(X_NGC, Y_NG - 0.13, mspa["d"][2] + 0.13)
+    c.via_m1_m2(X_NGC, Y_NG)
+    hm1(mspa["s"][0], x0d + 0.16, mspa["s"][2])                   # XMsp source: ibias
+    c.via_m1_m2(x0d, mspa["s"][2])
+    Y_IB2 = 21.0
+    c.via_m1_m2(x0d, Y_IB2)
+    vm2(x0d, Y_IB2 - 0.13, mspa["s"][2] + 0.13)
+    c.rect("m2", 35.6, 0, 36.8, Y_B + 0.2)                        # vss strap (bias)
+    _rxamp_vias(c, 35.65, Y_VSS - 0.2, 36.75, Y_VSS + 0.2)
+    _rxamp_vias(c, 35.65, Y_B - 0.2, 36.75, Y_B + 0.2)
+    b.port("vss", 36.2, 0)
+
+    # ---- vdd straps to the top edge -------------------------------------------------------
+    for x in (3.6, 17.0, 27.2, 37.6, 46.0):
+        c.rect("m2", x - 0.6, Y_VDD - 0.2, x + 0.6, H)
+        _rxamp_vias(c, x - 0.55, Y_VDD - 0.2, x + 0.55, Y_VDD + 0.2)
+        b.port("vdd", x, H)
+    return b
 
 
 def draw_schmitt(ly):
