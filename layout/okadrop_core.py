@@ -206,7 +206,7 @@ def res_hpo(c, x, y, w, lb, legs=1, space=0.6):
     Legs stand side by side from x (left) and y (bottom of the heads); consecutive legs are
     joined by li across their heads, alternately at the top and the bottom. The marker layers
     (rpm, npc, psdm) cover all legs as one. Returns the two ends as li points (x, y) and the
-    box. Magic reads each leg as l = lb + 0.16.
+    box. Magic reads each leg as l = lb (the polyres body).
     """
     pitch = w + space
     ytop = y + 2 * HEAD + lb
