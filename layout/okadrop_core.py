@@ -759,43 +759,152 @@ def _hop(c, x, y1, y2):
     _m3v(c, x, y1, y2, 0.33)
 
 
+def _jog_levels(nets, lo, hi):
+    """Levels for the met3 jogs of nets crossing the vdd strap, so that no jog crosses another
+    net's riser: nets is [(x_below, x_above)], the levels lie between lo and hi (0.8 apart)."""
+    import itertools
+    n = len(nets)
+    levels = [lo + 0.8 * k for k in range(n)]
+    if levels[-1] > hi:
+        raise ValueError("no room for the jogs across the vdd strap")
+    for order in itertools.permutations(range(n)):
+        lev = {net: levels[k] for k, net in enumerate(order)}
+        ok = True
+        for i, (xb, xa) in enumerate(nets):
+            span = (min(xb, xa) - 0.5, max(xb, xa) + 0.5)
+            for j, (xbj, xaj) in enumerate(nets):
+                if i == j:
+                    continue
+                if span[0] < xbj < span[1] and not lev[i] > lev[j]:
+                    ok = False       # i's jog would cross j's lower riser
+                if span[0] < xaj < span[1] and not lev[i] < lev[j]:
+                    ok = False       # i's jog would cross j's upper riser
+        if ok:
+            return [lev[k] for k in range(n)]
+    raise ValueError("the jogs across the vdd strap cross each other: reorder the ports")
+
+
+def _via2_block(c, x1, y1, x2, y2):
+    """met2 and met3 over a box joined by as many via2 cuts as fit."""
+    c.rect("m2", x1, y1, x2, y2)
+    c.rect("m3", x1, y1, x2, y2)
+    c.cuts("via2", x1, y1, x2, y2, 0.2, 0.2, 0.1)
+
+
 def draw_core(ly):
     """okadrop_core: the transmitter column on the left, the receiver column on the right
-    (decision below, amplifier and termination above it, mirrored so that their vdd sides
-    face one strap), met2 supply straps across the core, the vcm MIM over the receiver front
-    and the free corner above the transmitter."""
+    (decision below, termination and amplifier above it, mirrored so that the two blocks' vdd
+    sides face one strap), met2 supply straps across the core, and the vcm MIM over the
+    receiver front and the free corner above the transmitter. Returns the top Canvas."""
     top = Canvas(ly, "okadrop_core")
     tx, sch, amp = draw_tx(ly), draw_schmitt(ly), draw_rxamp(ly)
     pin_ch = 3.0            # left pin channel: the transmitter's ports run out to x = 0
     ys = 5.0                # bottom of the lower blocks: vss strap at y 1 to 4 below them
-    gap = 4.0               # between the columns: the met3 tie of the two vss straps
+    gap = 8.0               # between the columns: the met3 tie of the vss straps, vcm's via
     x_tx = pin_ch
     x_rx = x_tx + tx.w + gap
     w_rx = max(sch.w, amp.w)
-    x_end = x_rx + w_rx + 4.0     # right channel: rx_en joins both receiver blocks
-    width = x_end + 3.0           # right pin channel
+    x_en = x_rx + w_rx + 2.0      # right channel: rx_en reaches both receiver blocks on met3
+    width = x_en + 5.0            # right pin channel, with the vss tie at width - 1.5
     p_tx = place(top, tx, x_tx, ys)
     p_sch = place(top, sch, x_rx, ys)
-    y_vdd = ys + max(tx.h, sch.h) + 2.0          # vdd strap y_vdd .. y_vdd + 3
+    y_vdd = ys + max(tx.h, sch.h) + 2.0          # vdd strap: y_vdd .. y_vdd + 3
     y_amp = y_vdd + 3.0 + 3.0                    # the amplifier's vdd side
     p_amp = place(top, amp, x_rx, y_amp, mirror_y=True)
-    y_vss2 = y_amp + amp.h + 1.0                 # upper vss strap y_vss2 .. + 3
+    # the vcm MIM needs about 4900 um2 (the schematic's 70 x 70): the band above the strap
+    # is as tall as the amplifier, or taller if the MIM needs it
+    mim_w = x_rx + amp.w - 1.5 - 1.5 - 3.5       # two parts, a 3.5 um slot at vcm's via
+    mim_h = snap(4900.0 / mim_w)                 # LVS merges the parts by area
+    band = max(amp.h, mim_h + 3.0)
+    y_vss2 = y_amp + band + 1.0                  # upper vss strap: y_vss2 .. + 3
     height = y_vss2 + 4.0
-    # supply straps (met2, 3 um)
+
+    # ---- supplies ----------------------------------------------------------------------
     top.rect("m2", 0.5, 1.0, width - 0.5, 4.0)
     top.rect("m2", 0.5, y_vdd, width - 0.5, y_vdd + 3.0)
     top.rect("m2", 0.5, y_vss2, width - 0.5, y_vss2 + 3.0)
     for ports, vss_to, vdd_to in ((p_tx, 4.0, y_vdd), (p_sch, 4.0, y_vdd),
                                   (p_amp, y_vss2, y_vdd + 3.0)):
-        for x, y in ports.get("vss", []):
+        for x, y in ports["vss"]:
             _m2v(top, x, y, vss_to, 1.0)
-        for x, y in ports.get("vdd", []):
+        for x, y in ports["vdd"]:
             _m2v(top, x, y, vdd_to, 1.0)
-    # the two vss straps joined on met3 between the columns and at the right edge
-    for xm in (x_tx + tx.w + gap / 2, width - 1.5):
+    # the vss straps joined on met3: between the columns (through the MIM's bottom plate)
+    # and at the right edge
+    x_tie = x_tx + tx.w + 1.5
+    for xm in (x_tie, width - 1.5):
         _m3v(top, xm, 1.0, y_vss2 + 3.0, 1.2)
-        for yv in (2.5, y_vss2 + 1.5):
-            top.rect("m3", xm - 0.6, yv - 1.0, xm + 0.6, yv + 1.0)
-            for k in (-0.6, 0.0, 0.6):
-                top.rect("via2", xm - 0.1, yv + k - 0.1, xm + 0.1, yv + k + 0.1)
-    return top, {"tx": p_tx, "sch": p_sch, "amp": p_amp}, (width, height)
+        _via2_block(top, xm - 0.6, 1.3, xm + 0.6, 3.7)
+    # (the tie between the columns meets the upper strap through the MIM's bottom plate)
+    _via2_block(top, width - 2.1, y_vss2 + 0.3, width - 0.9, y_vss2 + 2.7)
+
+    # ---- the vcm MIM: top plate vcm (met4), bottom plate vss (met3) ------------------------
+    y1 = y_amp + 1.5
+    y2 = y1 + mim_h
+    x_slot = x_rx - 2.0                          # vcm's via from met2 to met4, in the slot
+    parts = [(1.5, x_slot - 1.75), (x_slot + 1.75, x_rx + amp.w - 1.5)]
+    for xa, xb in parts:
+        m = mim(top, xa, y1, xb - xa, y2 - y1)
+        # bottom plate down to the upper vss strap: via2 in the plate's margin below capm
+        top.rect("m3", xa - 0.2, y2, xb + 0.2, y_vss2 + 3.0)
+        _via2_block(top, xa, y_vss2 + 0.5, xb, y_vss2 + 2.5)
+    top.rect("m4", parts[0][0] + 0.2, y1 + 0.2, parts[1][1] - 0.2, y1 + 3.0)  # joins the tops
+    (xv, yv), = p_amp["vcm"]
+    _m2h(top, x_slot, xv, yv, 1.0)
+    top.rect("m2", x_slot - 0.5, y1 + 0.5, x_slot + 0.5, yv + 0.5)
+    yc = y1 + 1.5                                # met2 -> met3 island (0.5 um) -> met4
+    top.rect("via2", x_slot - 0.1, yc - 0.1, x_slot + 0.1, yc + 0.1)
+    top.rect("m3", x_slot - 0.25, yc - 0.25, x_slot + 0.25, yc + 0.25)
+    top.rect("via3", x_slot - 0.1, yc - 0.1, x_slot + 0.1, yc + 0.1)
+
+    # ---- the decision's inputs from the amplifier, across the vdd strap -----------------
+    pairs = [("aop", "aop"), ("aon", "aon"), ("nbias", "ng")]
+    nets = [(p_sch[a][0][0], p_amp[b][0][0]) for a, b in pairs]
+    levels = _jog_levels(nets, y_vdd + 0.4, y_vdd + 2.6)
+    for (a, b), (xs_, xa_), lev in zip(pairs, nets, levels):
+        ys_ = p_sch[a][0][1]
+        ya_ = p_amp[b][0][1]
+        _m2v(top, xs_, ys_, y_vdd - 0.8)
+        _hop(top, xs_, y_vdd - 0.8, lev)
+        _m3h(top, xs_, xa_, lev)
+        _hop(top, xa_, lev, y_vdd + 3.8)
+        _m2v(top, xa_, y_vdd + 3.8, ya_)
+
+    # ---- rx_en: one met3 riser in the right channel to both receiver blocks --------------
+    (xe1, ye1), = p_sch["en"]
+    (xe2, ye2), = p_amp["en"]
+    _m2h(top, xe1, width, ye1, 0.4)
+    _m2h(top, xe2, x_en, ye2, 0.4)
+    top.via_m2_m3(x_en, ye1)
+    top.via_m2_m3(x_en, ye2)
+    _m3v(top, x_en, ye1, ye2, 0.33)
+
+    # ---- pins: met2 to the core's edges, labelled ----------------------------------------
+    for name, wide in (("din", 0.4), ("vcn", 0.4), ("vcp", 0.4), ("txp", 1.0), ("txn", 1.0)):
+        (x, y), = p_tx[name]
+        _m2h(top, 0.0, x, y, wide)
+        top.label("m2", 0.4, y, name)
+    for name, ports, wide in (("rxp", p_amp, 1.0), ("rxn", p_amp, 1.0),
+                              ("ibias", p_amp, 0.4), ("rxout", p_sch, 0.4)):
+        (x, y), = ports[name]
+        _m2h(top, x, width, y, wide)
+        top.label("m2", width - 0.4, y, name)
+    top.label("m2", width - 0.4, ye1, "rx_en")
+    top.label("m2", 1.0, 2.5, "vss")
+    top.label("m2", 1.0, y_vdd + 1.5, "vdd")
+    top.rect("bound", 0.0, 0.0, width, height)
+    return top, (width, height)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: okadrop_core.py OUT.gds")
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top, (w, h) = draw_core(ly)
+    ly.write(argv[1])
+    print(f"okadrop_core: {w:.1f} x {h:.1f} um, {w * h:.0f} um2 -> {argv[1]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
