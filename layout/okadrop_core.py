@@ -296,6 +296,470 @@ def draw_rxamp(ly):
     raise NotImplementedError
 
 
+# ---- okadrop_schmitt: the receiver's decision --------------------------------------------------
+# Floorplan (um, block origin at the lower left; 50 x 49):
+#   left, x 1 to 23: Rbp and Rbn (8 legs each, ends at the top) side by side, Rd (6 legs, ends
+#   at the bottom); over them Ccp and Ccn side by side (y 33 to 45), their plates' tabs up.
+#   strip, x 23 to 28.6: vss strap VS1, vdd strap VD1, and the vertical wires of r, cp and cn.
+#   devices, x 28.3 to 47, in rows between taps (y): RA vss 47.8 / the pair (ABBA) / the mirror /
+#   RB vdd 30.59 / band B: hold gates, inverters R, main and C, output stage / RC vss 22.94 /
+#   band C: release logic / RD vdd 12.2. Cd over band C, at the lower right.
+_SCH_W, _SCH_H = 50.0, 49.0
+
+
+def _schmitt_seg(c, lay, x1, y1, x2, y2, w=0.3):
+    """A straight wire between two points (horizontal or vertical), w wide, each end carried
+    w / 2 past its point so that joined segments and via pads meet."""
+    h = w / 2
+    c.rect(lay, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
+
+
+def _schmitt_sx(x0, l, i):
+    """x of source/drain strip i of a mos() device at x0 with channel length l."""
+    return x0 + SD / 2 + i * (SD + l)
+
+
+def _schmitt_rail(c, x1, x2, y, kind, ties=()):
+    """rail() with its mcons kept 0.36 um clear of the source strips that meet it (whose own
+    mcons sit at the rail's edge), each such strip's li joined to the tap's li. ties: (x, d),
+    d = +1 for a strip above the rail, -1 below."""
+    tap(c, x1, y - 0.205, x2, y + 0.205, kind)
+    c.rect("m1", x1, y - 0.2, x2, y + 0.2)
+    x = x1 + 0.25
+    while x <= x2 - 0.25 + 1e-6:
+        if all(abs(x - t) >= 0.36 for t, _ in ties):
+            c.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        x += 0.68
+    for t, d in ties:
+        c.rect("li", t - 0.085, y, t + 0.085, y + d * 0.3)
+
+
+def _schmitt_res_top(c, x, y, w, lb, legs):
+    """res_hpo() upside down: the same legs, heads and markers, joined alternately at the
+    bottom and the top, so that an even count of legs has both ends at the top. Returns the
+    ends' li points (a: first leg, b: last leg), 1 um below the top."""
+    pitch = w + 0.6
+    ytop = y + 2 * HEAD + lb
+    for i in range(legs):
+        xl = x + i * pitch
+        c.rect("poly", xl, y, xl + w, ytop)
+        c.rect("polyres", xl, y + HEAD, xl + w, y + HEAD + lb)
+        xm = xl + w / 2
+        for yb in (y + 0.08, ytop - HEAD):
+            c.rect("licon", xm - 0.095, yb, xm + 0.095, yb + 2.0)
+        c.rect("li", xm - 0.175, y, xm + 0.175, y + HEAD + 0.08)
+        c.rect("li", xm - 0.175, ytop - HEAD - 0.08, xm + 0.175, ytop)
+        if i + 1 < legs:
+            yj = y + 0.5 if i % 2 == 0 else ytop - 0.5
+            c.rect("li", xm, yj - 0.2, xm + pitch, yj + 0.2)
+    xr = x + (legs - 1) * pitch + w
+    for lay, g in (("rpm", 0.2), ("npc", 0.095), ("psdm", 0.2)):
+        c.rect(lay, x - g, y - g, xr + g, ytop + g)
+    return {"a": (x + w / 2, ytop - 1.0), "b": (xr - w / 2, ytop - 1.0)}
+
+
+def _schmitt_pair(c, x0, y0):
+    """XMi1 / XMi2: nfet_01v8_lvt, four fingers 6 um wide, 0.5 long, on one diffusion in the
+    order A B B A (A = Mi1, gate cp; B = Mi2, gate cn), so both have the same centroid.
+    Strips from the left: dl, ds, sin, ds, dl. The B fingers join in a poly bar just above the
+    diffusion, the A fingers in a second bar above that; straps below the diffusion: ds (top),
+    sin, dl (bottom). Dummy fingers of poly only, 0.1 um beyond each end, tied to vss at RA.
+    Returns the gate contacts and the straps' y."""
+    l, wf = 0.5, 6.0
+    xr = x0 + 5 * SD + 4 * l
+    c.rect("diff", x0, y0, xr, y0 + wf)
+    c.rect("nsdm", x0 - 0.125, y0 - 0.125, xr + 0.125, y0 + wf + 0.125)
+    c.rect("lvtn", x0 - 0.18, y0 - 0.18, xr + 0.18, y0 + wf + 0.18)
+    gx = [x0 + SD + i * (SD + l) for i in range(4)]
+    yt = y0 + wf
+    for i, g in enumerate(gx):
+        c.rect("poly", g, y0 - 0.13, g + l, yt + (1.25 if i in (0, 3) else 0.55))
+    c.rect("poly", gx[1], yt + 0.2, gx[2] + l, yt + 0.55)          # B bar (cn)
+    c.rect("poly", gx[0], yt + 0.9, gx[3] + l, yt + 1.25)          # A bar (cp)
+    c.rect("npc", gx[0] - 0.1, yt + 0.19, gx[3] + l + 0.1, yt + 1.26)
+    xa, xb = gx[0] + 0.2, gx[1] + 0.2
+    for x, y in ((xb, yt + 0.375), (xa, yt + 1.075)):
+        c.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        c.rect("li", x - 0.2, y - 0.085, x + 0.2, y + 0.085)
+        c.via_li_m1(x, y)
+    # dummies: poly only, contacted at the top and tied by li to RA's tap
+    for xd in (x0 - 0.1 - l, xr + 0.1):
+        c.rect("poly", xd, y0 - 0.13, xd + l, yt + 1.25)
+        xm = xd + l / 2
+        c.rect("licon", xm - 0.085, yt + 0.9, xm + 0.085, yt + 1.07)
+        c.rect("npc", xm - 0.185, yt + 0.8, xm + 0.185, yt + 1.17)
+        c.rect("li", xm - 0.085, yt + 0.82, xm + 0.085, yt + 1.5)
+    # strips and straps: strap k's m1 spans y0 - 0.51 - 0.4 k .. y0 - 0.25 - 0.4 k
+    n = int((wf - 0.12 + 0.17) / 0.34 + 1e-6)
+    yb = y0 + wf / 2 - (n * 0.34 - 0.17) / 2
+    level = [2, 0, 1, 0, 2]        # dl, ds, sin, ds, dl
+    sy = [y0 - 0.38 - 0.4 * k for k in range(3)]
+    xs = [x0 + SD / 2 + i * (SD + l) for i in range(5)]
+    for i in range(5):
+        for j in range(n):
+            c.rect("licon", xs[i] - 0.085, yb + j * 0.34, xs[i] + 0.085, yb + j * 0.34 + 0.17)
+        ym = sy[level[i]]
+        c.rect("li", xs[i] - 0.085, ym - 0.13, xs[i] + 0.085, yb + (n - 1) * 0.34 + 0.25)
+        c.rect("mcon", xs[i] - 0.085, ym - 0.085, xs[i] + 0.085, ym + 0.085)
+    c.rect("m1", xs[1] - 0.16, sy[0] - 0.13, xs[3] + 0.16, sy[0] + 0.13)
+    c.rect("m1", xs[2] - 0.16, sy[1] - 0.13, xs[2] + 0.16, sy[1] + 0.13)
+    c.rect("m1", xs[0] - 0.16, sy[2] - 0.13, xs[4] + 0.16, sy[2] + 0.13)
+    return {"a": (xa, yt + 1.075), "b": (xb, yt + 0.375), "xs": xs, "ds": sy[0], "sin": sy[1],
+            "dl": sy[2], "xr": xr}
+
+
+# band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
+def _schmitt_inv(c, xi, copy):
+    """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; M1 over M3
+    (gates on one met1 line, x xi + 1.82), Mpre over M5 (gates on one line, x xi + 0.365).
+    Drawn alike for the decision inverter and its copies C and R; a copy's input joins its
+    output. Returns the output's met2 x and the input's via point."""
+    mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
+    mos(c, xi + 1.28, 27.48, "plvt", 2, 0.5)                 # M1
+    mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
+    mos(c, xi + 1.23, 25.5, "nlvt", 1, 0.6, flip=True)       # M3: strip 0 nf, strip 1 out
+    c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.99)       # out: Mpre and M1 drains
+    c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5 drain to M3
+    c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
+    c.rect("m1", xi + 1.65, 25.745, xi + 1.99, 27.235)       # M1 and M3 gates
+    xo = xi + 2.30
+    c.via_m1_m2(xo, 29.86)
+    c.via_m1_m2(xo, 24.12)
+    c.rect("m2", xo - 0.15, 23.99, xo + 0.15, 29.99)
+    c.via_m1_m2(xi + 1.82, 26.5)
+    if copy:
+        c.rect("m2", xi + 1.66, 26.37, xo + 0.15, 26.63)
+    return {"out": xo, "in": (xi + 1.82, 26.5), "en": xi + 0.365}
+
+
+def _schmitt_tg(c, xt):
+    """One hold gate at xt: the pfet (plvt 1/0.35) in the pfet row over the nfet (nlvt
+    1/0.15) in the nfet row; strip 0 the coupled node, strip 1 r."""
+    mos(c, xt, 28.0, "plvt", 1, 0.35)
+    mos(c, xt, 25.3, "nlvt", 1, 0.15, flip=True)
+    return {"s0": xt + 0.145, "p1": xt + 0.785, "n1": xt + 0.585,
+            "gp": (xt + 0.465, 27.625), "gn": (xt + 0.365, 25.675)}
+
+
 def draw_schmitt(ly):
     """Receiver decision: okadrop_schmitt with its coupling and release-delay MIMs."""
-    raise NotImplementedError
+    b = Block(ly, "okadrop_core_schmitt")
+    c = b.c
+    b.w, b.h = _SCH_W, _SCH_H
+    V = c.via_m1_m2
+    seg = _schmitt_seg
+    # the strip's vertical wires: cn under its own capacitor's plate, r between cn and cp
+    XCN, XR, XCP = 27.0, 27.6, 28.8
+
+    # ---- supplies ---------------------------------------------------------------------------
+    # VS1 (vss) and VD1 (vdd) in the strip; VS2, VS3 (vss) at the lower right; VD0 and VD2 (vdd)
+    # at the top corners on the top vdd line.
+    c.rect("m2", 23.4, 0.0, 24.4, 48.0)                       # VS1
+    c.rect("m2", 47.6, 0.0, 48.6, 23.2)                       # VS2
+    c.rect("m2", 45.4, 0.0, 46.4, 23.2)                       # VS3
+    c.rect("m2", 25.4, 12.0, 26.4, _SCH_H)                    # VD1
+    c.rect("m2", 0.4, 48.25, 1.4, _SCH_H)                     # VD0
+    c.rect("m2", 48.3, 48.25, 49.3, _SCH_H)                   # VD2
+    b.port("vss", 23.9, 0.0)
+    b.port("vss", 45.9, 0.0)
+    b.port("vss", 48.1, 0.0)
+    b.port("vdd", 0.9, _SCH_H)
+    b.port("vdd", 25.9, _SCH_H)
+    b.port("vdd", 48.8, _SCH_H)
+    c.rect("m1", 0.4, 48.4, 49.6, 48.7)                       # top vdd line
+    for x in (0.7, 1.1, 25.7, 26.1, 48.6, 49.0):
+        V(x, 48.55)
+    up, dn = 1, -1
+    cells = (31.9, 35.0, 38.1)
+    _schmitt_rail(c, 28.6, 44.0, 47.8, "p", [(41.445, dn)])   # RA: vss over the pair
+    c.rect("m1", 23.4, 47.6, 45.1, 48.0)
+    _schmitt_rail(c, 28.6, 46.0, 30.59, "n",                  # RB: vdd
+                  [(x, up) for x in (32.445, 34.025, 34.815, 36.395)]
+                  + [(x + d, dn) for x in cells for d in (0.145, 1.425)]
+                  + [(41.345, dn), (42.745, dn)])
+    c.rect("m1", 25.4, 30.39, 46.0, 30.79)
+    _schmitt_rail(c, 28.4, 31.5, 31.7, "p",                   # RA3: vss under Mit
+                  [(28.445, up), (30.025, up), (31.605, up)])
+    c.rect("m1", 23.4, 31.5, 31.5, 31.9)
+    c.rect("li", 31.4, 31.6, 31.69, 32.0)                     # Mit's last source strip
+    _schmitt_rail(c, 41.0, 42.6, 31.7, "p")                   # RA2: vss under Ms2
+    c.rect("m1", 41.0, 31.5, 45.1, 31.9)
+    _schmitt_rail(c, 28.6, 47.0, 22.94, "p",                  # RC: vss
+                  [(x + 0.145, up) for x in cells] + [(41.345, up), (42.745, up)]
+                  + [(x, dn) for x in (29.145, 32.845, 36.145, 39.145)])
+    c.rect("m1", 23.4, 22.74, 48.6, 23.14)
+    _schmitt_rail(c, 28.6, 47.0, 12.2, "n",                   # RD: vdd
+                  [(x, up) for x in (29.145, 32.845, 34.145, 36.145)])
+    c.rect("m1", 25.4, 12.0, 47.0, 12.4)
+    for x in (23.7, 24.1):
+        for y in (47.8, 31.7, 22.94):
+            V(x, y)
+    for x in (45.7, 46.1, 47.9, 48.3):
+        V(x, 22.94)
+    for x in (25.7, 26.1):
+        for y in (30.59, 12.2):
+            V(x, y)
+    V(44.8, 31.7)                                             # RA2 up to RA
+    V(44.8, 47.8)
+    c.rect("m2", 44.65, 31.7, 44.95, 47.8)
+    # wells and implants shared by neighbouring devices
+    c.rect("nwell", 32.1, 30.5, 36.74, 38.4)                  # mirror, joined to RB's well
+    c.rect("nwell", 28.4, 27.28, 46.2, 30.975)                # band B pfets and RB
+    c.rect("nwell", 28.4, 11.82, 47.2, 14.35)                 # band C pfets and RD
+    c.rect("psdm", 32.175, 31.575, 36.665, 38.325)
+    c.rect("psdm", 28.575, 27.355, 43.455, 29.605)
+    c.rect("nsdm", 28.575, 23.925, 43.055, 26.175)
+    c.rect("nsdm", 41.175, 40.865, 43.755, 46.815)
+    c.rect("nsdm", 32.575, 20.675, 34.855, 21.955)
+    c.rect("psdm", 32.575, 13.185, 34.855, 14.275)
+    c.rect("lvtn", 28.52, 27.82, 31.11, 29.18)
+    c.rect("lvtn", 28.52, 24.12, 30.91, 25.48)
+
+    # ---- resistors --------------------------------------------------------------------------
+    # XRbp, XRbn: res_high_po 0.35 x 330 (8 legs of 41.25), side by side, ends at the top: a = r,
+    # b = the coupled node. XRd: res_high_po 0.35 x 200 (6 legs of 33.335), a = en, b = nd.
+    rbp = _schmitt_res_top(c, 1.0, 1.6, 0.35, 41.25, 8)        # XRbp r cp
+    rbn = _schmitt_res_top(c, 9.4, 1.6, 0.35, 41.25, 8)        # XRbn r cn
+    rd = res_hpo(c, 17.7, 1.6, 0.35, 33.335, 6)                # XRd en nd
+    # r: both a ends on a met1 line at y 45.2, down the strip at x 27.6 (between cn and cp)
+    c.via_li_m1(rbp["a"][0], 45.2)
+    c.via_li_m1(rbn["a"][0], 45.2)
+    seg(c, "m1", rbp["a"][0], 45.2, XR, 45.2, 0.26)
+    # cn: Rbn's b end on a met1 line at y 45.75 to the strip at x 27.0
+    c.via_li_m1(rbn["b"][0], 45.75)
+    seg(c, "m1", rbn["b"][0], 45.75, XCN, 45.75, 0.26)
+    # cp: Rbp's b end under Ccp's landing; met2 at y 46.2 to x 23.0, then met1 at y 47.275
+    # across the strip to the pair's A bar
+    c.via_li_m1(rbp["b"][0], 46.45)
+
+    # ---- MIMs -------------------------------------------------------------------------------
+    # XCcp cp aop, XCcn cn aon: 12 x 12, side by side, alike; each top plate (met4) leaves by a
+    # tab 5.625 um from the cap's left edge to a landing 1.52 um above it, each bottom plate
+    # (met3) by a tab 1 um from the left edge to its port wire.
+    for cx in (2.2, 15.8):
+        mim(c, cx, 33.2, 12, 12)
+        xl, xb = cx + 5.625, cx + 1.0
+        c.rect("m4", xl - 0.2, 44.8, xl + 0.2, 46.96)
+        c.rect("m3", xl - 0.35, 46.58, xl + 0.35, 46.96)     # landing, 1.38 above capm
+        c.via_m3_m4(xl, 46.77)
+        c.via_m2_m3(xl, 46.72)
+        V(xl, 46.72)
+        c.rect("m3", xb - 0.3, 45.2, xb + 0.3, 46.885)
+        c.via_m2_m3(xb, 46.72)
+        c.rect("m2", xb - 0.2, 46.58, xb + 0.2, _SCH_H)
+    b.port("aop", 3.2, _SCH_H)
+    b.port("aon", 16.8, _SCH_H)
+    xcp, xcn = 2.2 + 5.625, 15.8 + 5.625
+    c.rect("m1", xcp - 0.17, 46.32, xcp + 0.17, 46.85)        # Rbp b to the cp landing
+    seg(c, "m2", xcp, 46.72, xcp, 46.2)
+    seg(c, "m2", xcp, 46.2, 23.0, 46.2)
+    V(23.0, 46.2)
+    seg(c, "m1", 23.0, 46.2, 23.0, 47.275, 0.26)             # up to the cp line at y 47.275
+    c.rect("m1", xcn - 0.17, 45.62, xcn + 0.17, 46.85)        # Rbn b line to the cn landing
+    # XCd nd vss: 20 x 20 over band C; top plate by a met4 tab to a landing at (26.2, 3.2),
+    # bottom plate by a met3 tab up to VS2 at (47.3, 23.15).
+    mim(c, 27.8, 2.4, 20, 20)
+    c.rect("m4", 26.01, 3.0, 28.3, 3.4)
+    c.rect("m3", 26.01, 2.85, 26.39, 3.55)                    # landing, 1.41 from capm
+    c.via_m3_m4(26.2, 3.2)
+    c.via_m2_m3(26.2, 3.2)
+    V(26.2, 3.2)
+    c.rect("m3", 46.9, 22.4, 47.7, 23.45)
+    c.via_m2_m3(47.3, 23.15)
+    c.rect("m2", 47.1, 23.0, 48.6, 23.3)
+    # nd: Rd's b end on met1 at y 3.2 to the landing; met2 up at x 26.75 to band C's nd line
+    c.via_li_m1(rd["b"][0], 3.2)
+    seg(c, "m1", rd["b"][0], 3.2, 26.2, 3.2, 0.26)
+    seg(c, "m2", 26.2, 3.2, 26.75, 3.2)
+    seg(c, "m2", 26.75, 3.2, 26.75, 15.5)
+    # en: Rd's a end on met1 at y 2.2, met2 up at x 27.7 to band C's en line
+    c.via_li_m1(rd["a"][0], 2.2)
+    seg(c, "m1", rd["a"][0], 2.2, 27.7, 2.2, 0.26)
+    V(27.7, 2.2)
+    seg(c, "m2", 27.7, 2.2, 27.7, 15.0)
+
+    # ---- band A: the differential stage ----------------------------------------------------
+    pr = _schmitt_pair(c, 32.5, 40.2)                          # XMi1 dl cp ds, XMi2 sin cn ds
+    # XMl1 (diode, dl) and XMl2 (sin): pfet 12/0.5 and 13/0.5 in 2 fingers, side by side,
+    # same orientation, gates up to the pair's dl strap, bottoms level, sources on RB.
+    ml1 = mos(c, 32.3, 37.7, "p", 12, 0.5, nf=2, flip=True)    # XMl1 dl dl vdd
+    ml2 = mos(c, 34.67, 38.2, "p", 13, 0.5, nf=2, flip=True)   # XMl2 sin dl vdd
+    c.rect("m1", ml1["g"][0] - 0.17, ml1["g"][1] - 0.13, ml1["g"][0] + 0.17, pr["dl"] + 0.05)
+    c.rect("m1", ml2["g"][0] - 0.17, ml2["g"][1] - 0.13, ml2["g"][0] + 0.17, pr["dl"] + 0.05)
+    x_dl1 = ml1["g"][0]                                        # Ml1's drain up to dl
+    V(x_dl1, 31.32)
+    V(x_dl1, pr["dl"])
+    seg(c, "m2", x_dl1, 31.32, x_dl1, pr["dl"])
+    # sin: one met2 wire at x 36.82 from the pair's sin strap down to the inverter's input
+    xs = 36.82
+    c.rect("m1", pr["xs"][2] - 0.16, pr["sin"] - 0.13, xs + 0.16, pr["sin"] + 0.13)
+    c.rect("m1", 35.445, 31.19, xs + 0.16, 31.45)              # Ml2's drain
+    for y in (pr["sin"], 31.32, 34.78):
+        V(xs, y)
+    seg(c, "m2", xs, pr["sin"], xs, 26.5)
+    # XMit ds nbias vss: 16/0.5 in 4 fingers, on RA3 at the left of the mirror
+    mit = mos(c, 28.3, 36.81, "n", 16, 0.5, nf=4, flip=True)
+    x_ds = _schmitt_sx(28.3, 0.5, 3)
+    V(x_ds, 32.43)
+    V(x_ds, pr["ds"])
+    seg(c, "m2", x_ds, 32.43, x_ds, pr["ds"])
+    c.rect("m1", x_ds - 0.16, pr["ds"] - 0.13, pr["xs"][1], pr["ds"] + 0.13)
+    # XRm c sin: res_high_po 0.69 x 10, a (bottom) on the sin line, b (top) to c
+    res_hpo(c, 39.655, 32.7, 0.69, 10, 1)                     # XRm
+    c.rect("rpm", 39.365, 32.5, 40.635, 47.06)                # rpm at its minimum width
+    c.via_li_m1(40.0, 34.75)
+    seg(c, "m1", xs, 34.78, 41.605, 34.78, 0.26)
+    c.via_li_m1(40.0, 45.86)
+    seg(c, "m1", 40.0, 45.86, 40.4, 45.86, 0.26)
+    V(40.4, 45.86)
+    # XMs2 sin o2 hs: 1/0.15 on RA2, strip 0 sin, strip 1 hs
+    ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15)
+    # XMhn hs nbias vss (5.7/0.5) and XMs1 dl rxout hs (1/0.15), hanging from RA
+    mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
+    ms1 = mos(c, 42.9, 45.5, "n", 1, 0.15)                    # XMs1: strip 0 hs, 1 dl
+    c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
+    c.rect("m1", 42.47, 46.94, 42.75, 47.41)
+    c.rect("m1", 42.47, 47.15, 43.205, 47.41)                  # to Ms1's source
+    V(42.6, 47.07)
+    seg(c, "m2", 42.6, 47.07, 42.6, 34.38)
+    c.rect("m1", 41.725, 34.25, 42.76, 34.51)                  # Ms2's hs strap
+    V(42.6, 34.38)
+    # dl to Ms1's drain: the pair's dl strap extended right, met2 up at Ms1's strip 1
+    x_ms1d = _schmitt_sx(42.9, 0.15, 1)
+    c.rect("m1", pr["xs"][4], pr["dl"] - 0.13, x_ms1d + 0.16, pr["dl"] + 0.13)
+    V(x_ms1d, pr["dl"])
+    V(x_ms1d, 46.88)
+    seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 46.88)
+    # nbias: port at x 30.025, down to Mit's gate; met2 at y 48.45 over to Mhn's gate
+    xnb = mit["g"][0]
+    V(xnb, mit["g"][1])
+    c.rect("m2", xnb - 0.15, mit["g"][1], xnb + 0.15, _SCH_H)
+    b.port("nbias", xnb, _SCH_H)
+    seg(c, "m2", xnb, 48.45, mhn["g"][0], 48.45)
+    seg(c, "m2", mhn["g"][0], 48.45, mhn["g"][0], mhn["g"][1])
+    V(*mhn["g"])
+    # cp and cn: strip wires down to the pair's bars and to the hold gates
+    seg(c, "m1", 23.0, pr["a"][1], pr["a"][0], pr["a"][1], 0.26)
+    seg(c, "m1", XCN, pr["b"][1], pr["b"][0], pr["b"][1], 0.26)
+    for x, y in ((XR, 45.2), (XCN, 45.75), (XCP, pr["a"][1]), (XCN, pr["b"][1])):
+        V(x, y)
+    seg(c, "m2", XR, 45.2, XR, 23.92)                      # r
+    seg(c, "m2", XCP, pr["a"][1], XCP, 23.52)                # cp
+    seg(c, "m2", XCN, pr["b"][1], XCN, 23.52)                # cn
+
+    # ---- band B: hold gates, the three inverters, the output stage ----------------------------
+    t1 = _schmitt_tg(c, 28.7)                                  # XMhnp cn enl r, XMhnn cn enlb r
+    t2 = _schmitt_tg(c, 30.0)                                  # XMhpp cp enl r, XMhpn cp enlb r
+    # r on met1 along the strap levels of both rows; cn on met1, cp on met2 (over the cn gate)
+    seg(c, "m1", XR, 29.38, 34.2, 29.38, 0.26)
+    seg(c, "m1", XR, 23.92, t2["n1"] + 0.16, 23.92, 0.26)
+    seg(c, "m1", XCN, 29.78, t1["s0"], 29.78, 0.26)
+    seg(c, "m1", XCN, 23.52, t1["s0"], 23.52, 0.26)
+    seg(c, "m2", XCP, 29.78, t2["s0"], 29.78)
+    seg(c, "m2", XCP, 23.52, t2["s0"], 23.52)
+    for x, y in ((XR, 29.38), (XR, 23.92), (XCN, 29.78), (XCN, 23.52),
+                 (t2["s0"], 29.78), (t2["s0"], 23.52), (34.2, 29.38)):
+        V(x, y)
+    # gates: enlb on the nfets' pads (met1 y 25.675) from x 31.0, enl on the pfets' (27.625)
+    seg(c, "m1", t1["gn"][0], 25.675, 31.0, 25.675, 0.26)
+    seg(c, "m1", t1["gp"][0], 27.625, 31.5, 27.625, 0.26)
+    V(31.0, 25.675)
+    V(31.5, 27.625)
+    ir = _schmitt_inv(c, 31.9, True)        # XMr1 XMr3 XMr5 XMrpre: reference copy R (r)
+    im = _schmitt_inv(c, 35.0, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
+    ic = _schmitt_inv(c, 38.1, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
+    # c: C's output up to Rm's top end
+    c.rect("m2", ic["out"] - 0.15, 29.99, ic["out"] + 0.15, 45.86)
+    # out: the inverter's output on met1 y 29.38 to I1's gate
+    V(im["out"], 29.38)
+    seg(c, "m1", im["out"], 29.38, 41.565, 29.38, 0.26)
+    c.rect("m1", 41.395, 27.3, 41.735, 29.51)
+    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout
+    mos(c, 41.2, 27.8, "p", 1.68, 0.15)                        # XI1p
+    mos(c, 41.2, 24.89, "n", 0.84, 0.15, flip=True)            # XI1n
+    mos(c, 42.6, 28.64, "p", 0.84, 0.15)                       # XI2p
+    mos(c, 42.6, 24.47, "n", 0.42, 0.15, flip=True)            # XI2n
+    c.rect("m1", 41.395, 25.135, 41.735, 27.555)               # I1 gates
+    c.rect("m1", 42.795, 24.715, 43.135, 28.395)               # I2 gates
+    for y in (29.86, 23.67, 31.15):                            # rxout
+        V(41.9, y)
+    seg(c, "m2", 41.9, 23.67, 41.9, 31.15)
+    seg(c, "m2", 41.9, 26.5, 42.965, 26.5)
+    V(42.965, 26.5)
+    seg(c, "m1", 41.9, 31.15, 49.8, 31.15, 0.26)
+    V(44.2, 31.15)
+    V(49.8, 31.15)
+    c.rect("m2", 49.64, 31.0, _SCH_W, 31.3)
+    b.port("rxout", _SCH_W, 31.15)
+    seg(c, "m2", 44.2, 31.15, 44.2, ms1["g"][1])
+    V(44.2, ms1["g"][1])
+    seg(c, "m1", 44.2, ms1["g"][1], ms1["g"][0], ms1["g"][1], 0.26)
+    for y in (29.86, 23.67, 32.625):                           # o2
+        V(43.45, y)
+    c.rect("m1", 43.025, 29.73, 43.45, 29.99)
+    c.rect("m1", 43.025, 23.54, 43.45, 23.80)
+    seg(c, "m2", 43.45, 23.67, 43.45, 32.625)
+    seg(c, "m1", 43.45, 32.625, ms2["g"][0], 32.625, 0.26)
+
+    # ---- band C: release delay logic -------------------------------------------------------
+    # nfets hang from RC (m1 bottom 22.74), pfets stand on RD (m1 top 12.4); each gate pair on a
+    # met2 wire, each output on a met2 wire, the nets on met1 lines between the rows:
+    # en 15.0, nd 15.5, enl 16.0, enlb 16.5, enb 17.0.
+    def col(x0, wfp, wfn, yn):
+        """A pfet (w wfp) on RD under an nfet (w wfn, diffusion from yn) hanging from RC."""
+        mos(c, x0, 12.4 + 0.91 + wfp, "p", wfp, 0.15, flip=True)
+        mos(c, x0, yn, "n", wfn, 0.15)
+    # XId2p / XId2n enl enlb
+    col(29.0, 0.84, 0.42, 21.41)
+    # XIdbp enlb nd vdd / XIdbn nds nd vss, XIdap enlb en vdd / XIdan enlb en nds
+    col(32.7, 0.84, 0.84, 20.99)
+    col(34.0, 0.84, 0.84, 20.8)
+    # XMip / XMin enb en
+    col(36.0, 0.84, 0.42, 21.41)
+    # XMdd nd enb vss: 4/0.15
+    mos(c, 39.0, 17.83, "n", 4, 0.15)
+    # gate wires (pfet pad 14.525 to nfet pad)
+    for x, yn in ((29.365, 21.035), (33.065, 20.615), (34.365, 20.425), (36.365, 21.035)):
+        V(x, 14.525)
+        V(x, yn)
+        seg(c, "m2", x, 14.525, x, yn)
+    # outputs: enl (Id2), enlb (NAND), enb (Mi), nd (Mdd)
+    c.rect("m1", 29.425, 12.8, 30.045, 13.06)
+    c.rect("m1", 29.425, 22.08, 30.045, 22.34)
+    c.rect("m1", 33.125, 12.8, 35.06, 13.06)
+    c.rect("m1", 34.425, 21.89, 35.06, 22.15)
+    c.rect("m1", 36.425, 12.8, 37.045, 13.06)
+    c.rect("m1", 36.425, 22.08, 37.045, 22.34)
+    c.rect("m1", 39.425, 22.08, 40.06, 22.34)
+    for x, y1, y2 in ((29.885, 12.93, 22.21), (34.9, 12.93, 22.02), (36.885, 12.93, 22.21),
+                      (39.9, 15.5, 22.21)):
+        V(x, y1)
+        V(x, y2)
+        seg(c, "m2", x, y1, x, y2)
+    # nds: Idbn's drain to Idan's source
+    c.rect("m1", 33.125, 22.08, 33.85, 22.34)
+    c.rect("m1", 33.59, 22.08, 33.85, 22.55)
+    c.rect("m1", 33.59, 22.29, 34.305, 22.55)
+    # the lines and their vias
+    seg(c, "m1", 27.7, 15.0, 49.8, 15.0, 0.26)                 # en
+    seg(c, "m1", 26.75, 15.5, 39.9, 15.5, 0.26)                # nd
+    seg(c, "m1", 29.885, 16.0, 35.365, 16.0, 0.26)             # enl
+    seg(c, "m1", 29.365, 16.5, 34.9, 16.5, 0.26)               # enlb
+    seg(c, "m1", 36.885, 17.0, 39.365, 17.0, 0.26)             # enb
+    c.rect("m1", 39.195, 16.87, 39.535, 17.585)
+    for x, y in ((27.7, 15.0), (32.265, 15.0), (34.365, 15.0), (36.365, 15.0), (38.465, 15.0),
+                 (49.8, 15.0), (26.75, 15.5), (33.065, 15.5), (39.9, 15.5), (29.885, 16.0),
+                 (31.5, 16.0), (35.365, 16.0), (29.365, 16.5), (31.0, 16.5), (34.9, 16.5),
+                 (36.885, 17.0)):
+        V(x, y)
+    c.rect("m2", 49.64, 14.85, _SCH_W, 15.15)
+    b.port("en", _SCH_W, 15.0)
+    # up to band B: enlb and enl to the hold gates, en to R and C, enl to the inverter
+    seg(c, "m2", 31.0, 16.5, 31.0, 25.675)
+    seg(c, "m2", 31.5, 16.0, 31.5, 27.625)
+    for x, y0 in ((ir["en"], 15.0), (im["en"], 16.0), (ic["en"], 15.0)):
+        seg(c, "m2", x, y0, x, 26.425)
+        V(x, 26.425)
+    return b
+
