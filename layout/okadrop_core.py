@@ -1223,29 +1223,21 @@ def _hop(c, x, y1, y2):
     _m3v(c, x, y1, y2, 0.33)
 
 
-def _jog_levels(nets, lo, hi):
-    """Levels for the met3 jogs of nets crossing the vdd strap, so that no jog crosses another
-    net's riser: nets is [(x_below, x_above)], the levels lie between lo and hi (0.8 apart)."""
+def _jog_levels(nets, lo, step, n_max):
+    """Levels for the met3 jogs above the vdd strap. Each net rises on met3 at its lower x
+    through the strap and jogs on met3 to its upper x, where met2 takes it on: nets is
+    [(x_below, x_above)]. A jog must pass above every riser it spans, so a net whose riser
+    lies within another's jog gets the lower level."""
     import itertools
     n = len(nets)
-    levels = [lo + 0.8 * k for k in range(n)]
-    if levels[-1] > hi:
-        raise ValueError("no room for the jogs across the vdd strap")
+    if n > n_max:
+        raise ValueError("no room for the jogs above the vdd strap")
     for order in itertools.permutations(range(n)):
-        lev = {net: levels[k] for k, net in enumerate(order)}
-        ok = True
-        for i, (xb, xa) in enumerate(nets):
-            span = (min(xb, xa) - 0.5, max(xb, xa) + 0.5)
-            for j, (xbj, xaj) in enumerate(nets):
-                if i == j:
-                    continue
-                if span[0] < xbj < span[1] and not lev[i] > lev[j]:
-                    ok = False       # i's jog would cross j's lower riser
-                if span[0] < xaj < span[1] and not lev[i] < lev[j]:
-                    ok = False       # i's jog would cross j's upper riser
-        if ok:
+        lev = {net: lo + step * k for k, net in enumerate(order)}
+        if all(not (min(xb, xa) - 0.5 < xbj < max(xb, xa) + 0.5) or lev[j] < lev[i]
+               for i, (xb, xa) in enumerate(nets) for j, (xbj, _) in enumerate(nets) if i != j):
             return [lev[k] for k in range(n)]
-    raise ValueError("the jogs across the vdd strap cross each other: reorder the ports")
+    raise ValueError("the jogs above the vdd strap cross each other: reorder the ports")
 
 
 def _via2_block(c, x1, y1, x2, y2):
@@ -1324,15 +1316,16 @@ def draw_core(ly):
     # ---- the decision's inputs from the amplifier, across the vdd strap -----------------
     pairs = [("aop", "aop"), ("aon", "aon"), ("nbias", "ng")]
     nets = [(p_sch[a][0][0], p_amp[b][0][0]) for a, b in pairs]
-    levels = _jog_levels(nets, y_vdd + 0.4, y_vdd + 2.6)
+    levels = _jog_levels(nets, y_vdd + 3.7, 0.8, 3)
     for (a, b), (xs_, xa_), lev in zip(pairs, nets, levels):
         ys_ = p_sch[a][0][1]
         ya_ = p_amp[b][0][1]
         _m2v(top, xs_, ys_, y_vdd - 0.8)
-        _hop(top, xs_, y_vdd - 0.8, lev)
-        _m3h(top, xs_, xa_, lev)
-        _hop(top, xa_, lev, y_vdd + 3.8)
-        _m2v(top, xa_, y_vdd + 3.8, ya_)
+        top.via_m2_m3(xs_, y_vdd - 0.8)
+        _m3v(top, xs_, y_vdd - 0.8, lev + 0.165, 0.33)
+        top.rect("m3", min(xs_, xa_) - 0.165, lev - 0.165, max(xs_, xa_) + 0.165, lev + 0.165)
+        top.via_m2_m3(xa_, lev)
+        _m2v(top, xa_, lev, ya_)
 
     # ---- rx_en: one met3 riser in the right channel to both receiver blocks --------------
     (xe1, ye1), = p_sch["en"]
