@@ -286,9 +286,455 @@ class Block:
         self.ports.setdefault(name, []).append((snap(x), snap(y)))
 
 
+# ---- transmitter (okadrop_tx_top) -----------------------------------------------------------
+# Floorplan: the block is mirrored about its horizontal mid-line: txp and delay chain A above,
+# txn and chain B below. Left: the four ballast resistors (horizontal legs, txp/txn ends on the
+# left edge). Then, per half, one row of pfets on the shared vdd rail at the mid-line (gates
+# facing outward) and one row of nfets under an outer vss rail (gates facing inward), with a
+# channel of seven met1 tracks between the two rows. Gates reach the tracks on li stubs; stage
+# outputs cross the channel on met2. Columns from the left: stacked switches, delay chain (B4,
+# B3, S2, S1, right to left flow) under the vcn MIM, pre-buffer.
+_TX_YM = 21.5                                  # mid-line, half the block's height
+_TX_UPT = 8.8                                  # pfet row: diffusion edge on the gate side
+_TX_UNB = 13.15                                # nfet row: diffusion edge on the gate side
+_TX_UR = 20.5                                  # outer vss rail centre
+_TX_K = [9.595 + 0.46 * k for k in range(7)]  # channel tracks: 0 local, 1 X, 2 Xb, 3 XX,
+#                                                4 XXb, 5 vcn, 6 din (X = own-half data)
+
+
+def _tx_bar(x0, l, nf):
+    """The x span of mos()'s gate bar."""
+    g0 = x0 + SD
+    g1 = x0 + SD + (nf - 1) * (SD + l) + l
+    xc, half = (g0 + g1) / 2, max((g1 - g0) / 2, 0.3)
+    return xc - half, xc + half
+
+
+def _tx_vias(c, x1, y1, x2, y2, lower="m1"):
+    """met1 and met2 over a box with a via array inside it (lower m2 gives via2 to met3)."""
+    if lower == "m1":
+        c.rect("m1", x1, y1, x2, y2)
+        c.rect("m2", x1, y1, x2, y2)
+        c.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.085)
+    else:
+        c.rect("m2", x1, y1, x2, y2)
+        c.rect("m3", x1, y1, x2, y2)
+        c.cuts("via2", x1, y1, x2, y2, 0.2, 0.2, 0.1)
+
+
+class _TxHalf:
+    """Drawing in one half: u is the distance from the mid-line (outward positive)."""
+
+    def __init__(self, c, sgn):
+        self.c, self.s = c, sgn
+
+    def y(self, u):
+        return _TX_YM + self.s * u
+
+    def u(self, y):
+        return (y - _TX_YM) * self.s
+
+    def r(self, layer, x1, u1, x2, u2):
+        self.c.rect(layer, x1, self.y(u1), x2, self.y(u2))
+
+    def P(self, x0, kind, w, l, nf=1):
+        m = mos(self.c, x0, self.y(_TX_UPT), kind, w, l, nf, flip=self.s > 0)
+        m["ui"], m["uo"], m["x0"], m["l"], m["nf"] = self.u(m["d"][2]), self.u(m["s"][2]), x0, l, nf
+        return m
+
+    def N(self, x0, kind, w, l, nf=1):
+        m = mos(self.c, x0, self.y(_TX_UNB), kind, w, l, nf, flip=self.s < 0)
+        m["ui"], m["uo"], m["x0"], m["l"], m["nf"] = self.u(m["d"][2]), self.u(m["s"][2]), x0, l, nf
+        return m
+
+    def v12(self, x, u):
+        self.c.via_m1_m2(x, self.y(u))
+
+    def m2v(self, x, u1, u2, w=0.32):
+        self.r("m2", x - w / 2, u1, x + w / 2, u2)
+
+    def track(self, k, x1, x2):
+        self.r("m1", x1, _TX_K[k] - 0.15, x2, _TX_K[k] + 0.15)
+
+    def mcon(self, x, k):
+        self.r("mcon", x - 0.085, _TX_K[k] - 0.085, x + 0.085, _TX_K[k] + 0.085)
+
+    def stub(self, x1, x2, u1, u2, ks=()):
+        """li from a gate bar into the channel, with mcons onto the tracks ks."""
+        self.r("li", x1, u1, x2, u2)
+        for k in ks:
+            self.c.cuts("mcon", x1, self.y(_TX_K[k]) - 0.085, x2, self.y(_TX_K[k]) + 0.085,
+                        0.17, 0.19, 0.0)
+
+    def pstub(self, m, k, x1=None, x2=None):
+        b1, b2 = _tx_bar(m["x0"], m["l"], m["nf"])
+        self.stub(x1 if x1 is not None else b1, x2 if x2 is not None else b2,
+                  _TX_UPT + 0.29, _TX_K[k] + 0.15, [k])
+
+    def nstub(self, m, k, x1=None, x2=None):
+        b1, b2 = _tx_bar(m["x0"], m["l"], m["nf"])
+        self.stub(x1 if x1 is not None else b1, x2 if x2 is not None else b2,
+                  _TX_K[k] - 0.15, _TX_UNB - 0.29, [k])
+
+    def joined(self, x0, ks=()):
+        """One li stub joining a column's pfet and nfet gates across the channel."""
+        self.stub(x0 + 0.465, x0 + 0.665, _TX_UPT + 0.29, _TX_UNB - 0.29, ks)
+
+    def p_rail(self, m):
+        """The pfet's outer (source) strap joined to the mid vdd rail."""
+        self.r("m1", m["x0"] - 0.015, 0, m["xr"] + 0.015, m["uo"] + 0.13)
+
+    def n_rail(self, m):
+        """The nfet's outer (source) strap joined to the outer vss rail."""
+        self.r("m1", m["x0"] - 0.015, m["uo"] - 0.13, m["xr"] + 0.015, _TX_UR)
+
+    def inner_left(self, m):
+        """The inner (drain) strap carried left to the column's output line at x0 - 0.3."""
+        self.r("m1", m["x0"] - 0.46, m["ui"] - 0.13, m["d"][0] + 0.01, m["ui"] + 0.13)
+        self.v12(m["x0"] - 0.3, m["ui"])
+
+    def output(self, p, n, k=None):
+        """A column's output: met2 from the pfet's to the nfet's inner strap at x0 - 0.3."""
+        x = p["x0"] - 0.3
+        self.inner_left(p)
+        self.inner_left(n)
+        self.m2v(x, p["ui"] - 0.13, n["ui"] + 0.13)
+        if k is not None:
+            self.v12(x, _TX_K[k])
+        return x
+
+
+def _tx_res_head(c, x, y1, y2):
+    """li, mcons and met1 over one res_gpo head (x: the head's left edge, 0.6 long)."""
+    c.rect("li", x + 0.05, y1 + 0.05, x + 0.55, y2 - 0.05)
+    c.cuts("mcon", x + 0.05, y1 + 0.1, x + 0.55, y2 - 0.1, 0.17, 0.19, 0.0)
+
+
+def _tx_stripes(h, m, row, stop=()):
+    """met1 over a device's strips with mcons along them (the strips' li alone would add
+    about 100 Ohm to a 6 um finger). Odd strips run into the inner strap, even ones into the
+    outer strap, or stop 0.14 short of the inner strap (indices in stop). Returns
+    {strip: (x, u_near, u_far)}, u_near at the gate side."""
+    ug, dn = (_TX_UPT, -1) if row == "P" else (_TX_UNB, 1)
+    wf, l, x0 = m["wf"], m["l"], m["x0"]
+    out = {}
+    for i in range(m["nf"] + 1):
+        x = x0 + SD / 2 + i * (SD + l)
+        t = 0.38 if i % 2 else (0.11 if i in stop else 0.78)
+        uf = ug + dn * (wf + t)
+        h.r("m1", x - 0.13, ug, x + 0.13, uf)
+        y1, y2 = sorted((h.y(ug + dn * 0.15), h.y(ug + dn * (wf - 0.15))))
+        h.c.cuts("mcon", x - 0.085, y1, x + 0.085, y2, 0.17, 0.19, 0.0)
+        out[i] = (x, ug, uf)
+    return out
+
+
+def _tx_stripe_vias(h, x, u1, u2):
+    """A column of vias on a 0.26 um met1 stripe between u1 and u2, with their met2."""
+    y1, y2 = sorted((h.y(u1), h.y(u2)))
+    h.c.rect("m2", x - 0.13, y1, x + 0.13, y2)
+    h.c.cuts("via", x - 0.13, y1 + 0.03, x + 0.13, y2 - 0.03, 0.15, 0.17, 0.055)
+
+
+def _tx_out_right(h, p, n, k):
+    """A driver column's output, strips strapped in met1: met2 from the pfet's inner strap over
+    its first drain strip, across the channel to the nfet's, with a jog on track k to the
+    column's via at x0 - 0.3."""
+    sp = _tx_stripes(h, p, "P", stop=[i for i in range(2, p["nf"], 2)])
+    _tx_stripes(h, n, "N")
+    for i, (x, un, uf) in sp.items():              # inner even strips: met2 to the outer strap
+        if i % 2 == 0 and 0 < i < p["nf"]:
+            _tx_stripe_vias(h, x, uf + 0.6, uf)
+            h.r("m2", x - 0.13, uf, x + 0.13, p["uo"] - 0.16)
+            h.c.rect("via", x - 0.075, h.y(p["uo"]) - 0.075, x + 0.075, h.y(p["uo"]) + 0.075)
+    xp = p["x0"] + SD / 2 + SD + p["l"]
+    xn = n["x0"] + SD / 2 + SD + n["l"]
+    h.v12(xp, p["ui"])
+    h.v12(xn, n["ui"])
+    h.m2v(xp, p["ui"] - 0.13, _TX_K[k] + 0.13)
+    h.m2v(xn, _TX_K[k] - 0.13, n["ui"] + 0.13)
+    x0 = p["x0"]
+    h.r("m2", x0 - 0.46, _TX_K[k] - 0.13, max(xp, xn) + 0.16, _TX_K[k] + 0.13)
+    h.v12(x0 - 0.3, _TX_K[k])
+
+
+def _tx_half(c, sgn):
+    """One half: its ballasts, its stacked switches and its delay chain. Top half (sgn 1):
+    txp and chain A (d -> dd); the bottom half is its mirror image: txn and chain B (db -> ddb),
+    d/db and dd/ddb exchanged. Returns the half and its devices."""
+    h = _TxHalf(c, sgn)
+    R = h.r
+    # ---- ballasts, w 4: Rpu one leg of l 22.5, Rpd three legs of l 17.5 in series --------
+    def leg(ua, lb):
+        yl, yh = sorted((h.y(ua), h.y(ua + 4.0)))
+        res_gpo(c, 0.5, yl, 4.0, lb, horizontal=True)
+        _tx_res_head(c, 0.5, yl, yh)
+        _tx_res_head(c, 0.5 + 0.6 + lb, yl, yh)
+    leg(0.5, 22.5)                               # XRpu (XRnu): xup -> txp
+    for ua in (5.1, 9.7, 14.3):                  # XRpd (XRnd): txp -> xdp
+        leg(ua, 17.5)
+    R("m1", 0.3, 0.5, 1.5, 9.1)                  # txp: Rpu's and Rpd's left heads
+    R("m1", 0.3, 9.7, 1.5, 18.3)                 # Rpd legs 2-3, left heads
+    R("m1", 18.1, 5.1, 19.1, 13.7)               # Rpd legs 1-2, right heads
+    R("m2", 0.0, 2.0, 1.5, 3.0)                  # txp port, 1 um of met2
+    yl, yh = sorted((h.y(2.0), h.y(3.0)))
+    _tx_vias(c, 0.3, yl, 1.5, yh)
+    # ---- stacked switches ---------------------------------------------------------------
+    xq0, xq1, xa, xb, xan, xbn = 20.0, 21.53, 24.8, 28.18, 23.0, 29.06
+    d = {}
+    d["pdap"] = h.P(xq0, "phvt", 1, 0.15)        # XMpdap: xdp -d- mdp (inner mdp)
+    d["pddp"] = h.P(xq1, "phvt", 1, 0.15)        # XMpddp: mdp -ddb- vss (inner mdp)
+    # the 44 um pfets as 6 fingers of 7.34 um (44.04 um): mos() snaps 44/6 to 7.335, which puts
+    # the strip contacts of an unflipped device off the 5 nm grid
+    d["puap"] = h.P(xa, "phvt", 44.04, 0.15, 6)  # XMpuap: xup -db- mup (inner mup)
+    d["pudp"] = h.P(xb, "phvt", 44.04, 0.15, 6)  # XMpudp: mup -dd- vdd (inner mup)
+    d["pdan"] = h.N(xq0, "n", 6, 0.15)           # XMpdan: xdp -db- mdp (inner mdp)
+    d["pddn"] = h.N(xq1, "n", 6, 0.15)           # XMpddn: mdp -dd- vss (inner mdp)
+    d["puan"] = h.N(xan, "n", 1, 0.15)           # XMpuan: xup -d- mup (inner mup)
+    d["pudn"] = h.N(xbn, "n", 1, 0.15)           # XMpudn: mup -ddb- vdd (inner mup)
+    pdap, pddp, puap, pudp = d["pdap"], d["pddp"], d["puap"], d["pudp"]
+    pdan, pddn, puan, pudn = d["pdan"], d["pddn"], d["puan"], d["pudn"]
+    xe = xb + mos_width(0.15, 6)
+    ub = _TX_UPT - puap["wf"]
+    R("psdm", xa - 0.125, ub - 0.125, xe + 0.125, _TX_UPT + 0.125)   # one implant, one hvt
+    R("hvtp", xa - 0.18, ub - 0.18, xe + 0.18, _TX_UPT + 0.18)       # marker for the pair
+    # down path: Rpd's last right head -> pdan's outer strap (xdp), 1 um of met1
+    R("m1", 18.1, 14.3, 19.1, 20.8)
+    R("m1", 18.1, 19.8, pdan["s"][1], 20.8)
+    R("m1", pdap["d"][0], pdap["ui"] - 0.13, pddp["d"][1], pdap["ui"] + 0.13)   # mdp
+    R("m1", pdan["d"][0], pdan["ui"] - 0.13, pddn["d"][1], pdan["ui"] + 0.13)   # mdp
+    for x, u1, u2 in ((xq0 + 0.145, pdap["uo"], pdan["uo"]),        # xdp
+                      (xq0 + 1.03, pdap["ui"], pdan["ui"]),         # mdp
+                      (xq1 + 0.145, pddp["uo"], pddn["uo"])):       # vss
+        h.m2v(x, u1 - 0.13, u2 + 0.13)
+        h.v12(x, u1)
+        h.v12(x, u2)
+    h.n_rail(pddn)
+    _tx_stripes(h, pdan, "N")
+    st = _tx_stripes(h, pddn, "N", stop=(0,))
+    _tx_stripe_vias(h, xq0 + 0.145, _TX_UNB + 0.1, pdan["uo"] - 0.2)
+    _tx_stripe_vias(h, xq1 + 0.145, _TX_UNB + 0.1, st[0][2])
+    # up path: Rpu's right head -> puap's outer strap (xup), met1 and met2 side by side
+    R("m1", 23.5, 0.07, xa - 0.15, 4.5)
+    R("m1", xa - 0.25, puap["uo"] - 0.13, puap["s"][1], puap["uo"] + 0.13)
+    R("m2", 22.9, 0.14, xa, 1.2)                 # (0.28 from its mirror: a wide plate)
+    R("m2", xa - 0.1, 0.14, puap["s"][1], puap["uo"] + 0.13)
+    yl, yh = sorted((h.y(0.14), h.y(1.2)))
+    c.cuts("via", 23.5, yl, xa - 0.25, yh, 0.15, 0.17, 0.085)
+    for i in range(0, 7, 2):
+        h.v12(xa + 0.145 + i * 0.44, puap["uo"])
+    # strips in met1; the even (outer) strips reach their net on met2 plates: xup over puap,
+    # vdd over pudp (slotted for the mup line over pudp's strip 3)
+    for m in (puap, pudp):
+        st = _tx_stripes(h, m, "P", stop=(0, 2, 4, 6))
+        for i in (0, 2, 4, 6):
+            x, un, uf = st[i]
+            _tx_stripe_vias(h, x, un - 0.1, uf)
+    R("m2", xa - 0.1, 0.14, puap["s"][1], _TX_UPT)
+    R("m2", pudp["x0"] - 0.015, 0, 31.2, pudp["uo"] + 0.13)
+    R("m2", pudp["x0"] - 0.015, 0, xb + 1.155, _TX_UPT)
+    R("m2", xb + 1.775, 0, 31.2, _TX_UPT)
+    R("m1", puap["d"][1] - 0.1, puap["ui"] - 0.13, pudp["d"][0] + 0.1, puap["ui"] + 0.13)  # mup
+    R("m1", pudp["x0"] - 0.015, 0, 31.2, pudp["uo"] + 0.13)       # vdd, 1.6 um with the mirror
+    # puan/pudn: xup down to the xup plate, mup to pudp's inner strap, vdd to strap V1
+    h.m2v(xan + 0.145, 0.6, puan["uo"] + 0.13)
+    h.v12(xan + 0.145, puan["uo"])
+    R("m1", puan["d"][0], puan["ui"] - 0.13, pudn["d"][1], puan["ui"] + 0.13)
+    xm = xbn + 0.585
+    h.m2v(xm, pudp["ui"] - 0.13, pudn["ui"] + 0.13)
+    h.v12(xm, pudn["ui"])
+    h.v12(xm, pudp["ui"])
+    R("m1", pudn["s"][0], pudn["uo"] - 0.13, 31.2, pudn["uo"] + 0.13)
+    # gates: li stubs onto the tracks (top half: 1 d, 2 db, 3 dd, 4 ddb)
+    b1, b2 = _tx_bar(xq0, 0.15, 1)
+    h.pstub(pdap, 1, b1, b1 + 0.2)               # d
+    h.nstub(pdan, 2, b2 - 0.2, b2)               # db
+    b1, b2 = _tx_bar(xq1, 0.15, 1)
+    h.pstub(pddp, 4, b1, b1 + 0.2)               # ddb
+    h.nstub(pddn, 3, b2 - 0.2, b2)               # dd
+    h.pstub(puap, 2)                             # db
+    b1, b2 = _tx_bar(xan, 0.15, 1)
+    h.nstub(puan, 1, b2 - 0.2, b2)               # d
+    b1, b2 = _tx_bar(xb, 0.15, 6)
+    h.pstub(pudp, 3, b2 - 0.92, b2 - 0.02)       # dd
+    b1, b2 = _tx_bar(xbn, 0.15, 1)
+    h.nstub(pudn, 4, b2 - 0.2, b2)               # ddb
+    # ---- delay chain: B4 B3 S2 S1 from the left; the signal runs right to left ----------
+    xd = _TX_XD
+    p4 = h.P(xd["4"], "phvt", 12, 0.15, 3)       # XMa4p: dd -ab3- vdd, 3 fingers of 4 um
+    n4 = h.N(xd["4"], "n", 6, 0.15)              # XMa4n: dd -ab3- vss
+    p3 = h.P(xd["3"], "p", 3, 0.18)              # XMa3p: ab3 -as2- vdd
+    n3 = h.N(xd["3"], "n", 1.5, 0.15)            # XMa3n: ab3 -as2- vss
+    c2 = h.N(xd["2c"], "n", 8, 0.35, 8)          # XMa2c: as2 -vcn- ax2, 8 fingers of 1 um
+    p2 = h.P(xd["2"], "p", 4, 0.18)              # XMa2p: as2 -as1- vdd
+    n2 = h.N(xd["2"], "n", 3, 0.15)              # XMa2n: ax2 -as1- vss
+    c1 = h.N(xd["1c"], "n", 8, 0.35, 8)          # XMa1c: as1 -vcn- ax1
+    p1 = h.P(xd["1"], "p", 4, 0.18)              # XMa1p: as1 -d- vdd
+    n1 = h.N(xd["1"], "n", 3, 0.15)              # XMa1n: ax1 -d- vss
+    for m in (p4, p3, p2, p1):
+        h.p_rail(m)
+    for m in (n4, n3, n2, n1):
+        h.n_rail(m)
+    # starved stages: the starving nfet's inner strap (output) right to the column's line at
+    # x0 - 0.3; its outer strap (ax) right and up to the switch nfet's inner strap
+    for cm, pm, nm, kin in ((c2, p2, n2, 0), (c1, p1, n1, 1)):
+        xl = pm["x0"] - 0.3
+        R("m1", cm["d"][1] - 0.1, cm["ui"] - 0.13, xl + 0.16, cm["ui"] + 0.13)
+        R("m1", cm["s"][1] - 0.1, cm["uo"] - 0.13, nm["x0"] + 0.745, cm["uo"] + 0.13)
+        R("m1", nm["x0"] + 0.5, cm["uo"] - 0.13, nm["x0"] + 0.745, nm["ui"] + 0.13)
+        h.inner_left(pm)
+        h.m2v(xl, pm["ui"] - 0.13, cm["ui"] + 0.13)
+        h.v12(xl, cm["ui"])
+        h.v12(xl, _TX_K[0])
+        h.joined(pm["x0"], [kin])                # S1: d on track 1; S2: as1 on track 0
+        bc1, bc2 = _tx_bar(cm["x0"], 0.35, 8)
+        xc = (bc1 + bc2) / 2
+        h.nstub(cm, 5, xc - 0.2, xc + 0.2)       # vcn
+    h.output(p3, n3, 0)                          # ab3
+    h.joined(xd["3"], [0])                       # as2
+    _tx_out_right(h, p4, n4, 3)                  # dd (track 3 in the top half)
+    h.joined(xd["4"], [0])                       # ab3
+    h.track(0, xd["2"] + 0.4, xd["1"] - 0.14)    # as1
+    h.track(0, xd["3"] + 0.4, xd["2"] - 0.14)    # as2
+    h.track(0, xd["4"] + 0.4, xd["3"] - 0.14)    # ab3
+    return h
+
+
+# x of the delay line's columns (B4, B3, S2's starving nfet, S2, S1's, S1), the pre-buffer's
+# columns, the trunks that take d, db, dd, ddb across the mid-line, and the supply straps
+_TX_XD = {"4": 33.7, "3": 36.01, "2c": 37.42, "2": 43.53, "1c": 44.94, "1": 51.05}
+_TX_COL = [52.51, 54.44, 55.9, 57.66]
+_TX_T = {1: 38.3, 2: 38.9, 3: 39.5, 4: 40.1}
+
+
 def draw_tx(ly):
     """Transmitter side: okadrop_prebuf, okadrop_delay (with its vcn MIM) and okadrop_tx."""
-    raise NotImplementedError
+    b = Block(ly, "okadrop_core_tx")
+    c = b.c
+    ym, K = _TX_YM, _TX_K
+    W, H = 60.1, 2 * _TX_YM
+    b.w, b.h = W, H
+    top, bot = _tx_half(c, 1), _tx_half(c, -1)
+    # ---- the shared well, the rails ------------------------------------------------------
+    c.rect("nwell", 24.6, ym - 9.0, 60.0, ym + 9.0)
+    for h in (top, bot):
+        h.r("nwell", 19.8, 5.0, 24.7, 9.0)
+    rail(c, 25.0, 59.8, ym, "n")
+    for h in (top, bot):
+        rail(c, 21.3, 59.8, h.y(_TX_UR), "p")
+        h.r("m1", 21.3, 20.1, 32.9, 21.2)        # the down current's rail, 1.1 um
+    # ---- pre-buffer ----------------------------------------------------------------------
+    x1, x2, x3, x4 = _TX_COL
+    Mdp = top.P(x1, "p", 12, 0.18, 2)            # XMdp: d -xa- vdd, 2 fingers of 6 um
+    Mdn = top.N(x1, "n", 5.5, 0.15)              # XMdn
+    Mkbp = top.P(x2, "p", 3.2, 0.18)             # XMkbp: d -db- vdd
+    Mkbn = top.N(x2, "n", 1.4, 0.15)             # XMkbn
+    Ma1p = top.P(x4, "p", 2.2, 0.18)             # XMa1p: xa -din- vdd
+    Ma1n = top.N(x4, "n", 1.1, 0.15)             # XMa1n
+    Mbp = bot.P(x1, "p", 12, 0.18, 2)            # XMbp: db -xb2- vdd (mirror of XMdp)
+    Mbn = bot.N(x1, "n", 5.5, 0.15)              # XMbn
+    Mkdp = bot.P(x2, "p", 3.2, 0.18)             # XMkdp: db -d- vdd (mirror of XMkbp)
+    Mkdn = bot.N(x2, "n", 1.4, 0.15)             # XMkdn
+    Mb2p = bot.P(x3, "p", 5.4, 0.18)             # XMb2p: xb2 -xb1- vdd
+    Mb2n = bot.N(x3, "n", 2.7, 0.15)             # XMb2n
+    Mb1p = bot.P(x4, "p", 2.2, 0.18)             # XMb1p: xb1 -din- vdd (mirror of XMa1p)
+    Mb1n = bot.N(x4, "n", 1.1, 0.15)             # XMb1n
+    for h, ms in ((top, (Mdp, Mkbp, Ma1p)), (bot, (Mbp, Mkdp, Mb2p, Mb1p))):
+        for m in ms:
+            h.p_rail(m)
+    for h, ms in ((top, (Mdn, Mkbn, Ma1n)), (bot, (Mbn, Mkdn, Mb2n, Mb1n))):
+        for m in ms:
+            h.n_rail(m)
+    for h, p, n, k in ((top, Mkbp, Mkbn, 1), (top, Ma1p, Ma1n, 0),
+                       (bot, Mkdp, Mkdn, 1), (bot, Mb2p, Mb2n, 0), (bot, Mb1p, Mb1n, 0)):
+        h.output(p, n, k)
+    _tx_out_right(top, Mdp, Mdn, 1)              # d, final driver strapped in met1
+    _tx_out_right(bot, Mbp, Mbn, 1)              # db
+    top.joined(x1, [0])                          # xa
+    top.joined(x2, [2])                          # db, over the pad below
+    top.joined(x4, [6])                          # din
+    bot.joined(x1, [0])                          # xb2
+    bot.joined(x2, [2])                          # d
+    bot.joined(x3, [0])                          # xb1
+    bot.joined(x4, [6])                          # din
+    top.track(0, x1 + 0.4, x4 - 0.14)            # xa
+    bot.track(0, x1 + 0.4, x3 - 0.14)            # xb2
+    bot.track(0, x3 + 0.4, x4 - 0.14)            # xb1
+    top.track(2, x2 + 0.38, x2 + 0.82)           # db pad
+    bot.track(2, x2 + 0.04, x2 + 0.75)           # d pad
+    bot.track(6, x4 + 0.04, x4 + 0.73)           # din pad
+    # cross-coupled pair's gates and din: met2 across the mid-line
+    for xv, ut, ub_ in ((x2 + 0.2, K[1], -K[2]),          # d: top track 1 -> bottom pad
+                        (x2 + 0.66, K[2], -K[1]),         # db: bottom track 1 -> top pad
+                        (x4 + 0.2, K[6], -K[6])):         # din
+        c.rect("m2", xv - 0.16, ym + ub_ - 0.13, xv + 0.16, ym + ut + 0.13)
+        c.via_m1_m2(xv, ym + ut)
+        c.via_m1_m2(xv, ym + ub_)
+    # ---- tracks and trunks ---------------------------------------------------------------
+    T = _TX_T
+    for h, sgn in ((top, 1), (bot, -1)):
+        # own data (d above, db below) from the pre-buffer to the switches
+        h.track(1, 20.0, x2 + (0.36 if sgn > 0 else 0.82))
+        h.track(2, 20.4, T[1 if sgn < 0 else 2] + 0.16)
+        h.track(3, 21.93, T[3 if sgn > 0 else 4] + 0.16)
+        h.track(4, 21.53, T[4 if sgn > 0 else 3] + 0.16)
+        h.track(5, 19.34, 49.91)
+        h.v12(_TX_XD["4"] - 0.3, K[3])
+        h.v12(19.5, K[5])
+        for xo in (x1 - 0.3, x2 - 0.3):
+            h.v12(xo, K[1])
+    top.track(6, 19.34, x4 + 0.73)
+    top.v12(19.5, K[6])
+    for xt, ut, ub_ in ((T[1], K[1], -K[2]), (T[2], K[2], -K[1]),
+                        (T[3], K[3], -K[4]), (T[4], K[4], -K[3])):
+        c.rect("m2", xt - 0.16, ym + ub_ - 0.13, xt + 0.16, ym + ut + 0.13)
+        c.via_m1_m2(xt, ym + ut)
+        c.via_m1_m2(xt, ym + ub_)
+    # ---- signal ports on the left edge ---------------------------------------------------
+    c.rect("m2", 0.0, ym + K[6] - 0.15, 19.66, ym + K[6] + 0.15)        # din
+    c.rect("m2", 0.0, ym - K[6] - 0.15, 2.0, ym - K[6] + 0.15)          # vcp: a stub
+    c.rect("m2", 0.0, ym - 0.15, 13.16, ym + 0.15)                      # vcn
+    c.rect("m2", 12.84, ym - K[5] - 0.15, 13.16, ym + K[5] + 0.15)
+    for s in (1, -1):
+        c.rect("m2", 12.84, ym + s * K[5] - 0.15, 19.66, ym + s * K[5] + 0.15)
+    b.port("din", 0, ym + K[6])
+    b.port("vcn", 0, ym)
+    b.port("vcp", 0, ym - K[6])
+    b.port("txp", 0, ym + 2.5)
+    b.port("txn", 0, ym - 2.5)
+    # ---- supply straps -------------------------------------------------------------------
+    for xs1, xs2, ylo in ((30.2, 31.2, ym - 15.3), (48.2, 49.2, ym - 0.2), (58.8, 59.8, ym - 0.2)):
+        c.rect("m2", xs1, ylo, xs2, H)           # vdd
+        b.port("vdd", (xs1 + xs2) / 2, H)
+    _tx_vias(c, 30.2, ym - 0.7, 31.2, ym + 0.7)
+    for s in (1, -1):
+        yl, yh = sorted((ym + s * (_TX_UNB + 1.78 - 0.13), ym + s * (_TX_UNB + 1.78 + 0.13)))
+        _tx_vias(c, 30.2, yl, 31.2, yh)
+    for xs1, xs2 in ((48.2, 49.2), (58.8, 59.8)):
+        _tx_vias(c, xs1, ym - 0.2, xs2, ym + 0.2)
+    for xs1, xs2 in ((31.7, 32.9), (45.4, 46.6), (56.05, 57.05)):
+        c.rect("m2", xs1, 0, xs2, ym + _TX_UR + (0.7 if xs1 < 40 else 0.2))   # vss
+        b.port("vss", (xs1 + xs2) / 2, 0)
+        for s in (1, -1):
+            if xs1 < 40:
+                yl, yh = sorted((ym + s * 20.1, ym + s * 21.2))
+            else:
+                yl, yh = sorted((ym + s * (_TX_UR - 0.2), ym + s * (_TX_UR + 0.2)))
+            _tx_vias(c, xs1, yl, xs2, yh)
+    # ---- vcn MIM over the delay line: capm 20 x 20, bottom plate vss, top plate vcn ------
+    mim(c, 32.8, ym - 10.0, 20.0, 20.0)          # XCvcn
+    for s in (1, -1):
+        yl, yh = sorted((ym + s * 10.0, ym + s * 11.8))
+        c.rect("m3", 45.4, yl, 46.6, yh)
+        yl, yh = sorted((ym + s * 10.5, ym + s * 11.7))
+        _tx_vias(c, 45.4, yl, 46.6, yh, lower="m2")
+    xi, yi = 49.75, ym + K[5]
+    c.via_m1_m2(xi, yi)
+    c.via_m2_m3(xi, yi)
+    c.via_m3_m4(xi, yi)
+    c.rect("m3", xi - 0.3, yi - 0.3, xi + 0.3, yi + 0.3)
+    c.rect("m4", xi - 0.3, ym + 9.5, xi + 0.3, yi + 0.3)
+    return b
 
 
 def draw_rxamp(ly):
