@@ -559,52 +559,64 @@ def _tx_half(c, sgn):
     h.pstub(pudp, 3, b2 - 0.92, b2 - 0.02)       # dd
     b1, b2 = _tx_bar(xbn, 0.15, 1)
     h.nstub(pudn, 4, b2 - 0.2, b2)               # ddb
-    # ---- delay chain: B4 B3 S2 S1 from the left; the signal runs right to left ----------
+    # ---- delay chain: S1 S2 B3 B4 from the left; the signal runs left to right, and B4's
+    # output dd returns left to its split over S2's starving nfet --------------------------
     xd = _TX_XD
-    p4 = h.P(xd["4"], "phvt", 12, 0.15, 3)       # XMa4p: dd -ab3- vdd, 3 fingers of 4 um
-    n4 = h.N(xd["4"], "n", 6, 0.15)              # XMa4n: dd -ab3- vss
-    p3 = h.P(xd["3"], "p", 3, 0.18)              # XMa3p: ab3 -as2- vdd
-    n3 = h.N(xd["3"], "n", 1.5, 0.15)            # XMa3n: ab3 -as2- vss
-    c2 = h.N(xd["2c"], "n", 8, 0.35, 8)          # XMa2c: as2 -vcn- ax2, 8 fingers of 1 um
-    p2 = h.P(xd["2"], "p", 4, 0.18)              # XMa2p: as2 -as1- vdd
-    n2 = h.N(xd["2"], "n", 3, 0.15)              # XMa2n: ax2 -as1- vss
-    c1 = h.N(xd["1c"], "n", 8, 0.35, 8)          # XMa1c: as1 -vcn- ax1
     p1 = h.P(xd["1"], "p", 4, 0.18)              # XMa1p: as1 -d- vdd
     n1 = h.N(xd["1"], "n", 3, 0.15)              # XMa1n: ax1 -d- vss
-    for m in (p4, p3, p2, p1):
+    c1 = h.N(xd["1c"], "n", 8, 0.35, 8)          # XMa1c: as1 -vcn- ax1, 8 fingers of 1 um
+    p2 = h.P(xd["2"], "p", 4, 0.18)              # XMa2p: as2 -as1- vdd
+    n2 = h.N(xd["2"], "n", 3, 0.15)              # XMa2n: ax2 -as1- vss
+    c2 = h.N(xd["2c"], "n", 8, 0.35, 8)          # XMa2c: as2 -vcn- ax2
+    p3 = h.P(xd["3"], "p", 3, 0.18)              # XMa3p: ab3 -as2- vdd
+    n3 = h.N(xd["3"], "n", 1.5, 0.15)            # XMa3n: ab3 -as2- vss
+    p4 = h.P(xd["4"], "phvt", 12, 0.15, 3)       # XMa4p: dd -ab3- vdd, 3 fingers of 4 um
+    n4 = h.N(xd["4"], "n", 6, 0.15)              # XMa4n: dd -ab3- vss
+    for m in (p1, p2, p3, p4):
         h.p_rail(m)
-    for m in (n4, n3, n2, n1):
+    for m in (n1, n2, n3, n4):
         h.n_rail(m)
-    # starved stages: the starving nfet's inner strap (output) right to the column's line at
-    # x0 - 0.3; its outer strap (ax) right and up to the switch nfet's inner strap
-    for cm, pm, nm, kin in ((c2, p2, n2, 0), (c1, p1, n1, 1)):
-        xl = pm["x0"] - 0.3
-        R("m1", cm["d"][1] - 0.1, cm["ui"] - 0.13, xl + 0.16, cm["ui"] + 0.13)
-        R("m1", cm["s"][1] - 0.1, cm["uo"] - 0.13, nm["x0"] + 0.745, cm["uo"] + 0.13)
+    # starved stages: the output line sits between the inverter column and its starving nfet;
+    # the starving nfet's inner strap (output) runs left to it, its outer strap (ax) left over
+    # the switch nfet and up to that one's inner strap
+    for pm, nm, cm, kin in ((p1, n1, c1, 1), (p2, n2, c2, 0)):
+        xl = cm["x0"] - 0.3
+        R("m1", xl - 0.16, cm["ui"] - 0.13, cm["d"][0] + 0.1, cm["ui"] + 0.13)
+        R("m1", nm["x0"] + 0.5, cm["uo"] - 0.13, cm["s"][0] + 0.1, cm["uo"] + 0.13)
         R("m1", nm["x0"] + 0.5, cm["uo"] - 0.13, nm["x0"] + 0.745, nm["ui"] + 0.13)
-        h.inner_left(pm)
+        R("m1", pm["d"][1] - 0.1, pm["ui"] - 0.13, xl + 0.16, pm["ui"] + 0.13)
         h.m2v(xl, pm["ui"] - 0.13, cm["ui"] + 0.13)
+        h.v12(xl, pm["ui"])
         h.v12(xl, cm["ui"])
         h.v12(xl, _TX_K[0])
         h.joined(pm["x0"], [kin])                # S1: d on track 1; S2: as1 on track 0
         bc1, bc2 = _tx_bar(cm["x0"], 0.35, 8)
         xc = (bc1 + bc2) / 2
         h.nstub(cm, 5, xc - 0.2, xc + 0.2)       # vcn
-    h.output(p3, n3, 0)                          # ab3
+    # B3: output line on its right
+    xr3 = xd["3"] + 1.06
+    R("m1", p3["d"][1] - 0.1, p3["ui"] - 0.13, xr3 + 0.16, p3["ui"] + 0.13)
+    R("m1", n3["d"][1] - 0.1, n3["ui"] - 0.13, xr3 + 0.16, n3["ui"] + 0.13)
+    h.m2v(xr3, p3["ui"] - 0.13, n3["ui"] + 0.13)
+    for u in (p3["ui"], n3["ui"], _TX_K[0]):
+        h.v12(xr3, u)
     h.joined(xd["3"], [0])                       # as2
-    _tx_out_right(h, p4, n4, 3)                  # dd (track 3 in the top half)
+    _tx_out_right(h, p4, n4, 3)                  # dd (track 3 in the top half), strips in met1
     h.joined(xd["4"], [0])                       # ab3
-    h.track(0, xd["2"] + 0.4, xd["1"] - 0.14)    # as1
-    h.track(0, xd["3"] + 0.4, xd["2"] - 0.14)    # as2
-    h.track(0, xd["4"] + 0.4, xd["3"] - 0.14)    # ab3
+    h.track(0, xd["1c"] - 0.46, xd["2"] + 0.73)  # as1
+    h.track(0, xd["2c"] - 0.46, xd["3"] + 0.73)  # as2
+    h.track(0, xr3 - 0.16, xd["4"] + 0.73)       # ab3
     return h
 
 
-# x of the delay line's columns (B4, B3, S2's starving nfet, S2, S1's, S1), the pre-buffer's
-# columns, the trunks that take d, db, dd, ddb across the mid-line, and the supply straps
-_TX_XD = {"4": 33.7, "3": 36.01, "2c": 37.42, "2": 43.53, "1c": 44.94, "1": 51.05}
-_TX_COL = [52.51, 54.44, 55.9, 57.66]
-_TX_T = {1: 38.3, 2: 38.9, 3: 39.5, 4: 40.1}
+# x of the delay line's columns (S1, its starving nfet, S2, its starving nfet, B3, B4) and of
+# the pre-buffer's columns
+_TX_XD = {"1": 33.5, "1c": 34.96, "2": 41.07, "2c": 42.53, "3": 48.64, "4": 50.6}
+_TX_COL = [52.91, 54.84, 56.3, 58.06]
+# split (s) and feed (f) verticals of d, db, dd, ddb, over S2's starving nfet (the d/db and
+# dd/ddb groups 1 um apart, so that db-dd and d-ddb couple alike)
+_TX_T = {"sd": 43.0, "sdb": 43.5, "fd": 44.0, "fdb": 44.5,
+         "sdd": 45.5, "sddb": 46.0, "fdd": 46.5, "fddb": 47.0}
 
 
 def draw_tx(ly):
@@ -612,16 +624,16 @@ def draw_tx(ly):
     b = Block(ly, "okadrop_core_tx")
     c = b.c
     ym, K = _TX_YM, _TX_K
-    W, H = 60.1, 2 * _TX_YM
+    W, H = 60.5, 2 * _TX_YM
     b.w, b.h = W, H
     top, bot = _tx_half(c, 1), _tx_half(c, -1)
     # ---- the shared well, the rails ------------------------------------------------------
-    c.rect("nwell", 24.6, ym - 9.0, 60.0, ym + 9.0)
+    c.rect("nwell", 24.6, ym - 9.0, 60.4, ym + 9.0)
     for h in (top, bot):
         h.r("nwell", 19.8, 5.0, 24.7, 9.0)
-    rail(c, 25.0, 59.8, ym, "n")
+    rail(c, 25.0, 60.2, ym, "n")
     for h in (top, bot):
-        rail(c, 21.3, 59.8, h.y(_TX_UR), "p")
+        rail(c, 21.3, 60.2, h.y(_TX_UR), "p")
         h.r("m1", 21.3, 20.1, 32.9, 21.2)        # the down current's rail, 1.1 um
     # ---- pre-buffer ----------------------------------------------------------------------
     x1, x2, x3, x4 = _TX_COL
@@ -670,26 +682,34 @@ def draw_tx(ly):
         c.rect("m2", xv - 0.16, ym + ub_ - 0.13, xv + 0.16, ym + ut + 0.13)
         c.via_m1_m2(xv, ym + ut)
         c.via_m1_m2(xv, ym + ub_)
-    # ---- tracks and trunks ---------------------------------------------------------------
+    # ---- tracks, and the splits that give d, db, dd and ddb equal lengths to both halves --
+    # Each signal runs from its driver along its own half's track to a feed vertical, down
+    # (up) to a met1 jog just past the mid-line, over to its split vertical, and from there
+    # along mirrored branches to the two halves' switch tracks (branches 10.76 and 9.82 um).
     T = _TX_T
     for h, sgn in ((top, 1), (bot, -1)):
-        # own data (d above, db below) from the pre-buffer to the switches
-        h.track(1, 20.0, x2 + (0.36 if sgn > 0 else 0.82))
-        h.track(2, 20.4, T[1 if sgn < 0 else 2] + 0.16)
-        h.track(3, 21.93, T[3 if sgn > 0 else 4] + 0.16)
-        h.track(4, 21.53, T[4 if sgn > 0 else 3] + 0.16)
-        h.track(5, 19.34, 49.91)
-        h.v12(_TX_XD["4"] - 0.3, K[3])
+        own = ("sd", "fd", "sdd", "fdd") if sgn > 0 else ("sdb", "fdb", "sddb", "fddb")
+        oth = ("sdb", "sddb") if sgn > 0 else ("sd", "sdd")
+        h.track(1, 20.0, T[own[0]] + 0.16)                         # own data, switch side
+        h.track(1, T[own[1]] - 0.16, x2 + (0.36 if sgn > 0 else 0.82))   # from the drivers
+        h.track(2, 20.4, T[oth[0]] + 0.16)                         # other data
+        h.track(3, 21.93, T[own[2]] + 0.16)                        # own delayed, switch side
+        h.track(3, T[own[3]] - 0.16, _TX_XD["4"] - 0.14)           # from B4
+        h.track(4, 21.53, T[oth[1]] + 0.16)                        # other delayed
+        h.track(5, 19.34, 45.4)                                    # vcn
         h.v12(19.5, K[5])
         for xo in (x1 - 0.3, x2 - 0.3):
             h.v12(xo, K[1])
     top.track(6, 19.34, x4 + 0.73)
     top.v12(19.5, K[6])
-    for xt, ut, ub_ in ((T[1], K[1], -K[2]), (T[2], K[2], -K[1]),
-                        (T[3], K[3], -K[4]), (T[4], K[4], -K[3])):
-        c.rect("m2", xt - 0.16, ym + ub_ - 0.13, xt + 0.16, ym + ut + 0.13)
-        c.via_m1_m2(xt, ym + ut)
-        c.via_m1_m2(xt, ym + ub_)
+    for xs, xf, ks, ko, src in ((T["sd"], T["fd"], 1, 2, 1), (T["sdb"], T["fdb"], 1, 2, -1),
+                                (T["sdd"], T["fdd"], 3, 4, 1), (T["sddb"], T["fddb"], 3, 4, -1)):
+        us, ux, uj = src * K[ks], -src * K[ko], -src * 0.7
+        c.rect("m2", xs - 0.16, ym + min(us, ux) - 0.13, xs + 0.16, ym + max(us, ux) + 0.13)
+        c.rect("m2", xf - 0.16, ym + min(us, uj) - 0.13, xf + 0.16, ym + max(us, uj) + 0.13)
+        for x, u in ((xs, us), (xs, ux), (xs, uj), (xf, us), (xf, uj)):
+            c.via_m1_m2(x, ym + u)
+        c.rect("m1", xs - 0.16, ym + uj - 0.15, xf + 0.16, ym + uj + 0.15)
     # ---- signal ports on the left edge ---------------------------------------------------
     c.rect("m2", 0.0, ym + K[6] - 0.15, 19.66, ym + K[6] + 0.15)        # din
     c.rect("m2", 0.0, ym - K[6] - 0.15, 2.0, ym - K[6] + 0.15)          # vcp: a stub
@@ -703,32 +723,32 @@ def draw_tx(ly):
     b.port("txp", 0, ym + 2.5)
     b.port("txn", 0, ym - 2.5)
     # ---- supply straps -------------------------------------------------------------------
-    for xs1, xs2, ylo in ((30.2, 31.2, ym - 15.3), (48.2, 49.2, ym - 0.2), (58.8, 59.8, ym - 0.2)):
+    for xs1, xs2, ylo in ((30.2, 31.2, ym - 15.3), (38.0, 39.0, ym - 0.2), (59.2, 60.2, ym - 0.2)):
         c.rect("m2", xs1, ylo, xs2, H)           # vdd
         b.port("vdd", (xs1 + xs2) / 2, H)
     _tx_vias(c, 30.2, ym - 0.7, 31.2, ym + 0.7)
     for s in (1, -1):
         yl, yh = sorted((ym + s * (_TX_UNB + 1.78 - 0.13), ym + s * (_TX_UNB + 1.78 + 0.13)))
         _tx_vias(c, 30.2, yl, 31.2, yh)
-    for xs1, xs2 in ((48.2, 49.2), (58.8, 59.8)):
+    for xs1, xs2 in ((38.0, 39.0), (59.2, 60.2)):
         _tx_vias(c, xs1, ym - 0.2, xs2, ym + 0.2)
-    for xs1, xs2 in ((31.7, 32.9), (45.4, 46.6), (56.05, 57.05)):
-        c.rect("m2", xs1, 0, xs2, ym + _TX_UR + (0.7 if xs1 < 40 else 0.2))   # vss
+    for xs1, xs2 in ((31.7, 32.9), (35.6, 36.8), (56.45, 57.45)):
+        c.rect("m2", xs1, 0, xs2, ym + _TX_UR + (0.7 if xs1 < 33 else 0.2))   # vss
         b.port("vss", (xs1 + xs2) / 2, 0)
         for s in (1, -1):
-            if xs1 < 40:
+            if xs1 < 33:
                 yl, yh = sorted((ym + s * 20.1, ym + s * 21.2))
             else:
                 yl, yh = sorted((ym + s * (_TX_UR - 0.2), ym + s * (_TX_UR + 0.2)))
             _tx_vias(c, xs1, yl, xs2, yh)
     # ---- vcn MIM over the delay line: capm 20 x 20, bottom plate vss, top plate vcn ------
-    mim(c, 32.8, ym - 10.0, 20.0, 20.0)          # XCvcn
+    mim(c, 33.0, ym - 10.0, 20.0, 20.0)          # XCvcn
     for s in (1, -1):
         yl, yh = sorted((ym + s * 10.0, ym + s * 11.8))
-        c.rect("m3", 45.4, yl, 46.6, yh)
+        c.rect("m3", 35.6, yl, 36.8, yh)
         yl, yh = sorted((ym + s * 10.5, ym + s * 11.7))
-        _tx_vias(c, 45.4, yl, 46.6, yh, lower="m2")
-    xi, yi = 49.75, ym + K[5]
+        _tx_vias(c, 35.6, yl, 36.8, yh, lower="m2")
+    xi, yi = 39.7, ym + K[5]
     c.via_m1_m2(xi, yi)
     c.via_m2_m3(xi, yi)
     c.via_m3_m4(xi, yi)
