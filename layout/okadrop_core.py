@@ -292,13 +292,14 @@ class Block:
 # left edge). Then, per half, one row of pfets on the shared vdd rail at the mid-line (gates
 # facing outward) and one row of nfets under an outer vss rail (gates facing inward), with a
 # channel of seven met1 tracks between the two rows. Gates reach the tracks on li stubs; stage
-# outputs cross the channel on met2. Columns from the left: stacked switches, delay chain (B4,
-# B3, S2, S1, right to left flow) under the vcn MIM, pre-buffer.
+# outputs cross the channel on met2. Columns from the left: stacked switches, supply straps,
+# delay chain (S1, S2, B3, B4) under the vcn MIM, pre-buffer. d, db, dd and ddb each run to a
+# split over S2's starving nfet, from which mirrored branches reach both halves' switches.
 _TX_YM = 21.5                                  # mid-line, half the block's height
 _TX_UPT = 8.8                                  # pfet row: diffusion edge on the gate side
 _TX_UNB = 13.15                                # nfet row: diffusion edge on the gate side
 _TX_UR = 20.5                                  # outer vss rail centre
-_TX_K = [9.595 + 0.46 * k for k in range(7)]  # channel tracks: 0 local, 1 X, 2 Xb, 3 XX,
+_TX_K = [9.595 + 0.46 * k for k in range(7)]  # channel tracks: 0 local, 1 X, 2 XX, 3 Xb,
 #                                                4 XXb, 5 vcn, 6 din (X = own-half data)
 
 
@@ -545,18 +546,19 @@ def _tx_half(c, sgn):
     h.v12(xm, pudn["ui"])
     h.v12(xm, pudp["ui"])
     R("m1", pudn["s"][0], pudn["uo"] - 0.13, 31.2, pudn["uo"] + 0.13)
-    # gates: li stubs onto the tracks (top half: 1 d, 2 db, 3 dd, 4 ddb)
+    # gates: li stubs onto the tracks (top half: 1 d, 2 dd, 3 db, 4 ddb: the complementary
+    # pairs, which switch together, are never on neighbouring tracks)
     b1, b2 = _tx_bar(xq0, 0.15, 1)
     h.pstub(pdap, 1, b1, b1 + 0.2)               # d
-    h.nstub(pdan, 2, b2 - 0.2, b2)               # db
+    h.nstub(pdan, 3, b2 - 0.2, b2)               # db
     b1, b2 = _tx_bar(xq1, 0.15, 1)
     h.pstub(pddp, 4, b1, b1 + 0.2)               # ddb
-    h.nstub(pddn, 3, b2 - 0.2, b2)               # dd
-    h.pstub(puap, 2)                             # db
+    h.nstub(pddn, 2, b2 - 0.2, b2)               # dd
+    h.pstub(puap, 3)                             # db
     b1, b2 = _tx_bar(xan, 0.15, 1)
     h.nstub(puan, 1, b2 - 0.2, b2)               # d
     b1, b2 = _tx_bar(xb, 0.15, 6)
-    h.pstub(pudp, 3, b2 - 0.92, b2 - 0.02)       # dd
+    h.pstub(pudp, 2, b2 - 0.92, b2 - 0.02)       # dd
     b1, b2 = _tx_bar(xbn, 0.15, 1)
     h.nstub(pudn, 4, b2 - 0.2, b2)               # ddb
     # ---- delay chain: S1 S2 B3 B4 from the left; the signal runs left to right, and B4's
@@ -601,7 +603,7 @@ def _tx_half(c, sgn):
     for u in (p3["ui"], n3["ui"], _TX_K[0]):
         h.v12(xr3, u)
     h.joined(xd["3"], [0])                       # as2
-    _tx_out_right(h, p4, n4, 3)                  # dd (track 3 in the top half), strips in met1
+    _tx_out_right(h, p4, n4, 2)                  # dd (track 2 in the top half), strips in met1
     h.joined(xd["4"], [0])                       # ab3
     h.track(0, xd["1c"] - 0.46, xd["2"] + 0.73)  # as1
     h.track(0, xd["2c"] - 0.46, xd["3"] + 0.73)  # as2
@@ -613,10 +615,11 @@ def _tx_half(c, sgn):
 # the pre-buffer's columns
 _TX_XD = {"1": 33.5, "1c": 34.96, "2": 41.07, "2c": 42.53, "3": 48.64, "4": 50.6}
 _TX_COL = [52.91, 54.84, 56.3, 58.06]
-# split (s) and feed (f) verticals of d, db, dd, ddb, over S2's starving nfet (the d/db and
-# dd/ddb groups 1 um apart, so that db-dd and d-ddb couple alike)
-_TX_T = {"sd": 43.0, "sdb": 43.5, "fd": 44.0, "fdb": 44.5,
-         "sdd": 45.5, "sddb": 46.0, "fdd": 46.5, "fddb": 47.0}
+# split (s) and feed (f) verticals of d, db, dd, ddb, over S2's starving nfet, interleaved
+# so that no complementary pair runs side by side; the wider gap between dd's and db's splits
+# makes dd-db couple as ddb-d does (split verticals run both halves, feeds one)
+_TX_T = {"sd": 43.0, "sdd": 43.5, "sdb": 44.3, "sddb": 44.8,
+         "fd": 45.3, "fdd": 45.8, "fdb": 46.3, "fddb": 46.8}
 
 
 def draw_tx(ly):
@@ -685,16 +688,17 @@ def draw_tx(ly):
     # ---- tracks, and the splits that give d, db, dd and ddb equal lengths to both halves --
     # Each signal runs from its driver along its own half's track to a feed vertical, down
     # (up) to a met1 jog just past the mid-line, over to its split vertical, and from there
-    # along mirrored branches to the two halves' switch tracks (branches 10.76 and 9.82 um).
+    # along mirrored branches to the two halves' switch tracks (branches 10.76 and 10.28 um
+    # for d, 11.72 and 10.24 um for dd).
     T = _TX_T
     for h, sgn in ((top, 1), (bot, -1)):
         own = ("sd", "fd", "sdd", "fdd") if sgn > 0 else ("sdb", "fdb", "sddb", "fddb")
         oth = ("sdb", "sddb") if sgn > 0 else ("sd", "sdd")
         h.track(1, 20.0, T[own[0]] + 0.16)                         # own data, switch side
         h.track(1, T[own[1]] - 0.16, x2 + (0.36 if sgn > 0 else 0.82))   # from the drivers
-        h.track(2, 20.4, T[oth[0]] + 0.16)                         # other data
-        h.track(3, 21.93, T[own[2]] + 0.16)                        # own delayed, switch side
-        h.track(3, T[own[3]] - 0.16, _TX_XD["4"] - 0.14)           # from B4
+        h.track(3, 20.4, T[oth[0]] + 0.16)                         # other data
+        h.track(2, 21.93, T[own[2]] + 0.16)                        # own delayed, switch side
+        h.track(2, T[own[3]] - 0.16, _TX_XD["4"] - 0.14)           # from B4
         h.track(4, 21.53, T[oth[1]] + 0.16)                        # other delayed
         h.track(5, 19.34, 45.4)                                    # vcn
         h.v12(19.5, K[5])
@@ -702,9 +706,11 @@ def draw_tx(ly):
             h.v12(xo, K[1])
     top.track(6, 19.34, x4 + 0.73)
     top.v12(19.5, K[6])
-    for xs, xf, ks, ko, src in ((T["sd"], T["fd"], 1, 2, 1), (T["sdb"], T["fdb"], 1, 2, -1),
-                                (T["sdd"], T["fdd"], 3, 4, 1), (T["sddb"], T["fddb"], 3, 4, -1)):
-        us, ux, uj = src * K[ks], -src * K[ko], -src * 0.7
+    for xs, xf, ks, ko, src, j in ((T["sd"], T["fd"], 1, 3, 1, 0.7),
+                                   (T["sdb"], T["fdb"], 1, 3, -1, 0.7),
+                                   (T["sdd"], T["fdd"], 2, 4, 1, 1.2),
+                                   (T["sddb"], T["fddb"], 2, 4, -1, 1.2)):
+        us, ux, uj = src * K[ks], -src * K[ko], -src * j
         c.rect("m2", xs - 0.16, ym + min(us, ux) - 0.13, xs + 0.16, ym + max(us, ux) + 0.13)
         c.rect("m2", xf - 0.16, ym + min(us, uj) - 0.13, xf + 0.16, ym + max(us, uj) + 0.13)
         for x, u in ((xs, us), (xs, ux), (xs, uj), (xf, us), (xf, uj)):
