@@ -357,9 +357,6 @@ class _TxHalf:
     def track(self, k, x1, x2):
         self.r("m1", x1, _TX_K[k] - 0.15, x2, _TX_K[k] + 0.15)
 
-    def mcon(self, x, k):
-        self.r("mcon", x - 0.085, _TX_K[k] - 0.085, x + 0.085, _TX_K[k] + 0.085)
-
     def stub(self, x1, x2, u1, u2, ks=()):
         """li from a gate bar into the channel, with mcons onto the tracks ks."""
         self.r("li", x1, u1, x2, u2)
@@ -406,7 +403,8 @@ class _TxHalf:
 
 
 def _tx_res_head(c, x, y1, y2):
-    """li, mcons and met1 over one res_gpo head (x: the head's left edge, 0.6 long)."""
+    """li and a column of mcons over one res_gpo head (x: the head's left edge, 0.6 long);
+    the caller draws the met1 that joins heads."""
     c.rect("li", x + 0.05, y1 + 0.05, x + 0.55, y2 - 0.05)
     c.cuts("mcon", x + 0.05, y1 + 0.1, x + 0.55, y2 - 0.1, 0.17, 0.19, 0.0)
 
@@ -462,7 +460,7 @@ def _tx_out_right(h, p, n, k):
 def _tx_half(c, sgn):
     """One half: its ballasts, its stacked switches and its delay chain. Top half (sgn 1):
     txp and chain A (d -> dd); the bottom half is its mirror image: txn and chain B (db -> ddb),
-    d/db and dd/ddb exchanged. Returns the half and its devices."""
+    d/db and dd/ddb exchanged. Returns the half's drawing helper."""
     h = _TxHalf(c, sgn)
     R = h.r
     # ---- ballasts, w 4: Rpu one leg of l 22.5, Rpd three legs of l 17.5 in series --------
@@ -627,16 +625,16 @@ def draw_tx(ly):
     b = Block(ly, "okadrop_core_tx")
     c = b.c
     ym, K = _TX_YM, _TX_K
-    W, H = 60.5, 2 * _TX_YM
+    W, H = 59.9, 2 * _TX_YM
     b.w, b.h = W, H
     top, bot = _tx_half(c, 1), _tx_half(c, -1)
     # ---- the shared well, the rails ------------------------------------------------------
-    c.rect("nwell", 24.6, ym - 9.0, 60.4, ym + 9.0)
+    c.rect("nwell", 24.6, ym - 9.0, 59.8, ym + 9.0)
     for h in (top, bot):
         h.r("nwell", 19.8, 5.0, 24.7, 9.0)
-    rail(c, 25.0, 60.2, ym, "n")
+    rail(c, 25.0, 59.6, ym, "n")
     for h in (top, bot):
-        rail(c, 21.3, 60.2, h.y(_TX_UR), "p")
+        rail(c, 21.3, 59.6, h.y(_TX_UR), "p")
         h.r("m1", 21.3, 20.1, 32.9, 21.2)        # the down current's rail, 1.1 um
     # ---- pre-buffer ----------------------------------------------------------------------
     x1, x2, x3, x4 = _TX_COL
@@ -729,14 +727,14 @@ def draw_tx(ly):
     b.port("txp", 0, ym + 2.5)
     b.port("txn", 0, ym - 2.5)
     # ---- supply straps -------------------------------------------------------------------
-    for xs1, xs2, ylo in ((30.2, 31.2, ym - 15.3), (38.0, 39.0, ym - 0.2), (59.2, 60.2, ym - 0.2)):
+    for xs1, xs2, ylo in ((30.2, 31.2, ym - 15.3), (38.0, 39.0, ym - 0.2), (58.6, 59.6, ym - 0.2)):
         c.rect("m2", xs1, ylo, xs2, H)           # vdd
         b.port("vdd", (xs1 + xs2) / 2, H)
     _tx_vias(c, 30.2, ym - 0.7, 31.2, ym + 0.7)
     for s in (1, -1):
         yl, yh = sorted((ym + s * (_TX_UNB + 1.78 - 0.13), ym + s * (_TX_UNB + 1.78 + 0.13)))
         _tx_vias(c, 30.2, yl, 31.2, yh)
-    for xs1, xs2 in ((38.0, 39.0), (59.2, 60.2)):
+    for xs1, xs2 in ((38.0, 39.0), (58.6, 59.6)):
         _tx_vias(c, xs1, ym - 0.2, xs2, ym + 0.2)
     for xs1, xs2 in ((31.7, 32.9), (35.6, 36.8), (56.45, 57.45)):
         c.rect("m2", xs1, 0, xs2, ym + _TX_UR + (0.7 if xs1 < 33 else 0.2))   # vss
