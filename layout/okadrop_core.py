@@ -513,6 +513,8 @@ def _tx_half(c, sgn):
     st = _tx_stripes(h, pddn, "N", stop=(0,))
     _tx_stripe_vias(h, xq0 + 0.145, _TX_UNB + 0.1, pdan["uo"] - 0.2)
     _tx_stripe_vias(h, xq1 + 0.145, _TX_UNB + 0.1, st[0][2])
+    R("m2", xq0 - 0.15, _TX_UNB, xq0 + 0.73, pdan["uo"] + 0.13)      # xdp over pdan, 0.88 um
+    R("m2", xq1 - 0.2, _TX_UNB, xq1 + 0.77, pddn["uo"] + 0.13)       # vss over pddn, 0.97 um
     # up path: Rpu's right head -> puap's outer strap (xup), met1 and met2 side by side
     R("m1", 23.5, 0.07, xa - 0.15, 4.5)
     R("m1", xa - 0.25, puap["uo"] - 0.13, puap["s"][1], puap["uo"] + 0.13)
