@@ -481,16 +481,16 @@ def _tx_half(c, sgn):
     # ---- stacked switches ---------------------------------------------------------------
     xq0, xq1, xa, xb, xan, xbn = 20.0, 21.53, 24.8, 28.18, 23.0, 29.06
     d = {}
-    d["pdap"] = h.P(xq0, "phvt", 1, 0.15)        # XMpdap: xdp -d- mdp (inner mdp)
-    d["pddp"] = h.P(xq1, "phvt", 1, 0.15)        # XMpddp: mdp -ddb- vss (inner mdp)
+    d["pdap"] = h.P(xq0, "phvt", 1, 0.15)        # XMpdap (XMndap): xdp -d- mdp (inner mdp)
+    d["pddp"] = h.P(xq1, "phvt", 1, 0.15)        # XMpddp (XMnddp): mdp -ddb- vss (inner mdp)
     # the 44 um pfets as 6 fingers of 7.34 um (44.04 um): mos() snaps 44/6 to 7.335, which puts
     # the strip contacts of an unflipped device off the 5 nm grid
-    d["puap"] = h.P(xa, "phvt", 44.04, 0.15, 6)  # XMpuap: xup -db- mup (inner mup)
-    d["pudp"] = h.P(xb, "phvt", 44.04, 0.15, 6)  # XMpudp: mup -dd- vdd (inner mup)
-    d["pdan"] = h.N(xq0, "n", 6, 0.15)           # XMpdan: xdp -db- mdp (inner mdp)
-    d["pddn"] = h.N(xq1, "n", 6, 0.15)           # XMpddn: mdp -dd- vss (inner mdp)
-    d["puan"] = h.N(xan, "n", 1, 0.15)           # XMpuan: xup -d- mup (inner mup)
-    d["pudn"] = h.N(xbn, "n", 1, 0.15)           # XMpudn: mup -ddb- vdd (inner mup)
+    d["puap"] = h.P(xa, "phvt", 44.04, 0.15, 6)  # XMpuap (XMnuap): xup -db- mup (inner mup)
+    d["pudp"] = h.P(xb, "phvt", 44.04, 0.15, 6)  # XMpudp (XMnudp): mup -dd- vdd (inner mup)
+    d["pdan"] = h.N(xq0, "n", 6, 0.15)           # XMpdan (XMndan): xdp -db- mdp (inner mdp)
+    d["pddn"] = h.N(xq1, "n", 6, 0.15)           # XMpddn (XMnddn): mdp -dd- vss (inner mdp)
+    d["puan"] = h.N(xan, "n", 1, 0.15)           # XMpuan (XMnuan): xup -d- mup (inner mup)
+    d["pudn"] = h.N(xbn, "n", 1, 0.15)           # XMpudn (XMnudn): mup -ddb- vdd (inner mup)
     pdap, pddp, puap, pudp = d["pdap"], d["pddp"], d["puap"], d["pudp"]
     pdan, pddn, puan, pudn = d["pdan"], d["pddn"], d["puan"], d["pudn"]
     xe = xb + mos_width(0.15, 6)
@@ -564,16 +564,16 @@ def _tx_half(c, sgn):
     # ---- delay chain: S1 S2 B3 B4 from the left; the signal runs left to right, and B4's
     # output dd returns left to its split over S2's starving nfet --------------------------
     xd = _TX_XD
-    p1 = h.P(xd["1"], "p", 4, 0.18)              # XMa1p: as1 -d- vdd
-    n1 = h.N(xd["1"], "n", 3, 0.15)              # XMa1n: ax1 -d- vss
-    c1 = h.N(xd["1c"], "n", 8, 0.35, 8)          # XMa1c: as1 -vcn- ax1, 8 fingers of 1 um
-    p2 = h.P(xd["2"], "p", 4, 0.18)              # XMa2p: as2 -as1- vdd
-    n2 = h.N(xd["2"], "n", 3, 0.15)              # XMa2n: ax2 -as1- vss
-    c2 = h.N(xd["2c"], "n", 8, 0.35, 8)          # XMa2c: as2 -vcn- ax2
-    p3 = h.P(xd["3"], "p", 3, 0.18)              # XMa3p: ab3 -as2- vdd
-    n3 = h.N(xd["3"], "n", 1.5, 0.15)            # XMa3n: ab3 -as2- vss
-    p4 = h.P(xd["4"], "phvt", 12, 0.15, 3)       # XMa4p: dd -ab3- vdd, 3 fingers of 4 um
-    n4 = h.N(xd["4"], "n", 6, 0.15)              # XMa4n: dd -ab3- vss
+    p1 = h.P(xd["1"], "p", 4, 0.18)              # XMa1p (XMb1p): as1 -d- vdd
+    n1 = h.N(xd["1"], "n", 3, 0.15)              # XMa1n (XMb1n): ax1 -d- vss
+    c1 = h.N(xd["1c"], "n", 8, 0.35, 8)          # XMa1c (XMb1c): as1 -vcn- ax1, 8 fingers of 1 um
+    p2 = h.P(xd["2"], "p", 4, 0.18)              # XMa2p (XMb2p): as2 -as1- vdd
+    n2 = h.N(xd["2"], "n", 3, 0.15)              # XMa2n (XMb2n): ax2 -as1- vss
+    c2 = h.N(xd["2c"], "n", 8, 0.35, 8)          # XMa2c (XMb2c): as2 -vcn- ax2
+    p3 = h.P(xd["3"], "p", 3, 0.18)              # XMa3p (XMb3p): ab3 -as2- vdd
+    n3 = h.N(xd["3"], "n", 1.5, 0.15)            # XMa3n (XMb3n): ab3 -as2- vss
+    p4 = h.P(xd["4"], "phvt", 12, 0.15, 3)       # XMa4p (XMb4p): dd -ab3- vdd, 3 fingers of 4 um
+    n4 = h.N(xd["4"], "n", 6, 0.15)              # XMa4n (XMb4n): dd -ab3- vss
     for m in (p1, p2, p3, p4):
         h.p_rail(m)
     for m in (n1, n2, n3, n4):
