@@ -293,8 +293,9 @@ class Block:
 # facing outward) and one row of nfets under an outer vss rail (gates facing inward), with a
 # channel of seven met1 tracks between the two rows. Gates reach the tracks on li stubs; stage
 # outputs cross the channel on met2. Columns from the left: stacked switches, supply straps,
-# delay chain (S1, S2, B3, B4) under the vcn MIM, pre-buffer. d, db, dd and ddb each run to a
-# split over S2's starving nfet, from which mirrored branches reach both halves' switches.
+# delay chain (S1, S2, B3, B4) under the vcn MIM, pre-buffer. d and db run on met3 to splits over
+# the up switches, dd and ddb to splits over S2's starving nfet; from each split mirrored
+# branches reach both halves' switches.
 _TX_YM = 21.5                                  # mid-line, half the block's height
 _TX_UPT = 8.8                                  # pfet row: diffusion edge on the gate side
 _TX_UNB = 13.15                                # nfet row: diffusion edge on the gate side
@@ -354,8 +355,8 @@ class _TxHalf:
     def m2v(self, x, u1, u2, w=0.32):
         self.r("m2", x - w / 2, u1, x + w / 2, u2)
 
-    def track(self, k, x1, x2):
-        self.r("m1", x1, _TX_K[k] - 0.15, x2, _TX_K[k] + 0.15)
+    def track(self, k, x1, x2, w=0.3):
+        self.r("m1", x1, _TX_K[k] - w / 2, x2, _TX_K[k] + w / 2)
 
     def stub(self, x1, x2, u1, u2, ks=()):
         """li from a gate bar into the channel, with mcons onto the tracks ks."""
@@ -618,8 +619,16 @@ _TX_COL = [52.91, 54.84, 56.3, 58.06]
 # split (s) and feed (f) verticals of d, db, dd, ddb, over S2's starving nfet, interleaved
 # so that no complementary pair runs side by side; the wider gap between dd's and db's splits
 # makes dd-db couple as ddb-d does (split verticals run both halves, feeds one)
-_TX_T = {"sd": 43.0, "sdd": 43.5, "sdb": 44.3, "sddb": 44.8,
-         "fd": 45.3, "fdd": 45.8, "fdb": 46.3, "fddb": 46.8}
+_TX_T = {"sdd": 43.5, "sddb": 44.8, "fdd": 45.8, "fddb": 46.8}
+# d and db leave their drivers on met3 over their own half's nfet row (u _TX_UF), clear of
+# the channel and the MIM, and drop over the up switches to their splits: feed verticals (f)
+# to a jog just past the mid-line, split verticals (s) from there to both halves' tracks.
+# d's pair and db's pair sit 2 um apart, so only their feeds face each other, and only
+# across the jogs (about 1 um).
+_TX_UF = 15.0
+_TX_M3 = {"sd": 25.1, "fd": 26.1, "fdb": 27.1, "sdb": 28.1}
+_TX_TE = 28.26                                 # switch-side tracks 1 and 3 end here
+_TX_TW = 0.23                                  # d, db, dd, ddb tracks: mcon and 0.03
 
 
 def draw_tx(ly):
@@ -680,35 +689,62 @@ def draw_tx(ly):
     bot.track(6, x4 + 0.04, x4 + 0.73)           # din pad
     # cross-coupled pair's gates and din: met2 across the mid-line
     for xv, ut, ub_ in ((x2 + 0.2, K[1], -K[2]),          # d: top track 1 -> bottom pad
-                        (x2 + 0.66, K[2], -K[1]),         # db: bottom track 1 -> top pad
                         (x4 + 0.2, K[6], -K[6])):         # din
         c.rect("m2", xv - 0.16, ym + ub_ - 0.13, xv + 0.16, ym + ut + 0.13)
         c.via_m1_m2(xv, ym + ut)
         c.via_m1_m2(xv, ym + ub_)
+    # db: bottom track 1 -> top pad on met3 beside d's met2, so the two do not face each
+    # other on one layer (0.14 apart on met2 they coupled 2 fF)
+    xv = x2 + 0.66
+    c.rect("m3", xv - 0.15, ym - K[1] - 0.165, xv + 0.15, ym + K[2] + 0.165)
+    for u in (K[2], -K[1]):
+        c.via_m1_m2(xv, ym + u)
+        c.rect("via2", xv - 0.1, ym + u - 0.1, xv + 0.1, ym + u + 0.1)
+        c.rect("m2", xv - 0.14, ym + u - 0.185, xv + 0.14, ym + u + 0.185)
+        c.rect("m3", xv - 0.165, ym + u - 0.165, xv + 0.165, ym + u + 0.165)
     # ---- tracks, and the splits that give d, db, dd and ddb equal lengths to both halves --
-    # Each signal runs from its driver along its own half's track to a feed vertical, down
-    # (up) to a met1 jog just past the mid-line, over to its split vertical, and from there
-    # along mirrored branches to the two halves' switch tracks (branches 10.76 and 10.28 um
-    # for d, 11.72 and 10.24 um for dd).
-    T = _TX_T
+    # d (db) runs from its driver on met3 to its feed vertical over the up switches, down
+    # (up) to a jog just past the mid-line, over to its split vertical, and from there along
+    # mirrored branches to the two halves' switch tracks (branches 10.515 um of met3 each,
+    # then tracks 1 and 3 to x 28.26 in both halves). S1 takes d (db) from the met3 feed on
+    # a short met2 drop. dd (ddb) runs from B4 along its own half's track to a feed
+    # vertical to its split over S2's starving nfet (branches 11.72 and 10.24 um).
+    T, M, TW = _TX_T, _TX_M3, _TX_TW
     for h, sgn in ((top, 1), (bot, -1)):
-        own = ("sd", "fd", "sdd", "fdd") if sgn > 0 else ("sdb", "fdb", "sddb", "fddb")
-        oth = ("sdb", "sddb") if sgn > 0 else ("sd", "sdd")
-        h.track(1, 20.0, T[own[0]] + 0.16)                         # own data, switch side
-        h.track(1, T[own[1]] - 0.16, x2 + (0.36 if sgn > 0 else 0.82))   # from the drivers
-        h.track(3, 20.4, T[oth[0]] + 0.16)                         # other data
-        h.track(2, 21.93, T[own[2]] + 0.16)                        # own delayed, switch side
-        h.track(2, T[own[3]] - 0.16, _TX_XD["4"] - 0.14)           # from B4
-        h.track(4, 21.53, T[oth[1]] + 0.16)                        # other delayed
+        own = ("sdd", "fdd") if sgn > 0 else ("sddb", "fddb")
+        oth = "sddb" if sgn > 0 else "sdd"
+        h.track(1, 20.0, _TX_TE, TW)                               # own data, switch side
+        h.track(1, x1 - 0.46, x2 + (0.36 if sgn > 0 else 0.82))    # the drivers, the pair
+        h.track(3, 20.4, _TX_TE, TW)                               # other data
+        h.track(2, 21.93, T[own[0]] + 0.16, TW)                    # own delayed, switch side
+        h.track(2, T[own[1]] - 0.16, _TX_XD["4"] - 0.14, TW)       # from B4
+        h.track(4, 21.53, T[oth] + 0.16, TW)                       # other delayed
         h.track(5, 19.34, 45.4)                                    # vcn
         h.v12(19.5, K[5])
         for xo in (x1 - 0.3, x2 - 0.3):
             h.v12(xo, K[1])
+        # the driver's output (met2 on its nfet side) up to the met3 feed
+        xn = x1 + SD / 2 + SD + 0.15
+        c.via_m2_m3(xn, h.y(_TX_UF))
+        h.r("m3", M["sd"] - 0.15, _TX_UF - 0.15, xn + 0.165, _TX_UF + 0.15)   # equal lengths
+        # S1's gate: a met1 pad on track 1, met2 up to the feed
+        xg = _TX_XD["1"] + 0.565
+        h.track(1, xg - 0.17, xg + 0.17)
+        h.v12(xg, K[1])
+        h.m2v(xg, K[1], _TX_UF, 0.2)
+        c.via_m2_m3(xg, h.y(_TX_UF))
     top.track(6, 19.34, x4 + 0.73)
     top.v12(19.5, K[6])
-    for xs, xf, ks, ko, src, j in ((T["sd"], T["fd"], 1, 3, 1, 0.7),
-                                   (T["sdb"], T["fdb"], 1, 3, -1, 0.7),
-                                   (T["sdd"], T["fdd"], 2, 4, 1, 1.2),
+    for xs, xf, src in ((M["sd"], M["fd"], 1), (M["sdb"], M["fdb"], -1)):
+        us, ux, uj = src * K[1], -src * K[3], -src * (K[3] - K[1]) / 2
+        c.rect("m3", xs - 0.15, ym + min(us, ux), xs + 0.15, ym + max(us, ux))
+        c.rect("m3", xf - 0.15, ym + min(src * _TX_UF, uj) - 0.15,
+               xf + 0.15, ym + max(src * _TX_UF, uj) + 0.15)
+        c.rect("m3", min(xs, xf) - 0.15, ym + uj - 0.15, max(xs, xf) + 0.15, ym + uj + 0.15)
+        for u in (us, ux):
+            c.via_m1_m2(xs, ym + u)
+            c.via_m2_m3(xs, ym + u)
+    for xs, xf, ks, ko, src, j in ((T["sdd"], T["fdd"], 2, 4, 1, 1.2),
                                    (T["sddb"], T["fddb"], 2, 4, -1, 1.2)):
         us, ux, uj = src * K[ks], -src * K[ko], -src * j
         c.rect("m2", xs - 0.16, ym + min(us, ux) - 0.13, xs + 0.16, ym + max(us, ux) + 0.13)

@@ -122,6 +122,20 @@ inner node discharging at the dd edge while the pulse's tail still flows. Fix (t
 scratch deck): count only while all four switches of a line conduct: under 0.001 fC per pair of
 edges, against at least 430 fC per pulse.
 
+**Extracted wiring on d and db put the link's latency over 2 ns at ss_cold.** With the core
+extracted (capacitance only) the latency rose from 1.536 ns (schematic) to 2.192 ns; deleting
+the parasitics of d and db alone gave back about 81 ps. Cause: d and db ran from the
+pre-buffer at the block's right end along met1 channel tracks 0.46 um apart to splits over
+S2's starving nfet and back along both halves to the switches (about 110 um each), beside dd
+and ddb for 21 um in each half and on verticals 0.18 um apart; magic's sidewall coupling at
+0.16 um is about 0.1 fF/um a side. d 42.5 fF (9.6 fF of it to dd), db 43.6 fF. Fix (first
+step): d and db leave their drivers on met3 over the nfet rows and split over the up switches,
+S1 takes its gate from the met3 feed, the switch-side tracks end at the switches, data tracks
+are 0.23 um wide, and db crosses to the cross-coupled pair on met3. d and db 32.9 fF (d-dd
+2.0 fF, d-db 3.9 fF), dd 29.3 fF, ddb 28.8 fF; latency 2.174 ns at ss_cold (link_edges on the
+extracted core), still over the limit. A first build lost din's track (cut with the old split
+code): LVS found din's four gates open and DRC an mcon without met1.
+
 ## Receiver (okadrop_rxamp, okadrop_schmitt); runs of rx_sens, schmitt_dc and scratch decks
 
 **Pair at L = 0.15 gave a gain of 7.7.** The lvt device's ro was about the load. Fix: L = 0.25.

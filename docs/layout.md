@@ -79,10 +79,12 @@ The ballasts (res_generic_po, w 4) are one leg of 22.5 um (Rpu, Rnu) and three l
 Figures are from `signoff run signoff/okadrop_core.toml`:
 - LVS: 126 devices and 12 ports match;
 - DRC: no violation in KLayout or in Magic;
-- extraction: 1,330 fF of wiring capacitance in all.
+- extraction: 1,320 fF of wiring capacitance in all.
 
 The extracted wiring on the transmitter's internal data nets is well above the schematic's estimates:
-- d 42.5 fF and db 43.5 fF, against 5 fF;
-- dd 34.1 fF and ddb 34.3 fF, against 3 fF.
+- d 32.9 fF and db 32.9 fF, against 5 fF (42.5 and 43.6 fF when d and db ran on the channel tracks to splits over S2's starving nfet);
+- dd 29.3 fF and ddb 28.8 fF, against 3 fF (34.1 and 34.3 fF before).
+
+d and db leave their final drivers on met3 over their own half's nfet row, clear of the channel and the MIM, and drop over the up switches to their splits (met3 feed verticals at x 26.1 and 27.1, split verticals at x 25.1 and 28.1, jogs just past the mid-line). S1 takes its gate from the met3 feed on a short met2 drop, and the switch-side tracks 1 and 3 end at x 28.26 in both halves, so d no longer runs beside dd for 21 um in each half. The d, db, dd and ddb tracks are 0.23 um wide (an mcon and 0.03), and db crosses to the cross-coupled pair on met3 beside d's met2. Largest couplings now: d and db 3.9 fF to each other, 10 to 11 fF to vss, 6 to 6.5 fF to vdd. Link latency at ss_cold on this extraction: 2.174 ns (rising data), 1.646 ns (falling), against 2.192 and 1.664 ns before.
 
 The link benches run on this extraction (signoff/okadrop.toml lists okadrop_core with its layout and `parasitics = "c"`). The block benches keep the leaf schematics with their estimated loads.
