@@ -263,3 +263,43 @@ found that the release window (50 ns after enl rises) ran into the data when dat
 the release closely; it now ends 1 ns before the first data edge at the latest. Nine
 deliberate bugs applied to a copy of the two subcommands (sign, edge direction, worst-of,
 units, each readiness condition, the drift check) were all caught.
+
+## Drawn core (layout/okadrop_core.py); runs of signoff run signoff/okadrop_core.toml and scratch extractions
+
+- **Device primitives, first test cell.** The first MOSFET drawing put the drain strap's via
+  pad 0.125 um from the source strap (m1.2). Cause: straps 0.23 um high, a via pad 0.26 high.
+  Fix: both straps are 0.26 um high and 0.14 apart, and the via pad fits a strap exactly. A
+  lone mcon pad of 0.29 x 0.23 um was under met1's minimum area (0.083 um2); it is 0.34 x 0.26.
+- **Resistor length as extracted.** The primitive's note said that Magic reads a res_high_po
+  leg as its body plus 0.16 um. Magic reads the body alone, and LVS compares resistor lengths:
+  a leg pair drawn at 9.84 um for l = 20 failed LVS at 19.68. Fix: legs are drawn at l / legs.
+  Each extra leg adds one contact head (about 0.7 kOhm at w 0.35) in the kit's model, which the
+  schematic's single device counts once (Rb: 8 legs, about 1.5% more resistance).
+- **Primitives at the blocks' edges** (found by the block drawings, worked around in each
+  block's own helpers):
+  - a well tap's own nwell is 0.77 um high, under nwell.1's 0.84, wherever no larger well
+    covers it: each block draws a covering well;
+  - a finger width of an odd multiple of 5 nm puts the strip contacts off the 5 nm grid
+    (licon.1 and licon.3 errors): the 44 um switches are drawn at 6 x 7.34 um (44.04, 0.09%
+    over);
+  - a rail's mcons within 0.19 um of a touching source strap's mcon (mcon.2): left out there;
+  - a 0.69 um res_high_po's rpm is under rpm.1a's 1.27 um: drawn wider;
+  - a met3 landing pad of 0.33 um is under met3's minimum area: 0.7 x 0.38 um pads.
+- **Transmitter drawing.** via.2 between a via array and a strap's vias, m1.2 after met1 was
+  laid over the switches' li strips (so the 44 um fingers' current does not run along li),
+  and m2.3ab (0.28 um between met2 wider than 3 um) between the two mirrored xup plates: each
+  fixed by pulling the shape back.
+- **Core assembly.** The vss tie between the columns and the vcm MIM's bottom plate both
+  dropped via2 arrays on the upper vss strap, which overlapped (via2.1a, via2.2): the tie now
+  meets that strap through the plate. The met3 jogs of the decision's inputs had notches at
+  their corners (m3.1): the jog and riser overlap by half a width. The amplifier's outputs
+  leave it in the order aon, aop and the decision takes them as aop, aon, so one pair must
+  cross: each net rises on met3 through the vdd strap and jogs on met3 above it, ordered so
+  that no jog crosses another net's riser (met2 takes each net down to the amplifier).
+- **The vcm MIM.** It is drawn in two parts of one height. LVS merges parallel MIMs by
+  area (a test cell of 60 x 40 and 62.5 x 40 um matched a schematic 70 x 70), so the parts
+  add up to the schematic's 4,900 um2.
+- **The pair's cross-over fault.** In the amplifier's pair a finger shares its drain strip
+  with its neighbour, so the finger order goes by pairs (AABBBBAAAABBBBAA). Drawing one
+  finger's cross-over to the wrong device shorts aop to aon, and LVS fails (two letters tried
+  on a scratch copy, both caught).
