@@ -1294,10 +1294,15 @@ def _schmitt_pair(c, x0, y0):
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; M1 over M3
-    (gates on one met1 line, x xi + 1.82), Mpre over M5 (gates on one line, x xi + 0.365).
-    Drawn alike for the decision inverter and its copies C and R; a copy's input joins its
-    output. Returns the output's met2 x and the input's via point."""
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; M1 over M3,
+    their gates joined in poly (no met1 line between them), Mpre over M5 (gates on one met1
+    line, x xi + 0.365). Drawn alike for the decision inverter and its copies C and R.
+    The output is kept short and off the input: mcons on the drain strips at M1's lower and
+    M3's upper diffusion edge meet a minimum-width met1 vertical at xi + 2.52, 0.46 um right of
+    the gate pads (the first cut ran it on met2 across the band, 0.18 um from sin's met2, and
+    out carried 3.9 fF); Mpre's drain joins M1's at the top strap. A copy joins its input (M1's
+    gate pad) to that vertical. Returns the vertical's x, the input pad, the footer gate
+    line's x and the top strap's point."""
     mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
     mos(c, xi + 1.28, 27.48, "plvt", 2, 0.5)                 # M1
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
@@ -1305,15 +1310,15 @@ def _schmitt_inv(c, xi, copy):
     c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.99)       # out: Mpre and M1 drains
     c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5 drain to M3
     c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
-    c.rect("m1", xi + 1.65, 25.745, xi + 1.99, 27.235)       # M1 and M3 gates
-    xo = xi + 2.30
-    c.via_m1_m2(xo, 29.86)
-    c.via_m1_m2(xo, 24.12)
-    c.rect("m2", xo - 0.15, 23.99, xo + 0.15, 29.99)
-    c.via_m1_m2(xi + 1.82, 26.5)
+    c.rect("poly", xi + 1.57, 26.05, xi + 2.07, 26.93)       # M1 and M3 gates joined
+    xo = xi + 2.52
+    for xd, yc in ((xi + 2.215, 27.65), (xi + 2.265, 25.2)):  # M1's and M3's drain strips
+        c.rect("mcon", xd - 0.085, yc - 0.085, xd + 0.085, yc + 0.085)
+        c.rect("m1", xd - 0.115, yc - 0.145, xo + 0.07, yc + 0.145)
+    c.rect("m1", xo - 0.07, 25.055, xo + 0.07, 27.795)       # out: minimum-width vertical
     if copy:
-        c.rect("m2", xi + 1.66, 26.37, xo + 0.15, 26.63)
-    return {"out": xo, "in": (xi + 1.82, 26.5), "en": xi + 0.365}
+        c.rect("m1", xi + 1.82, 27.035, xo + 0.07, 27.175)   # input joined to output
+    return {"out": xo, "in": (xi + 1.82, 27.105), "en": xi + 0.365, "top": (xi + 2.215, 29.86)}
 
 
 def _schmitt_tg(c, xt):
@@ -1367,7 +1372,7 @@ def draw_schmitt(ly):
     c.rect("m1", 23.4, 31.5, 31.5, 31.9)
     c.rect("li", 31.4, 31.6, 31.69, 32.0)                     # Mit's last source strip
     _schmitt_rail(c, 41.0, 42.6, 31.7, "p")                   # RA2: vss under Ms2
-    c.rect("m1", 41.0, 31.5, 45.1, 31.9)
+    c.rect("m1", 41.0, 31.5, 42.6, 31.9)
     _schmitt_rail(c, 28.6, 47.0, 22.94, "p",                  # RC: vss
                   [(x + 0.145, up) for x in cells] + [(41.345, up), (42.745, up)]
                   + [(x, dn) for x in (29.145, 32.845, 36.145, 39.145)])
@@ -1383,9 +1388,9 @@ def draw_schmitt(ly):
     for x in (25.7, 26.1):
         for y in (30.59, 12.2):
             V(x, y)
-    V(44.8, 31.7)                                             # RA2 up to RA
-    V(44.8, 47.8)
-    c.rect("m2", 44.65, 31.7, 44.95, 47.8)
+    V(41.15, 31.7)                                            # RA2 up to RA, over Ms2 and
+    V(41.15, 47.8)                                            # Mhn, away from rxout and o2
+    c.rect("m2", 41.0, 31.7, 41.3, 47.8)
     # wells and implants shared by neighbouring devices
     c.rect("nwell", 32.1, 30.5, 36.74, 38.4)                  # mirror, joined to RB's well
     c.rect("nwell", 28.4, 27.28, 46.2, 30.975)                # band B pfets and RB
@@ -1474,13 +1479,19 @@ def draw_schmitt(ly):
     V(x_dl1, 31.32)
     V(x_dl1, pr["dl"])
     seg(c, "m2", x_dl1, 31.32, x_dl1, pr["dl"])
-    # sin: one met2 wire at x 36.82 from the pair's sin strap down to the inverter's input
-    xs = 36.82
-    c.rect("m1", pr["xs"][2] - 0.16, pr["sin"] - 0.13, xs + 0.16, pr["sin"] + 0.13)
-    c.rect("m1", 35.445, 31.19, xs + 0.16, 31.45)              # Ml2's drain
-    for y in (pr["sin"], 31.32, 34.78):
-        V(xs, y)
-    seg(c, "m2", xs, pr["sin"], xs, 26.5)
+    # sin: leaves the pair's strap on met2 at once (a met1 run there lay 0.14 um between the
+    # ds and dl straps) down a minimum-width column in the gap between Ml1 and Ml2 (x 34.42)
+    # to one met1 line at y 33.5, which takes Ml2's drain, Rm's lower end and Ms2's strip 0
+    # by mcons on their li; from that line a column at x 39.1 drops to the decision
+    # inverter's input, on the side of its gate line away from out (see band B)
+    xs, ysl = 34.42, 33.5
+    V(pr["xs"][2], pr["sin"])
+    seg(c, "m2", pr["xs"][2], pr["sin"], xs, pr["sin"], 0.14)
+    seg(c, "m2", xs, pr["sin"], xs, ysl, 0.14)
+    V(xs, ysl)
+    seg(c, "m1", xs, ysl, 41.445, ysl, 0.14)
+    for x in (ml2["d"][0] + 0.16, 40.0, 41.445):               # Ml2's drain, Rm a, Ms2 strip 0
+        c.via_li_m1(x, ysl)
     # XMit ds nbias vss: 16/0.5 in 4 fingers, on RA3 at the left of the mirror
     mit = mos(c, 28.3, 36.81, "n", 16, 0.5, nf=4, flip=True)
     x_ds = _schmitt_sx(28.3, 0.5, 3)
@@ -1491,29 +1502,27 @@ def draw_schmitt(ly):
     # XRm c sin: res_high_po 0.69 x 10, a (bottom) on the sin line, b (top) to c
     res_hpo(c, 39.655, 32.7, 0.69, 10, 1)                     # XRm
     c.rect("rpm", 39.365, 32.5, 40.635, 47.06)                # rpm at its minimum width
-    c.via_li_m1(40.0, 34.75)
-    seg(c, "m1", xs, 34.78, 41.605, 34.78, 0.26)
     c.via_li_m1(40.0, 45.86)
     seg(c, "m1", 40.0, 45.86, 40.4, 45.86, 0.26)
     V(40.4, 45.86)
-    # XMs2 sin o2 hs: 1/0.15 on RA2, strip 0 sin, strip 1 hs
+    # XMs2 sin o2 hs and XMs1 dl rxout hs: 1/0.15 side by side over RA2, gates down, so that
+    # rxout reaches Ms1's gate 1.5 um above its line (it ran 14 um up to Ms1 at the top,
+    # beside a vss strap). Ms2: strip 0 sin, strip 1 hs; Ms1: strip 0 dl, strip 1 hs.
     ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15)
-    # XMhn hs nbias vss (5.7/0.5) and XMs1 dl rxout hs (1/0.15), hanging from RA
+    ms1 = mos(c, 43.835, 33.0, "n", 1, 0.15)
+    # XMhn hs nbias vss (5.7/0.5), hanging from RA
     mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
-    ms1 = mos(c, 42.9, 45.5, "n", 1, 0.15)                    # XMs1: strip 0 hs, 1 dl
     c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
-    c.rect("m1", 42.47, 46.94, 42.75, 47.41)
-    c.rect("m1", 42.47, 47.15, 43.205, 47.41)                  # to Ms1's source
     V(42.6, 47.07)
-    seg(c, "m2", 42.6, 47.07, 42.6, 34.38)
-    c.rect("m1", 41.725, 34.25, 42.76, 34.51)                  # Ms2's hs strap
+    seg(c, "m2", 42.6, 47.07, 42.6, 34.38, 0.14)
+    c.rect("m1", 41.725, 34.25, 44.58, 34.51)                  # hs: Ms2's and Ms1's strips 1
     V(42.6, 34.38)
-    # dl to Ms1's drain: the pair's dl strap extended right, met2 up at Ms1's strip 1
-    x_ms1d = _schmitt_sx(42.9, 0.15, 1)
+    # dl to Ms1's strip 0: the pair's dl strap extended right, minimum met2 down to Ms1
+    x_ms1d = _schmitt_sx(43.835, 0.15, 0)
     c.rect("m1", pr["xs"][4], pr["dl"] - 0.13, x_ms1d + 0.16, pr["dl"] + 0.13)
     V(x_ms1d, pr["dl"])
-    V(x_ms1d, 46.88)
-    seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 46.88)
+    V(x_ms1d, 34.78)
+    seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 34.78, 0.14)
     # nbias: port at x 30.025, down to Mit's gate; met2 at y 48.45 over to Mhn's gate
     xnb = mit["g"][0]
     V(xnb, mit["g"][1])
@@ -1535,49 +1544,63 @@ def draw_schmitt(ly):
     t1 = _schmitt_tg(c, 28.7)                                  # XMhnp cn enl r, XMhnn cn enlb r
     t2 = _schmitt_tg(c, 30.0)                                  # XMhpp cp enl r, XMhpn cp enlb r
     # r on met1 along the strap levels of both rows; cn on met1, cp on met2 (over the cn gate)
-    seg(c, "m1", XR, 29.38, 34.2, 29.38, 0.26)
+    seg(c, "m1", XR, 29.38, 34.13, 29.38, 0.26)              # to R's M1 drain strip
+    c.rect("mcon", 34.03, 29.295, 34.2, 29.465)
     seg(c, "m1", XR, 23.92, t2["n1"] + 0.16, 23.92, 0.26)
     seg(c, "m1", XCN, 29.78, t1["s0"], 29.78, 0.26)
     seg(c, "m1", XCN, 23.52, t1["s0"], 23.52, 0.26)
     seg(c, "m2", XCP, 29.78, t2["s0"], 29.78)
     seg(c, "m2", XCP, 23.52, t2["s0"], 23.52)
     for x, y in ((XR, 29.38), (XR, 23.92), (XCN, 29.78), (XCN, 23.52),
-                 (t2["s0"], 29.78), (t2["s0"], 23.52), (34.2, 29.38)):
+                 (t2["s0"], 29.78), (t2["s0"], 23.52)):
         V(x, y)
     # gates: enlb on the nfets' pads (met1 y 25.675) from x 31.0, enl on the pfets' (27.625)
     seg(c, "m1", t1["gn"][0], 25.675, 31.0, 25.675, 0.26)
     seg(c, "m1", t1["gp"][0], 27.625, 31.5, 27.625, 0.26)
     V(31.0, 25.675)
     V(31.5, 27.625)
+    # R, C, then the decision inverter, next to the output stage, so out stays on met1 and
+    # short: its own straps and vertical, then 0.8 um at y 26.5 to I1's gate line.
     ir = _schmitt_inv(c, 31.9, True)        # XMr1 XMr3 XMr5 XMrpre: reference copy R (r)
-    im = _schmitt_inv(c, 35.0, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
-    ic = _schmitt_inv(c, 38.1, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
-    # c: C's output up to Rm's top end
-    c.rect("m2", ic["out"] - 0.15, 29.99, ic["out"] + 0.15, 45.86)
-    # out: the inverter's output on met1 y 29.38 to I1's gate
-    V(im["out"], 29.38)
-    seg(c, "m1", im["out"], 29.38, 41.565, 29.38, 0.26)
-    c.rect("m1", 41.395, 27.3, 41.735, 29.51)
+    ic = _schmitt_inv(c, 35.0, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
+    im = _schmitt_inv(c, 38.1, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
+    # c: C's output from its top strap up to Rm's top end (minimum met2)
+    V(*ic["top"])
+    seg(c, "m2", ic["top"][0], 29.86, ic["top"][0], 45.86, 0.14)
+    seg(c, "m2", ic["top"][0], 45.86, 40.4, 45.86, 0.14)
+    # sin into the decision inverter: the column at x 39.1 (between Mpre and M1, crossing out
+    # only at its strap) and a met1 stub at y 26.5 to the gate line from the left
+    yg = 27.105                                                # M1's gate pad
+    V(39.1, ysl)
+    V(39.1, yg)
+    seg(c, "m2", 39.1, ysl, 39.1, yg, 0.14)
+    c.rect("m1", 39.1, yg - 0.07, im["in"][0], yg + 0.07)
+    # out: from the vertical at I1p's gate level to I1p's gate pad; I1's gates are joined in
+    # poly
+    c.rect("m1", im["out"] - 0.07, 27.355, 41.565, 27.495)
     # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout
     mos(c, 41.2, 27.8, "p", 1.68, 0.15)                        # XI1p
     mos(c, 41.2, 24.89, "n", 0.84, 0.15, flip=True)            # XI1n
     mos(c, 42.6, 28.64, "p", 0.84, 0.15)                       # XI2p
     mos(c, 42.6, 24.47, "n", 0.42, 0.15, flip=True)            # XI2n
-    c.rect("m1", 41.395, 25.135, 41.735, 27.555)               # I1 gates
+    c.rect("poly", 41.49, 25.44, 41.64, 27.25)                 # I1 gates joined in poly
     c.rect("m1", 42.795, 24.715, 43.135, 28.395)               # I2 gates
+    c.rect("m1", 41.625, 29.73, 42.4, 29.99)                   # rxout: I1's drain straps
+    c.rect("m1", 41.625, 23.54, 42.4, 23.80)                   # extended right
     for y in (29.86, 23.67, 31.15):                            # rxout
-        V(41.9, y)
-    seg(c, "m2", 41.9, 23.67, 41.9, 31.15)
-    seg(c, "m2", 41.9, 26.5, 42.965, 26.5)
+        V(42.24, y)
+    # rxout: minimum-width met2 from I1's drains, met1 at y 31.15 between RB and RA2 (centred,
+    # 0.28 um from each) to the right edge, and 1.5 um of met2 up to Ms1's gate
+    seg(c, "m2", 42.24, 23.67, 42.24, 31.15, 0.14)
+    seg(c, "m2", 42.24, 26.5, 42.965, 26.5, 0.14)
     V(42.965, 26.5)
-    seg(c, "m1", 41.9, 31.15, 49.8, 31.15, 0.26)
-    V(44.2, 31.15)
+    seg(c, "m1", 42.24, 31.15, 49.8, 31.15, 0.14)
+    V(ms1["g"][0], 31.15)
     V(49.8, 31.15)
     c.rect("m2", 49.64, 31.0, _SCH_W, 31.3)
     b.port("rxout", _SCH_W, 31.15)
-    seg(c, "m2", 44.2, 31.15, 44.2, ms1["g"][1])
-    V(44.2, ms1["g"][1])
-    seg(c, "m1", 44.2, ms1["g"][1], ms1["g"][0], ms1["g"][1], 0.26)
+    seg(c, "m2", ms1["g"][0], 31.15, ms1["g"][0], ms1["g"][1], 0.14)
+    V(*ms1["g"])
     for y in (29.86, 23.67, 32.625):                           # o2
         V(43.45, y)
     c.rect("m1", 43.025, 29.73, 43.45, 29.99)
@@ -1627,13 +1650,13 @@ def draw_schmitt(ly):
     # the lines and their vias
     seg(c, "m1", 27.7, 15.0, 49.8, 15.0, 0.26)                 # en
     seg(c, "m1", 26.75, 15.5, 39.9, 15.5, 0.26)                # nd
-    seg(c, "m1", 29.885, 16.0, 35.365, 16.0, 0.26)             # enl
+    seg(c, "m1", 29.885, 16.0, 38.465, 16.0, 0.26)             # enl
     seg(c, "m1", 29.365, 16.5, 34.9, 16.5, 0.26)               # enlb
     seg(c, "m1", 36.885, 17.0, 39.365, 17.0, 0.26)             # enb
     c.rect("m1", 39.195, 16.87, 39.535, 17.585)
-    for x, y in ((27.7, 15.0), (32.265, 15.0), (34.365, 15.0), (36.365, 15.0), (38.465, 15.0),
+    for x, y in ((27.7, 15.0), (32.265, 15.0), (34.365, 15.0), (36.365, 15.0), (35.365, 15.0),
                  (49.8, 15.0), (26.75, 15.5), (33.065, 15.5), (39.9, 15.5), (29.885, 16.0),
-                 (31.5, 16.0), (35.365, 16.0), (29.365, 16.5), (31.0, 16.5), (34.9, 16.5),
+                 (31.5, 16.0), (38.465, 16.0), (29.365, 16.5), (31.0, 16.5), (34.9, 16.5),
                  (36.885, 17.0)):
         V(x, y)
     c.rect("m2", 49.64, 14.85, _SCH_W, 15.15)
@@ -1641,7 +1664,7 @@ def draw_schmitt(ly):
     # up to band B: enlb and enl to the hold gates, en to R and C, enl to the inverter
     seg(c, "m2", 31.0, 16.5, 31.0, 25.675)
     seg(c, "m2", 31.5, 16.0, 31.5, 27.625)
-    for x, y0 in ((ir["en"], 15.0), (im["en"], 16.0), (ic["en"], 15.0)):
+    for x, y0 in ((ir["en"], 15.0), (ic["en"], 15.0), (im["en"], 16.0)):
         seg(c, "m2", x, y0, x, 26.425)
         V(x, 26.425)
     return b
