@@ -1393,7 +1393,8 @@ def draw_schmitt(ly):
     c.rect("m2", 41.0, 31.7, 41.3, 47.8)
     # wells and implants shared by neighbouring devices
     c.rect("nwell", 32.1, 30.5, 36.74, 38.4)                  # mirror, joined to RB's well
-    c.rect("nwell", 28.4, 27.28, 46.2, 30.975)                # band B pfets and RB
+    c.rect("nwell", 28.4, 27.28, 40.8, 30.975)                # band B pfets and RB
+    c.rect("nwell", 40.8, 27.6, 46.2, 30.975)                 # (raised over I1n and I2n)
     c.rect("nwell", 28.4, 11.82, 47.2, 14.35)                 # band C pfets and RD
     c.rect("psdm", 32.175, 31.575, 36.665, 38.325)
     c.rect("psdm", 28.575, 27.355, 43.455, 29.605)
@@ -1475,22 +1476,27 @@ def draw_schmitt(ly):
     ml2 = mos(c, 34.67, 38.2, "p", 13, 0.5, nf=2, flip=True)   # XMl2 sin dl vdd
     c.rect("m1", ml1["g"][0] - 0.17, ml1["g"][1] - 0.13, ml1["g"][0] + 0.17, pr["dl"] + 0.05)
     c.rect("m1", ml2["g"][0] - 0.17, ml2["g"][1] - 0.13, ml2["g"][0] + 0.17, pr["dl"] + 0.05)
-    x_dl1 = ml1["g"][0]                                        # Ml1's drain up to dl
-    V(x_dl1, 31.32)
-    V(x_dl1, pr["dl"])
-    seg(c, "m2", x_dl1, 31.32, x_dl1, pr["dl"])
+    # Ml1's drain joins its gate (the diode) by an mcon on its drain strip just under the gate
+    # pad (a met2 column from its lower strap up to dl ran beside sin's wiring)
+    x_dl1 = ml1["g"][0]
+    c.rect("mcon", x_dl1 - 0.085, 37.415, x_dl1 + 0.085, 37.585)
+    c.rect("m1", x_dl1 - 0.17, 37.355, x_dl1 + 0.17, ml1["g"][1])
     # sin: leaves the pair's strap on met2 at once (a met1 run there lay 0.14 um between the
-    # ds and dl straps) down a minimum-width column in the gap between Ml1 and Ml2 (x 34.42)
-    # to one met1 line at y 33.5, which takes Ml2's drain, Rm's lower end and Ms2's strip 0
-    # by mcons on their li; from that line a column at x 39.1 drops to the decision
-    # inverter's input, on the side of its gate line away from out (see band B)
-    xs, ysl = 34.42, 33.5
+    # ds and dl straps), down in the gap between Ml1 and Ml2 and across to an mcon on Ml2's
+    # drain strip under its gate pad: that li strip carries sin down through the device to one
+    # met1 line at y 33.1, which takes Rm's lower end and Ms2's strip 0 by mcons on their li;
+    # from that line a column at x 39.1 drops to the decision inverter's input, on the side of
+    # its gate line away from out (see band B)
+    xs, ysl, ytop = 34.42, 33.1, 38.0
+    xd2 = ml2["d"][0] + 0.16                                   # Ml2's drain strip
     V(pr["xs"][2], pr["sin"])
     seg(c, "m2", pr["xs"][2], pr["sin"], xs, pr["sin"], 0.14)
-    seg(c, "m2", xs, pr["sin"], xs, ysl, 0.14)
-    V(xs, ysl)
-    seg(c, "m1", xs, ysl, 41.445, ysl, 0.14)
-    for x in (ml2["d"][0] + 0.16, 40.0, 41.445):               # Ml2's drain, Rm a, Ms2 strip 0
+    seg(c, "m2", xs, pr["sin"], xs, ytop, 0.14)
+    seg(c, "m2", xs, ytop, xd2, ytop, 0.14)
+    V(xd2, ytop)
+    c.rect("mcon", xd2 - 0.085, ytop - 0.085, xd2 + 0.085, ytop + 0.085)
+    seg(c, "m1", xd2, ysl, 41.445, ysl, 0.14)
+    for x in (xd2, 40.0, 41.445):                              # Ml2's drain, Rm a, Ms2 strip 0
         c.via_li_m1(x, ysl)
     # XMit ds nbias vss: 16/0.5 in 4 fingers, on RA3 at the left of the mirror
     mit = mos(c, 28.3, 36.81, "n", 16, 0.5, nf=4, flip=True)
@@ -1578,22 +1584,26 @@ def draw_schmitt(ly):
     # out: from the vertical at I1p's gate level to I1p's gate pad; I1's gates are joined in
     # poly
     c.rect("m1", im["out"] - 0.07, 27.355, 41.565, 27.495)
-    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout
+    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout. Each nfet stands just under its
+    # pfet (the well raised over them), gate bars facing, so the two gates share one bar and
+    # one contact (two contacts and a gate line across the band carried 0.9 fF of out); the
+    # nfets' sources reach RC on met1, I2p's source RB.
     mos(c, 41.2, 27.8, "p", 1.68, 0.15)                        # XI1p
-    mos(c, 41.2, 24.89, "n", 0.84, 0.15, flip=True)            # XI1n
-    mos(c, 42.6, 28.64, "p", 0.84, 0.15)                       # XI2p
-    mos(c, 42.6, 24.47, "n", 0.42, 0.15, flip=True)            # XI2n
-    c.rect("poly", 41.49, 25.44, 41.64, 27.25)                 # I1 gates joined in poly
-    c.rect("m1", 42.795, 24.715, 43.135, 28.395)               # I2 gates
+    mos(c, 41.2, 27.05, "n", 0.84, 0.15, flip=True)            # XI1n
+    mos(c, 42.6, 27.8, "p", 0.84, 0.15)                        # XI2p
+    mos(c, 42.6, 27.05, "n", 0.42, 0.15, flip=True)            # XI2n
+    c.rect("nsdm", 41.075, 26.1, 43.455, 27.175)               # I1n, I2n and the band's nsdm
+    c.rect("m1", 41.185, 23.14, 41.505, 25.56)                 # I1n source to RC
+    c.rect("m1", 42.585, 23.14, 42.905, 25.98)                 # I2n source to RC
+    c.rect("m1", 42.585, 29.55, 42.905, 30.39)                 # I2p source to RB
     c.rect("m1", 41.625, 29.73, 42.4, 29.99)                   # rxout: I1's drain straps
-    c.rect("m1", 41.625, 23.54, 42.4, 23.80)                   # extended right
-    for y in (29.86, 23.67, 31.15):                            # rxout
+    c.rect("m1", 41.625, 25.70, 42.4, 25.96)                   # extended right
+    for y in (29.86, 25.83, 27.425, 31.15):                    # rxout
         V(42.24, y)
     # rxout: minimum-width met2 from I1's drains, met1 at y 31.15 between RB and RA2 (centred,
     # 0.28 um from each) to the right edge, and 1.5 um of met2 up to Ms1's gate
-    seg(c, "m2", 42.24, 23.67, 42.24, 31.15, 0.14)
-    seg(c, "m2", 42.24, 26.5, 42.965, 26.5, 0.14)
-    V(42.965, 26.5)
+    seg(c, "m2", 42.24, 25.83, 42.24, 31.15, 0.14)
+    c.rect("m1", 42.24, 27.355, 42.965, 27.495)                # to I2's gate pad
     seg(c, "m1", 42.24, 31.15, 49.8, 31.15, 0.14)
     V(ms1["g"][0], 31.15)
     V(49.8, 31.15)
@@ -1601,11 +1611,11 @@ def draw_schmitt(ly):
     b.port("rxout", _SCH_W, 31.15)
     seg(c, "m2", ms1["g"][0], 31.15, ms1["g"][0], ms1["g"][1], 0.14)
     V(*ms1["g"])
-    for y in (29.86, 23.67, 32.625):                           # o2
+    for y in (29.02, 26.25, 32.625):                           # o2
         V(43.45, y)
-    c.rect("m1", 43.025, 29.73, 43.45, 29.99)
-    c.rect("m1", 43.025, 23.54, 43.45, 23.80)
-    seg(c, "m2", 43.45, 23.67, 43.45, 32.625)
+    c.rect("m1", 43.025, 28.89, 43.45, 29.15)
+    c.rect("m1", 43.025, 26.12, 43.45, 26.38)
+    seg(c, "m2", 43.45, 26.25, 43.45, 32.625)
     seg(c, "m1", 43.45, 32.625, ms2["g"][0], 32.625, 0.26)
 
     # ---- band C: release delay logic -------------------------------------------------------
