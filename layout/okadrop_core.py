@@ -1291,34 +1291,72 @@ def _schmitt_pair(c, x0, y0):
             "dl": sy[2], "xr": xr}
 
 
+def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13):
+    """mos() of one finger without its gate bar and contact: the same diffusion, implants,
+    strips and straps, the gate finger carried ext beyond the diffusion on the gate side (to
+    meet another device's finger in poly) and 0.13 on the other."""
+    s = -1 if flip else 1
+    xr = x0 + 2 * SD + l
+
+    def R(layer, x1, y1, x2, y2):
+        c.rect(layer, x1, y0 + s * y1, x2, y0 + s * y2)
+
+    R("diff", x0, 0, xr, w)
+    R("psdm" if kind[0] == "p" else "nsdm", x0 - 0.125, -0.125, xr + 0.125, w + 0.125)
+    if kind[0] == "p":
+        R("nwell", x0 - 0.2, -0.2, xr + 0.2, w + 0.2)
+    if kind.endswith("lvt"):
+        R("lvtn", x0 - 0.18, -0.18, xr + 0.18, w + 0.18)
+    R("poly", x0 + SD, -ext, x0 + SD + l, w + 0.13)
+    n = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
+    yb = w / 2 - (n * 0.34 - 0.17) / 2
+    for i, top, y1, y2 in ((0, w + 0.86, w + 0.65, w + 0.91), (1, w + 0.47, w + 0.25, w + 0.51)):
+        xs = x0 + SD / 2 + i * (SD + l)
+        for j in range(n):
+            R("licon", xs - 0.085, yb + j * 0.34, xs + 0.085, yb + j * 0.34 + 0.17)
+        R("li", xs - 0.085, yb - 0.08, xs + 0.085, top)
+        R("mcon", xs - 0.085, top - 0.17, xs + 0.085, top)
+        R("m1", xs - 0.16, y1, xs + 0.16, y2)
+
+
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; M1 over M3,
-    their gates joined in poly (no met1 line between them), Mpre over M5 (gates on one met1
-    line, x xi + 0.365). Drawn alike for the decision inverter and its copies C and R.
-    The output is kept short and off the input: mcons on the drain strips at M1's lower and
-    M3's upper diffusion edge meet a minimum-width met1 vertical at xi + 2.52, 0.46 um right of
-    the gate pads (the first cut ran it on met2 across the band, 0.18 um from sin's met2, and
-    out carried 3.9 fF); Mpre's drain joins M1's at the top strap. A copy joins its input (M1's
-    gate pad) to that vertical. Returns the vertical's x, the input pad, the footer gate
-    line's x and the top strap's point."""
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; Mpre over M5
+    (gates on one met1 line, x xi + 0.365). Drawn alike for the decision inverter and its
+    copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
+    the two on one poly gate; the input's one contact is a poly head on their left (x xi +
+    0.95, y 27.205), so no gate bar or pad sits beside the output. The output is short and
+    off the input: mcons on the two drain strips where they face each other meet a
+    minimum-width met1 vertical at xi + 2.6, 0.43 um right of the gate (the first cut ran out
+    on met2 across the band, 0.18 um from sin's met2, and out carried 3.9 fF); Mpre's drain
+    joins M1's at the top strap. M3's source (nf) reaches the footer's drain on met1. A copy
+    joins its input contact to the vertical. Returns the vertical's x, the input contact, the
+    footer gate line's x and the top strap's point."""
     mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
-    mos(c, xi + 1.28, 27.48, "plvt", 2, 0.5)                 # M1
+    _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41)   # M1, finger down to M3's
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
-    mos(c, xi + 1.23, 25.5, "nlvt", 1, 0.6, flip=True)       # M3: strip 0 nf, strip 1 out
+    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True)  # M3: strip 0 nf, 1 out
+    c.rect("lvtn", xi + 1.05, 25.76, xi + 2.59, 29.66)       # M1's and M3's lvtn as one
     c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.99)       # out: Mpre and M1 drains
-    c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5 drain to M3
+    c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
+    c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
     c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
-    c.rect("poly", xi + 1.57, 26.05, xi + 2.07, 26.93)       # M1 and M3 gates joined
-    xo = xi + 2.52
-    for xd, yc in ((xi + 2.215, 27.65), (xi + 2.265, 25.2)):  # M1's and M3's drain strips
+    # the input: poly head, licon, li and mcon at (xi + 0.95, 27.205), a poly stub to the gate
+    xg, yg = xi + 0.95, 27.205
+    c.rect("poly", xg - 0.165, yg - 0.135, xi + 1.6, yg + 0.135)
+    c.rect("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
+    c.rect("licon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    c.via_li_m1(xg, yg)
+    c.rect("li", xg - 0.085, yg - 0.165, xg + 0.085, yg + 0.165)
+    xo = xi + 2.6
+    for xd, yc in ((xi + 2.215, 27.65), (xi + 2.265, 26.6)):  # M1's and M3's drain strips
         c.rect("mcon", xd - 0.085, yc - 0.085, xd + 0.085, yc + 0.085)
         c.rect("m1", xd - 0.115, yc - 0.145, xo + 0.07, yc + 0.145)
-    c.rect("m1", xo - 0.07, 25.055, xo + 0.07, 27.795)       # out: minimum-width vertical
+    c.rect("m1", xo - 0.07, 26.455, xo + 0.07, 27.795)       # out: minimum-width vertical
     if copy:
-        c.rect("m1", xi + 1.82, 27.035, xo + 0.07, 27.175)   # input joined to output
-    return {"out": xo, "in": (xi + 1.82, 27.105), "en": xi + 0.365, "top": (xi + 2.215, 29.86)}
+        c.rect("m1", xg, yg - 0.07, xo + 0.07, yg + 0.07)    # input joined to output
+    return {"out": xo, "in": (xg, yg), "en": xi + 0.365, "top": (xi + 2.215, 29.86)}
 
 
 def _schmitt_tg(c, xt):
@@ -1485,7 +1523,7 @@ def draw_schmitt(ly):
     # ds and dl straps), down in the gap between Ml1 and Ml2 and across to an mcon on Ml2's
     # drain strip under its gate pad: that li strip carries sin down through the device to one
     # met1 line at y 33.1, which takes Rm's lower end and Ms2's strip 0 by mcons on their li;
-    # from that line a column at x 39.1 drops to the decision inverter's input, on the side of
+    # from that line a column at x 39.05 drops to the decision inverter's input, on the side of
     # its gate line away from out (see band B)
     xs, ysl, ytop = 34.42, 33.1, 38.0
     xd2 = ml2["d"][0] + 0.16                                   # Ml2's drain strip
@@ -1574,15 +1612,12 @@ def draw_schmitt(ly):
     V(*ic["top"])
     seg(c, "m2", ic["top"][0], 29.86, ic["top"][0], 45.86, 0.14)
     seg(c, "m2", ic["top"][0], 45.86, 40.4, 45.86, 0.14)
-    # sin into the decision inverter: the column at x 39.1 (between Mpre and M1, crossing out
-    # only at its strap) and a met1 stub at y 26.5 to the gate line from the left
-    yg = 27.105                                                # M1's gate pad
-    V(39.1, ysl)
-    V(39.1, yg)
-    seg(c, "m2", 39.1, ysl, 39.1, yg, 0.14)
-    c.rect("m1", 39.1, yg - 0.07, im["in"][0], yg + 0.07)
-    # out: from the vertical at I1p's gate level to I1p's gate pad; I1's gates are joined in
-    # poly
+    # sin into the decision inverter: the column at x 39.05 (between Mpre and M1, crossing out
+    # only at its strap) down onto the input contact, on the gate's side away from out
+    V(im["in"][0], ysl)
+    V(*im["in"])
+    seg(c, "m2", im["in"][0], ysl, im["in"][0], im["in"][1], 0.14)
+    # out: from the vertical at I1's gate level to I1's one gate pad
     c.rect("m1", im["out"] - 0.07, 27.355, 41.565, 27.495)
     # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout. Each nfet stands just under its
     # pfet (the well raised over them), gate bars facing, so the two gates share one bar and
