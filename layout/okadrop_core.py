@@ -1291,10 +1291,11 @@ def _schmitt_pair(c, x0, y0):
             "dl": sy[2], "xr": xr}
 
 
-def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13):
+def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True):
     """mos() of one finger without its gate bar and contact: the same diffusion, implants,
     strips and straps, the gate finger carried ext beyond the diffusion on the gate side (to
-    meet another device's finger in poly) and 0.13 on the other."""
+    meet another device's finger in poly) and 0.13 on the other. Without drain_strap the
+    drain strip's li stays on the diffusion (the caller contacts it there)."""
     s = -1 if flip else 1
     xr = x0 + 2 * SD + l
 
@@ -1314,6 +1315,9 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13):
         xs = x0 + SD / 2 + i * (SD + l)
         for j in range(n):
             R("licon", xs - 0.085, yb + j * 0.34, xs + 0.085, yb + j * 0.34 + 0.17)
+        if i == 1 and not drain_strap:
+            R("li", xs - 0.085, yb - 0.08, xs + 0.085, yb + (n - 1) * 0.34 + 0.25)
+            continue
         R("li", xs - 0.085, yb - 0.08, xs + 0.085, top)
         R("mcon", xs - 0.085, top - 0.17, xs + 0.085, top)
         R("m1", xs - 0.16, y1, xs + 0.16, y2)
@@ -1336,9 +1340,10 @@ def _schmitt_inv(c, xi, copy):
     mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
     _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41)   # M1, finger down to M3's
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
-    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True)  # M3: strip 0 nf, 1 out
+    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True,  # M3: strip 0 nf, 1 out
+                 drain_strap=False)
     c.rect("lvtn", xi + 1.05, 25.76, xi + 2.59, 29.66)       # M1's and M3's lvtn as one
-    c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.99)       # out: Mpre and M1 drains
+    c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.87)       # out: Mpre and M1 drains
     c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
     c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
     c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
@@ -1563,7 +1568,7 @@ def draw_schmitt(ly):
     V(42.6, 34.38)
     # dl to Ms1's strip 0: the pair's dl strap extended right, minimum met2 down to Ms1
     x_ms1d = _schmitt_sx(43.835, 0.15, 0)
-    c.rect("m1", pr["xs"][4], pr["dl"] - 0.13, x_ms1d + 0.16, pr["dl"] + 0.13)
+    c.rect("m1", pr["xs"][4], pr["dl"] - 0.07, x_ms1d + 0.16, pr["dl"] + 0.07)
     V(x_ms1d, pr["dl"])
     V(x_ms1d, 34.78)
     seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 34.78, 0.14)
