@@ -1557,8 +1557,8 @@ def draw_schmitt(ly):
     # XMs2 sin o2 hs and XMs1 dl rxout hs: 1/0.15 side by side over RA2, gates down, so that
     # rxout reaches Ms1's gate 1.5 um above its line (it ran 14 um up to Ms1 at the top,
     # beside a vss strap). Ms2: strip 0 sin, strip 1 hs; Ms1: strip 0 dl, strip 1 hs.
-    ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15)
-    ms1 = mos(c, 43.835, 33.0, "n", 1, 0.15)
+    ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15, gate_w=0.33)      # (gate bars one licon wide)
+    ms1 = mos(c, 43.835, 33.0, "n", 1, 0.15, gate_w=0.33)
     # XMhn hs nbias vss (5.7/0.5), hanging from RA
     mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
     c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
@@ -1628,10 +1628,11 @@ def draw_schmitt(ly):
     # pfet (the well raised over them), gate bars facing, so the two gates share one bar and
     # one contact (two contacts and a gate line across the band carried 0.9 fF of out); the
     # nfets' sources reach RC on met1, I2p's source RB.
-    mos(c, 41.2, 27.8, "p", 1.68, 0.15)                        # XI1p
-    mos(c, 41.2, 27.05, "n", 0.84, 0.15, flip=True)            # XI1n
-    mos(c, 42.6, 27.8, "p", 0.84, 0.15)                        # XI2p
-    mos(c, 42.6, 27.05, "n", 0.42, 0.15, flip=True)            # XI2n
+    # The shared bars are 0.33 wide, one licon's worth.
+    mos(c, 41.2, 27.8, "p", 1.68, 0.15, gate_w=0.33)           # XI1p
+    mos(c, 41.2, 27.05, "n", 0.84, 0.15, flip=True, gate_w=0.33)   # XI1n
+    mos(c, 42.6, 27.8, "p", 0.84, 0.15, gate_w=0.33)           # XI2p
+    mos(c, 42.6, 27.05, "n", 0.42, 0.15, flip=True, gate_w=0.33)   # XI2n
     c.rect("nsdm", 41.075, 26.1, 43.455, 27.175)               # I1n, I2n and the band's nsdm
     c.rect("m1", 41.185, 23.14, 41.505, 25.56)                 # I1n source to RC
     c.rect("m1", 42.585, 23.14, 42.905, 25.98)                 # I2n source to RC
