@@ -1185,7 +1185,7 @@ def draw_rxamp(ly):
 #   at the bottom); over them Ccp and Ccn side by side (y 33 to 45), their plates' tabs up.
 #   strip, x 23 to 28.6: vss strap VS1, vdd strap VD1, and the vertical wires of r, cp and cn.
 #   devices, x 28.3 to 47, in rows between taps (y): RA vss 47.8 / the pair (ABBA) / the mirror /
-#   RB vdd 30.59 / band B: hold gates, inverters R, main and C, output stage / RC vss 22.94 /
+#   RB vdd 30.59 / band B: hold gates, inverters R, C and main, output stage / RC vss 22.94 /
 #   band C: release logic / RD vdd 12.2. Cd over band C, at the lower right.
 _SCH_W, _SCH_H = 50.0, 49.0
 

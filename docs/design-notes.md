@@ -225,6 +225,38 @@ amp_dc block bench prints levels, currents, margins and gain at each corner, and
 cites it. Left as it is (no row misses): the clamp bias source runs in triode at vcm 0.7 vdd,
 so the clamp bias current is 5 to 6 uA there instead of about 10 (amp_dc iclampbias).
 
+## Layout (layout/okadrop_core.py); runs of signoff run okadrop_core.toml and link_edges
+
+**The extracted decision missed the latency row at ss_cold.** link_edges on the extracted core
+gave a rising latency of 2.192 ns, against 1.536 ns on the schematic and a 2 ns limit. Cause: the
+decision's out carried 3.9 fF of wiring. It ran on a met2 vertical 0.18 um from sin's met2 for
+3.5 um, which put 0.61 fF of Miller capacitance across the decision inverter, and it ran 4 um
+across to the output stage. rxout carried 7.6 fF: a 17 um run up to Ms1, beside a vss strap.
+sin carried 6.2 fF, including a met1 run between the pair's ds and dl straps. Fix:
+- the decision inverter moved next to the output stage, and out stays on met1. M1 and M3 share
+  one poly gate with one contact on the side away from out, and M3 stands just under M1;
+- each output-stage nfet stands under its pfet, and the two gates share one contact;
+- sin goes through Ml2's drain strip and drops onto the input from the side away from out;
+- Ms1 stands beside Ms2, so rxout reaches its gate in 1.5 um;
+- minimum-width wires on these nets.
+
+Now out carries 1.38 fF (0.18 to sin), sin 4.93 fF, rxout 3.96 fF (with the core's 7 um to its
+pin) and dl 6.47 fF. The rising latency is 2.025 ns (errors 0), still 25 ps over the row. Most of
+the remaining out-sin coupling is the gate-to-drain proximity inside M1 and M3, plus sin's
+column crossing the strap that joins Mpre's drain.
+
+**The raised output-stage nfets broke nsdm spacing.** KLayout nsdm.1 (0.38 um): I2n's implant,
+raised under I2p, stood 0.33 um above the band's nsdm. Fix: one nsdm rectangle over both nfets,
+merged with the band's.
+
+**Three further cuts did not pay and were reverted:**
+- sin's strap above ds's in the pair: sin 0.05 fF less, but dl 0.13 fF more, with the ds and dl
+  straps now adjacent;
+- sin's column taken round Mpre's join: 0.03 fF less to out, but 0.18 fF more on sin, beside
+  c's riser;
+- Rm lowered so that sin's line runs at y 31.45: sin 0.05 fF more (RB and Ml2's source straps),
+  and a psdm spacing error.
+
 ## Measurement code (tools/linkmeas.py, tools/mkpattern.py)
 
 **PRBS7's first bit.** Taking the feedback bit as output started the pattern with a 0. Fix:

@@ -54,12 +54,32 @@ Size 127.9 x 112.8 um, 14,431 um2 (the bounding box; `make gds` prints it).
   - The mirror devices Ml1 and Ml2 are side by side, in the same orientation.
   - The coupling capacitors Ccp and Ccn are side by side, with the same plate tabs.
   - The bias resistors Rbp and Rbn are side by side and alike, 8 legs each.
-- **Decision inverters.** The decision inverter and its copies C and R are one drawing placed three times in one row (R, main, C). Each has its footer and preset. The two hold transmission gates are one drawing placed twice.
+- **Decision inverters.** The decision inverter and its copies C and R are one drawing placed three times in one row (R, C, main). Each has its footer and preset. The two hold transmission gates are one drawing placed twice.
 - **Transmitter.** Drawn as mirror images about its mid-line:
   - txp and delay chain A in the upper half, txn and chain B in the lower half, by the same code with d/db and dd/ddb exchanged;
   - every switch gate's wire equals its mirror counterpart;
   - the ballasts are w 4 res_generic_po in horizontal legs. Rpu and Rnu are side by side at the mid-line; Rpd and Rnd are mirror images but not adjacent (interleaving them would carry the 1 um pulse-current wires across the mid-line);
   - on the pulse path (vdd, up switches, ballasts, txp/txn, down switches, vss) the wires are at least 1 um wide, with via arrays at every change of layer. The switch and final-driver fingers carry met1 over their li strips.
+
+## The decision's speed-critical nets
+
+The rising decision at ss_cold sets the link's latency, and the decision's out, sin and rxout are the nets whose wiring costs most of it. The decision block is drawn to keep them short:
+- **out** (the decision inverter's output) stays on met1 inside the inverter. M3 stands just under M1, with the well's edge between them, and the two share one poly gate. The input's one contact is a poly head on the gate's left, so no gate bar or pad sits beside the output. Mcons on the two drain strips, where they face each other, meet a minimum-width vertical on the right. The output stage sits right next to it, and a 0.9 um stub reaches I1's gate.
+- **The output stage.** Each nfet stands just under its pfet, with the well raised over them, so the two gates share one bar and one contact.
+- **sin** leaves the pair's strap on met2 at once. It reaches Ml2's drain strip by an mcon, and that strip's li carries it down through the device to one met1 line (Rm, Ms2). From there a minimum met2 column drops onto the inverter's input contact, on the side away from out. It crosses out only at the top strap that joins Mpre's drain.
+- **rxout** goes from I1's drains up one minimum met2 column to a minimum met1 line to the right edge. Ms1 now stands beside Ms2, so a 1.5 um riser reaches its gate.
+- **dl** reaches Ml1's diode by an mcon under its gate pad. Its run to Ms1 is at minimum width.
+
+Extracted wiring (`signoff run signoff/okadrop_core.toml --only drc,lvs,pex`, summed per net):
+
+| net | first cut | now |
+|---|---|---|
+| out | 3.87 fF (0.61 to sin) | 1.38 fF (0.18 to sin) |
+| sin | 6.21 fF | 4.93 fF |
+| rxout, with the core's 7 um to its pin | 7.64 fF | 3.96 fF |
+| dl | 7.76 fF | 6.47 fF |
+
+The link's rising latency at ss_cold (link_edges) went from 2.192 ns to 2.025 ns. The schematic gives 1.536 ns.
 
 ## Series legs and what extraction sees
 
@@ -79,7 +99,7 @@ The ballasts (res_generic_po, w 4) are one leg of 22.5 um (Rpu, Rnu) and three l
 Figures are from `signoff run signoff/okadrop_core.toml`:
 - LVS: 126 devices and 12 ports match;
 - DRC: no violation in KLayout or in Magic;
-- extraction: 1,330 fF of wiring capacitance in all.
+- extraction: 1,324 fF of wiring capacitance in all.
 
 The extracted wiring on the transmitter's internal data nets is well above the schematic's estimates:
 - d 42.5 fF and db 43.5 fF, against 5 fF;
