@@ -1291,11 +1291,13 @@ def _schmitt_pair(c, x0, y0):
             "dl": sy[2], "xr": xr}
 
 
-def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True):
+def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True, swap=False):
     """mos() of one finger without its gate bar and contact: the same diffusion, implants,
     strips and straps, the gate finger carried ext beyond the diffusion on the gate side (to
     meet another device's finger in poly) and 0.13 on the other. Without drain_strap the
-    drain strip's li stays on the diffusion (the caller contacts it there)."""
+    drain strip's li stays on the diffusion (the caller contacts it there). With swap the
+    right strip (1) takes the outer strap, the one that meets a rail, and the left strip the
+    inner one."""
     s = -1 if flip else 1
     xr = x0 + 2 * SD + l
 
@@ -1311,11 +1313,12 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True):
     R("poly", x0 + SD, -ext, x0 + SD + l, w + 0.13)
     n = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
     yb = w / 2 - (n * 0.34 - 0.17) / 2
-    for i, top, y1, y2 in ((0, w + 0.86, w + 0.65, w + 0.91), (1, w + 0.47, w + 0.25, w + 0.51)):
+    outer, inner = (w + 0.86, w + 0.65, w + 0.91), (w + 0.47, w + 0.25, w + 0.51)
+    for i, (top, y1, y2) in ((0, inner if swap else outer), (1, outer if swap else inner)):
         xs = x0 + SD / 2 + i * (SD + l)
         for j in range(n):
             R("licon", xs - 0.085, yb + j * 0.34, xs + 0.085, yb + j * 0.34 + 0.17)
-        if i == 1 and not drain_strap:
+        if i == (0 if swap else 1) and not drain_strap:
             R("li", xs - 0.085, yb - 0.08, xs + 0.085, yb + (n - 1) * 0.34 + 0.25)
             continue
         R("li", xs - 0.085, yb - 0.08, xs + 0.085, top)
@@ -1326,8 +1329,10 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True):
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; Mpre over M5
-    (gates on one met1 line, x xi + 0.365). Drawn alike for the decision inverter and its
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them. Mpre stands
+    right of M1, its drain strip facing M1's, so their drains join in 0.24 um of met1 (from
+    left of M1 the join ran 1.4 um under the vdd straps: 0.38 fF of out); its gate meets the
+    footer's gate line by met1 at y 28.2. Drawn alike for the decision inverter and its
     copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
     the two on one poly gate; the input's one contact is a poly head on their left (x xi +
     0.95, y 27.205), so no gate bar or pad sits beside the output. The output is short and
@@ -1337,16 +1342,27 @@ def _schmitt_inv(c, xi, copy):
     joins M1's at the top strap. M3's source (nf) reaches the footer's drain on met1. A copy
     joins its input contact to the vertical. Returns the vertical's x, the input contact, the
     footer gate line's x and the top strap's point."""
-    mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
+    # Mpre: preset, strip 0 drain (inner strap), strip 1 source (outer strap, to RB); its gate
+    # contact as mos() draws it, one licon wide
+    xp = xi + 2.63
+    _schmitt_fet(c, xp, 29.06, "p", 0.42, 0.15, ext=0.55, swap=True)
+    xgp = xp + SD + 0.075
+    c.rect("poly", xgp - 0.165, 28.51, xgp + 0.165, 28.86)
+    c.rect("npc", xgp - 0.185, 28.5, xgp + 0.185, 28.87)
+    c.rect("licon", xgp - 0.085, 28.6, xgp + 0.085, 28.77)
+    c.rect("li", xgp - 0.165, 28.6, xgp + 0.165, 28.77)
+    c.via_li_m1(xgp, 28.685)
     _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41)   # M1, finger down to M3's
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
     _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True,  # M3: strip 0 nf, 1 out
                  drain_strap=False)
-    c.rect("lvtn", xi + 1.05, 25.76, xi + 2.59, 29.66)       # M1's and M3's lvtn as one
-    c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.87)       # out: Mpre and M1 drains
+    c.rect("lvtn", xi + 1.05, 25.76, xi + 2.54, 29.66)       # M1's and M3's lvtn as one
+    c.rect("m1", xi + 2.375, 29.73, xi + 2.615, 29.87)       # out: M1's and Mpre's drains
     c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
     c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
-    c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
+    c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.27)      # footer and preset gates
+    c.rect("m1", xi + 0.195, 28.13, xgp + 0.07, 28.27)
+    c.rect("m1", xgp - 0.07, 28.13, xgp + 0.07, 28.685)
     # the input: poly head, licon, li and mcon at (xi + 0.95, 27.205), a poly stub to the gate
     xg, yg = xi + 0.95, 27.205
     c.rect("poly", xg - 0.165, yg - 0.135, xi + 1.6, yg + 0.135)
@@ -1407,8 +1423,8 @@ def draw_schmitt(ly):
     c.rect("m1", 23.4, 47.6, 45.1, 48.0)
     _schmitt_rail(c, 28.6, 46.0, 30.59, "n",                  # RB: vdd
                   [(x, up) for x in (32.445, 34.025, 34.815, 36.395)]
-                  + [(x + d, dn) for x in cells for d in (0.145, 1.425)]
-                  + [(41.345, dn), (42.745, dn)])
+                  + [(x + d, dn) for x in cells for d in (1.425, 3.215)]
+                  + [(41.895, dn), (43.295, dn)])
     c.rect("m1", 25.4, 30.39, 46.0, 30.79)
     _schmitt_rail(c, 28.4, 31.5, 31.7, "p",                   # RA3: vss under Mit
                   [(28.445, up), (30.025, up), (31.605, up)])
@@ -1417,7 +1433,7 @@ def draw_schmitt(ly):
     _schmitt_rail(c, 41.0, 42.6, 31.7, "p")                   # RA2: vss under Ms2
     c.rect("m1", 41.0, 31.5, 42.6, 31.9)
     _schmitt_rail(c, 28.6, 47.0, 22.94, "p",                  # RC: vss
-                  [(x + 0.145, up) for x in cells] + [(41.345, up), (42.745, up)]
+                  [(x + 0.145, up) for x in cells] + [(41.895, up), (43.295, up)]
                   + [(x, dn) for x in (29.145, 32.845, 36.145, 39.145)])
     c.rect("m1", 23.4, 22.74, 48.6, 23.14)
     _schmitt_rail(c, 28.6, 47.0, 12.2, "n",                   # RD: vdd
@@ -1440,7 +1456,7 @@ def draw_schmitt(ly):
     c.rect("nwell", 40.8, 27.6, 46.2, 30.975)                 # (raised over I1n and I2n)
     c.rect("nwell", 28.4, 11.82, 47.2, 14.35)                 # band C pfets and RD
     c.rect("psdm", 32.175, 31.575, 36.665, 38.325)
-    c.rect("psdm", 28.575, 27.355, 43.455, 29.605)
+    c.rect("psdm", 28.575, 27.355, 44.005, 29.605)
     c.rect("nsdm", 28.575, 23.925, 43.055, 26.175)
     c.rect("nsdm", 41.175, 40.865, 43.755, 46.815)
     c.rect("nsdm", 32.575, 20.675, 34.855, 21.955)
@@ -1558,16 +1574,16 @@ def draw_schmitt(ly):
     # rxout reaches Ms1's gate 1.5 um above its line (it ran 14 um up to Ms1 at the top,
     # beside a vss strap). Ms2: strip 0 sin, strip 1 hs; Ms1: strip 0 dl, strip 1 hs.
     ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15, gate_w=0.33)      # (gate bars one licon wide)
-    ms1 = mos(c, 43.835, 33.0, "n", 1, 0.15, gate_w=0.33)
+    ms1 = mos(c, 44.385, 33.0, "n", 1, 0.15, gate_w=0.33)
     # XMhn hs nbias vss (5.7/0.5), hanging from RA
     mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
     c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
     V(42.6, 47.07)
     seg(c, "m2", 42.6, 47.07, 42.6, 34.38, 0.14)
-    c.rect("m1", 41.725, 34.25, 44.58, 34.51)                  # hs: Ms2's and Ms1's strips 1
+    c.rect("m1", 41.725, 34.25, 45.13, 34.51)                  # hs: Ms2's and Ms1's strips 1
     V(42.6, 34.38)
     # dl to Ms1's strip 0: the pair's dl strap extended right, minimum met2 down to Ms1
-    x_ms1d = _schmitt_sx(43.835, 0.15, 0)
+    x_ms1d = _schmitt_sx(44.385, 0.15, 0)
     c.rect("m1", pr["xs"][4], pr["dl"] - 0.07, x_ms1d + 0.16, pr["dl"] + 0.07)
     V(x_ms1d, pr["dl"])
     V(x_ms1d, 34.78)
@@ -1623,29 +1639,29 @@ def draw_schmitt(ly):
     V(*im["in"])
     seg(c, "m2", im["in"][0], ysl, im["in"][0], im["in"][1], 0.14)
     # out: from the vertical at I1's gate level to I1's one gate pad
-    c.rect("m1", im["out"] - 0.07, 27.355, 41.565, 27.495)
+    c.rect("m1", im["out"] - 0.07, 27.355, 42.115, 27.495)
     # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout. Each nfet stands just under its
     # pfet (the well raised over them), gate bars facing, so the two gates share one bar and
     # one contact (two contacts and a gate line across the band carried 0.9 fF of out); the
     # nfets' sources reach RC on met1, I2p's source RB.
     # The shared bars are 0.33 wide, one licon's worth.
-    mos(c, 41.2, 27.8, "p", 1.68, 0.15, gate_w=0.33)           # XI1p
-    mos(c, 41.2, 27.05, "n", 0.84, 0.15, flip=True, gate_w=0.33)   # XI1n
-    mos(c, 42.6, 27.8, "p", 0.84, 0.15, gate_w=0.33)           # XI2p
-    mos(c, 42.6, 27.05, "n", 0.42, 0.15, flip=True, gate_w=0.33)   # XI2n
-    c.rect("nsdm", 41.075, 26.1, 43.455, 27.175)               # I1n, I2n and the band's nsdm
-    c.rect("m1", 41.185, 23.14, 41.505, 25.56)                 # I1n source to RC
-    c.rect("m1", 42.585, 23.14, 42.905, 25.98)                 # I2n source to RC
-    c.rect("m1", 42.585, 29.55, 42.905, 30.39)                 # I2p source to RB
-    c.rect("m1", 41.625, 29.73, 42.4, 29.99)                   # rxout: I1's drain straps
-    c.rect("m1", 41.625, 25.70, 42.4, 25.96)                   # extended right
+    mos(c, 41.75, 27.8, "p", 1.68, 0.15, gate_w=0.33)           # XI1p
+    mos(c, 41.75, 27.05, "n", 0.84, 0.15, flip=True, gate_w=0.33)   # XI1n
+    mos(c, 43.15, 27.8, "p", 0.84, 0.15, gate_w=0.33)           # XI2p
+    mos(c, 43.15, 27.05, "n", 0.42, 0.15, flip=True, gate_w=0.33)   # XI2n
+    c.rect("nsdm", 41.625, 26.1, 44.005, 27.175)               # I1n, I2n and the band's nsdm
+    c.rect("m1", 41.735, 23.14, 42.055, 25.56)                 # I1n source to RC
+    c.rect("m1", 43.135, 23.14, 43.455, 25.98)                 # I2n source to RC
+    c.rect("m1", 43.135, 29.55, 43.455, 30.39)                 # I2p source to RB
+    c.rect("m1", 42.175, 29.73, 42.95, 29.99)                   # rxout: I1's drain straps
+    c.rect("m1", 42.175, 25.70, 42.95, 25.96)                   # extended right
     for y in (29.86, 25.83, 27.425, 31.15):                    # rxout
-        V(42.24, y)
+        V(42.79, y)
     # rxout: minimum-width met2 from I1's drains, met1 at y 31.15 between RB and RA2 (centred,
     # 0.28 um from each) to the right edge, and 1.5 um of met2 up to Ms1's gate
-    seg(c, "m2", 42.24, 25.83, 42.24, 31.15, 0.14)
-    c.rect("m1", 42.24, 27.355, 42.965, 27.495)                # to I2's gate pad
-    seg(c, "m1", 42.24, 31.15, 49.8, 31.15, 0.14)
+    seg(c, "m2", 42.79, 25.83, 42.79, 31.15, 0.14)
+    c.rect("m1", 42.79, 27.355, 43.515, 27.495)                # to I2's gate pad
+    seg(c, "m1", 42.79, 31.15, 49.8, 31.15, 0.14)
     V(ms1["g"][0], 31.15)
     V(49.8, 31.15)
     c.rect("m2", 49.64, 31.0, _SCH_W, 31.3)
@@ -1653,11 +1669,11 @@ def draw_schmitt(ly):
     seg(c, "m2", ms1["g"][0], 31.15, ms1["g"][0], ms1["g"][1], 0.14)
     V(*ms1["g"])
     for y in (29.02, 26.25, 32.625):                           # o2
-        V(43.45, y)
-    c.rect("m1", 43.025, 28.89, 43.45, 29.15)
-    c.rect("m1", 43.025, 26.12, 43.45, 26.38)
-    seg(c, "m2", 43.45, 26.25, 43.45, 32.625)
-    seg(c, "m1", 43.45, 32.625, ms2["g"][0], 32.625, 0.26)
+        V(44.0, y)
+    c.rect("m1", 43.575, 28.89, 44.0, 29.15)
+    c.rect("m1", 43.575, 26.12, 44.0, 26.38)
+    seg(c, "m2", 44.0, 26.25, 44.0, 32.625)
+    seg(c, "m1", 44.0, 32.625, ms2["g"][0], 32.625, 0.26)
 
     # ---- band C: release delay logic -------------------------------------------------------
     # nfets hang from RC (m1 bottom 22.74), pfets stand on RD (m1 top 12.4); each gate pair on a
