@@ -1332,8 +1332,9 @@ def _schmitt_inv(c, xi, copy):
     row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them. Mpre stands
     right of M1, its drain strip facing M1's, so their drains join in 0.24 um of met1 (from
     left of M1 the join ran 1.4 um under the vdd straps: 0.38 fF of out); its gate meets the
-    footer's gate line by met1 at y 28.2. Drawn alike for the decision inverter and its
-    copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
+    footer's gate line by met1 at y 28.2 in the copies; the decision inverter's Mpre takes enl
+    on its own met2 riser instead, so that no enl line crosses its drain (the caller draws it).
+    Drawn alike for the decision inverter and its copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
     the two on one poly gate; the input's one contact is a poly head on their left (x xi +
     0.95, y 27.205), so no gate bar or pad sits beside the output. The output is short and
     off the input: mcons on the two drain strips where they face each other meet a
@@ -1360,9 +1361,10 @@ def _schmitt_inv(c, xi, copy):
     c.rect("m1", xi + 2.375, 29.73, xi + 2.615, 29.87)       # out: M1's and Mpre's drains
     c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
     c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
-    c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.27)      # footer and preset gates
-    c.rect("m1", xi + 0.195, 28.13, xgp + 0.07, 28.27)
-    c.rect("m1", xgp - 0.07, 28.13, xgp + 0.07, 28.685)
+    if copy:                                                 # footer and preset gates
+        c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.27)
+        c.rect("m1", xi + 0.195, 28.13, xgp + 0.07, 28.27)
+        c.rect("m1", xgp - 0.07, 28.13, xgp + 0.07, 28.685)
     # the input: poly head, licon, li and mcon at (xi + 0.95, 27.205), a poly stub to the gate
     xg, yg = xi + 0.95, 27.205
     c.rect("poly", xg - 0.165, yg - 0.135, xi + 1.6, yg + 0.135)
@@ -1377,7 +1379,8 @@ def _schmitt_inv(c, xi, copy):
     c.rect("m1", xo - 0.07, 26.455, xo + 0.07, 27.795)       # out: minimum-width vertical
     if copy:
         c.rect("m1", xg, yg - 0.07, xo + 0.07, yg + 0.07)    # input joined to output
-    return {"out": xo, "in": (xg, yg), "en": xi + 0.365, "top": (xi + 2.215, 29.86)}
+    return {"out": xo, "in": (xg, yg), "en": xi + 0.365, "top": (xi + 2.215, 29.86),
+            "pre": (xgp, 28.685)}
 
 
 def _schmitt_tg(c, xt):
@@ -1717,7 +1720,7 @@ def draw_schmitt(ly):
     # the lines and their vias
     seg(c, "m1", 27.7, 15.0, 49.8, 15.0, 0.26)                 # en
     seg(c, "m1", 26.75, 15.5, 39.9, 15.5, 0.26)                # nd
-    seg(c, "m1", 29.885, 16.0, 38.465, 16.0, 0.26)             # enl
+    seg(c, "m1", 29.885, 16.0, im["pre"][0], 16.0, 0.26)      # enl
     seg(c, "m1", 29.365, 16.5, 34.9, 16.5, 0.26)               # enlb
     seg(c, "m1", 36.885, 17.0, 39.365, 17.0, 0.26)             # enb
     c.rect("m1", 39.195, 16.87, 39.535, 17.585)
@@ -1734,6 +1737,9 @@ def draw_schmitt(ly):
     for x, y0 in ((ir["en"], 15.0), (ic["en"], 15.0), (im["en"], 16.0)):
         seg(c, "m2", x, y0, x, 26.425)
         V(x, 26.425)
+    V(im["pre"][0], 16.0)                                      # enl to the decision's Mpre
+    V(*im["pre"])
+    seg(c, "m2", im["pre"][0], 16.0, *im["pre"], 0.14)
     return b
 
 
