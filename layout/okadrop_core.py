@@ -1330,8 +1330,9 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True, 
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
     row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them. Mpre stands
-    right of M1, its drain strip facing M1's, so their drains join in 0.24 um of met1 (from
-    left of M1 the join ran 1.4 um under the vdd straps: 0.38 fF of out); its gate meets the
+    right of M1, its drain strip facing M1's, so their drains join by 0.73 um of li at the
+    diffusions' top (from left of M1 a met1 join ran 1.4 um under the vdd straps: 0.38 fF of
+    out; the copies keep met1 straps there too, for their outputs' wires); its gate meets the
     footer's gate line by met1 at y 28.2 in the copies; the decision inverter's Mpre takes enl
     on its own met2 riser instead, so that no enl line crosses its drain (the caller draws it).
     Drawn alike for the decision inverter and its copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
@@ -1346,19 +1347,22 @@ def _schmitt_inv(c, xi, copy):
     # Mpre: preset, strip 0 drain (inner strap), strip 1 source (outer strap, to RB); its gate
     # contact as mos() draws it, one licon wide
     xp = xi + 2.63
-    _schmitt_fet(c, xp, 29.06, "p", 0.42, 0.15, ext=0.55, swap=True)
+    _schmitt_fet(c, xp, 29.06, "p", 0.42, 0.15, ext=0.55, swap=True, drain_strap=copy)
     xgp = xp + SD + 0.075
     c.rect("poly", xgp - 0.165, 28.51, xgp + 0.165, 28.86)
     c.rect("npc", xgp - 0.185, 28.5, xgp + 0.185, 28.87)
     c.rect("licon", xgp - 0.085, 28.6, xgp + 0.085, 28.77)
     c.rect("li", xgp - 0.165, 28.6, xgp + 0.165, 28.77)
     c.via_li_m1(xgp, 28.685)
-    _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41)   # M1, finger down to M3's
+    _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41,   # M1, finger down to M3's
+                 drain_strap=copy)
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
     _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True,  # M3: strip 0 nf, 1 out
                  drain_strap=False)
     c.rect("lvtn", xi + 1.05, 25.76, xi + 2.54, 29.66)       # M1's and M3's lvtn as one
-    c.rect("m1", xi + 2.375, 29.73, xi + 2.615, 29.87)       # out: M1's and Mpre's drains
+    c.rect("li", xi + 2.13, 29.40, xi + 2.86, 29.57)         # out: M1's and Mpre's drains
+    if copy:                                                 # (and the copies' top strap)
+        c.rect("m1", xi + 2.375, 29.73, xi + 2.615, 29.87)
     c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
     c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
     if copy:                                                 # footer and preset gates
