@@ -233,17 +233,19 @@ decision's out carried 3.9 fF of wiring. It ran on a met2 vertical 0.18 um from 
 3.5 um, which put 0.61 fF of Miller capacitance across the decision inverter, and it ran 4 um
 across to the output stage. rxout carried 7.6 fF: a 17 um run up to Ms1, beside a vss strap.
 sin carried 6.2 fF, including a met1 run between the pair's ds and dl straps. Fix:
-- the decision inverter moved next to the output stage, and out stays on met1. M1 and M3 share
-  one poly gate with one contact on the side away from out, and M3 stands just under M1;
+- the decision inverter moved next to the output stage, and out stays on met1 and li. M1 and M3
+  share one poly gate with one contact on the side away from out, and M3 stands just under M1;
+- Mpre moved to M1's right, drain facing drain. A met1 join from its old place, left of M1,
+  ran 1.4 um under the vdd straps and carried 0.38 fF of out. The drains now join in li;
 - each output-stage nfet stands under its pfet, and the two gates share one contact;
 - sin goes through Ml2's drain strip and drops onto the input from the side away from out;
 - Ms1 stands beside Ms2, so rxout reaches its gate in 1.5 um;
 - minimum-width wires on these nets.
 
-Now out carries 1.38 fF (0.18 to sin), sin 4.93 fF, rxout 3.96 fF (with the core's 7 um to its
-pin) and dl 6.47 fF. The rising latency is 2.025 ns (errors 0), still 25 ps over the row. Most of
-the remaining out-sin coupling is the gate-to-drain proximity inside M1 and M3, plus sin's
-column crossing the strap that joins Mpre's drain.
+Now out carries 1.10 fF (0.12 to sin), sin 4.86 fF, rxout 3.86 fF (with the core's 7 um to its
+pin) and dl 6.49 fF. The rising latency is 2.009 ns (falling 1.539 ns, errors 0), still 9 ps over
+the row. The remaining out-sin coupling is the gate's own poly between M3 and M1, next to their
+drain strips. Runs showed about 45 ps a fF on out and about 20 ps a fF on sin.
 
 **The raised output-stage nfets broke nsdm spacing.** KLayout nsdm.1 (0.38 um): I2n's implant,
 raised under I2p, stood 0.33 um above the band's nsdm. Fix: one nsdm rectangle over both nfets,

@@ -64,9 +64,14 @@ Size 127.9 x 112.8 um, 14,431 um2 (the bounding box; `make gds` prints it).
 ## The decision's speed-critical nets
 
 The rising decision at ss_cold sets the link's latency, and the decision's out, sin and rxout are the nets whose wiring costs most of it. The decision block is drawn to keep them short:
-- **out** (the decision inverter's output) stays on met1 inside the inverter. M3 stands just under M1, with the well's edge between them, and the two share one poly gate. The input's one contact is a poly head on the gate's left, so no gate bar or pad sits beside the output. Mcons on the two drain strips, where they face each other, meet a minimum-width vertical on the right. The output stage sits right next to it, and a 0.9 um stub reaches I1's gate.
+- **out** (the decision inverter's output) stays on met1 and li inside the inverter:
+  - M3 stands just under M1, with the well's edge between them, and the two share one poly gate. The input's one contact is a poly head on the gate's left, so no gate bar or pad sits beside the output.
+  - Mcons on the two drain strips, where they face each other, meet a minimum-width vertical on the right.
+  - The preset Mpre stands right of M1 with its drain strip facing M1's. 0.73 um of li at the top of the diffusions joins the two drains. From the left of M1, a met1 join had run 1.4 um under the vdd straps and cost 0.38 fF.
+  - The decision inverter's Mpre takes enl on its own met2 riser. In the copies a met1 line at y 28.2 joins the preset's and the footer's gates.
+  - The output stage sits right next to the inverter, and a 1.5 um stub reaches I1's gate.
 - **The output stage.** Each nfet stands just under its pfet, with the well raised over them, so the two gates share one bar and one contact.
-- **sin** leaves the pair's strap on met2 at once. It reaches Ml2's drain strip by an mcon, and that strip's li carries it down through the device to one met1 line (Rm, Ms2). From there a minimum met2 column drops onto the inverter's input contact, on the side away from out. It crosses out only at the top strap that joins Mpre's drain.
+- **sin** leaves the pair's strap on met2 at once. It reaches Ml2's drain strip by an mcon, and that strip's li carries it down through the device to one met1 line (Rm, Ms2). From there a minimum met2 column drops onto the inverter's input contact, on the side away from out, and crosses none of out's wires.
 - **rxout** goes from I1's drains up one minimum met2 column to a minimum met1 line to the right edge. Ms1 now stands beside Ms2, so a 1.5 um riser reaches its gate.
 - **dl** reaches Ml1's diode by an mcon under its gate pad. Its run to Ms1 is at minimum width.
 
@@ -74,12 +79,12 @@ Extracted wiring (`signoff run signoff/okadrop_core.toml --only drc,lvs,pex`, su
 
 | net | first cut | now |
 |---|---|---|
-| out | 3.87 fF (0.61 to sin) | 1.38 fF (0.18 to sin) |
-| sin | 6.21 fF | 4.93 fF |
-| rxout, with the core's 7 um to its pin | 7.64 fF | 3.96 fF |
-| dl | 7.76 fF | 6.47 fF |
+| out | 3.87 fF (0.61 to sin) | 1.10 fF (0.12 to sin) |
+| sin | 6.21 fF | 4.86 fF |
+| rxout, with the core's 7 um to its pin (about 0.65 fF, estimate) | 7.64 fF | 3.86 fF |
+| dl | 7.76 fF | 6.49 fF |
 
-The link's rising latency at ss_cold (link_edges) went from 2.192 ns to 2.025 ns. The schematic gives 1.536 ns.
+At ss_cold (link_edges), the link's rising latency went from 2.192 ns to 2.009 ns and the falling latency from 1.664 ns to 1.539 ns, with no errors. The schematic gives 1.536 ns. The rising latency is still 9 ps over the 2 ns row.
 
 ## Series legs and what extraction sees
 
@@ -99,7 +104,7 @@ The ballasts (res_generic_po, w 4) are one leg of 22.5 um (Rpu, Rnu) and three l
 Figures are from `signoff run signoff/okadrop_core.toml`:
 - LVS: 126 devices and 12 ports match;
 - DRC: no violation in KLayout or in Magic;
-- extraction: 1,324 fF of wiring capacitance in all.
+- extraction: 1,325 fF of wiring capacitance in all.
 
 The extracted wiring on the transmitter's internal data nets is well above the schematic's estimates:
 - d 42.5 fF and db 43.5 fF, against 5 fF;
