@@ -1329,21 +1329,24 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True, 
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them. Mpre stands
-    right of M1, its drain strip facing M1's, so their drains join by 0.73 um of li at the
-    diffusions' top (from left of M1 a met1 join ran 1.4 um under the vdd straps: 0.38 fF of
-    out; the copies keep met1 straps there too, for their outputs' wires); its gate meets the
-    footer's gate line by met1 at y 28.2 in the copies; the decision inverter's Mpre takes enl
-    on its own met2 riser instead, so that no enl line crosses its drain (the caller draws it).
-    Drawn alike for the decision inverter and its copies C and R. M3 stands just under M1, 0.54 um apart (the well's edge between them),
-    the two on one poly gate; the input's one contact is a poly head on their left (x xi +
-    0.95, y 27.205), so no gate bar or pad sits beside the output. The output is short and
-    off the input: mcons on the two drain strips where they face each other meet a
-    minimum-width met1 vertical at xi + 2.6, 0.43 um right of the gate (the first cut ran out
-    on met2 across the band, 0.18 um from sin's met2, and out carried 3.9 fF); Mpre's drain
-    joins M1's at the top strap. M3's source (nf) reaches the footer's drain on met1. A copy
-    joins its input contact to the vertical. Returns the vertical's x, the input contact, the
-    footer gate line's x and the top strap's point."""
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row. Drawn alike for the
+    decision inverter and its copies C and R; the placement keeps out short and off sin:
+    - M3 stands just under M1, 0.54 um apart (the well's edge between them), the two on one
+      poly gate; the input's one contact is a poly head on their left (x xi + 0.95, y 27.205),
+      so no gate bar or pad sits beside the output;
+    - mcons on M1's and M3's drain strips, where they face each other, meet a minimum-width
+      met1 vertical at xi + 2.6, 0.43 um right of the gate (the first cut ran out on met2
+      across the band, 0.18 um from sin's met2, and out carried 3.9 fF);
+    - Mpre stands right of M1, drain strip facing drain strip, the two joined by 0.73 um of li
+      at the diffusions' top (from left of M1 a met1 join ran 1.4 um under the vdd straps:
+      0.38 fF of out); the copies keep met1 straps there, for their outputs' wires;
+    - the copies join Mpre's gate to the footer's gate line by met1 at y 28.2; the decision
+      inverter's Mpre takes enl on its own met2 riser (the caller draws it), so that no enl
+      line crosses its drain;
+    - M3's source (nf) reaches the footer's drain on met1; a copy joins its input contact to
+      the output vertical.
+    Returns the vertical's x, the input contact, the footer gate line's x, the top strap's
+    point and Mpre's gate pad."""
     # Mpre: preset, strip 0 drain (inner strap), strip 1 source (outer strap, to RB); its gate
     # contact as mos() draws it, one licon wide
     xp = xi + 2.63
@@ -1631,8 +1634,8 @@ def draw_schmitt(ly):
     seg(c, "m1", t1["gp"][0], 27.625, 31.5, 27.625, 0.26)
     V(31.0, 25.675)
     V(31.5, 27.625)
-    # R, C, then the decision inverter, next to the output stage, so out stays on met1 and
-    # short: its own straps and vertical, then 0.8 um at y 26.5 to I1's gate line.
+    # R, C, then the decision inverter, next to the output stage, so out stays inside the
+    # inverter and reaches I1's gate in 1.5 um of met1 at y 27.425.
     ir = _schmitt_inv(c, 31.9, True)        # XMr1 XMr3 XMr5 XMrpre: reference copy R (r)
     ic = _schmitt_inv(c, 35.0, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
     im = _schmitt_inv(c, 38.1, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
@@ -1640,32 +1643,32 @@ def draw_schmitt(ly):
     V(*ic["top"])
     seg(c, "m2", ic["top"][0], 29.86, ic["top"][0], 45.86, 0.14)
     seg(c, "m2", ic["top"][0], 45.86, 40.4, 45.86, 0.14)
-    # sin into the decision inverter: the column at x 39.05 (between Mpre and M1, crossing out
-    # only at its strap) down onto the input contact, on the gate's side away from out
+    # sin into the decision inverter: the column at x 39.05, left of M1, down onto the input
+    # contact, on the gate's side away from out
     V(im["in"][0], ysl)
     V(*im["in"])
     seg(c, "m2", im["in"][0], ysl, im["in"][0], im["in"][1], 0.14)
     # out: from the vertical at I1's gate level to I1's one gate pad
     c.rect("m1", im["out"] - 0.07, 27.355, 42.115, 27.495)
-    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout. Each nfet stands just under its
-    # pfet (the well raised over them), gate bars facing, so the two gates share one bar and
-    # one contact (two contacts and a gate line across the band carried 0.9 fF of out); the
-    # nfets' sources reach RC on met1, I2p's source RB.
-    # The shared bars are 0.33 wide, one licon's worth.
-    mos(c, 41.75, 27.8, "p", 1.68, 0.15, gate_w=0.33)           # XI1p
+    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout, 0.29 um right of the decision
+    # inverter's Mpre. Each nfet stands just under its pfet (the well raised over them), gate
+    # bars facing, so the two gates share one bar and one contact, 0.33 wide (two contacts and
+    # a gate line across the band carried 0.9 fF of out); the nfets' sources reach RC on met1,
+    # I2p's source RB.
+    mos(c, 41.75, 27.8, "p", 1.68, 0.15, gate_w=0.33)          # XI1p
     mos(c, 41.75, 27.05, "n", 0.84, 0.15, flip=True, gate_w=0.33)   # XI1n
-    mos(c, 43.15, 27.8, "p", 0.84, 0.15, gate_w=0.33)           # XI2p
+    mos(c, 43.15, 27.8, "p", 0.84, 0.15, gate_w=0.33)          # XI2p
     mos(c, 43.15, 27.05, "n", 0.42, 0.15, flip=True, gate_w=0.33)   # XI2n
     c.rect("nsdm", 41.625, 26.1, 44.005, 27.175)               # I1n, I2n and the band's nsdm
     c.rect("m1", 41.735, 23.14, 42.055, 25.56)                 # I1n source to RC
     c.rect("m1", 43.135, 23.14, 43.455, 25.98)                 # I2n source to RC
     c.rect("m1", 43.135, 29.55, 43.455, 30.39)                 # I2p source to RB
-    c.rect("m1", 42.175, 29.73, 42.95, 29.99)                   # rxout: I1's drain straps
-    c.rect("m1", 42.175, 25.70, 42.95, 25.96)                   # extended right
+    c.rect("m1", 42.175, 29.73, 42.95, 29.99)                  # rxout: I1's drain straps
+    c.rect("m1", 42.175, 25.70, 42.95, 25.96)                  # extended right
     for y in (29.86, 25.83, 27.425, 31.15):                    # rxout
         V(42.79, y)
-    # rxout: minimum-width met2 from I1's drains, met1 at y 31.15 between RB and RA2 (centred,
-    # 0.28 um from each) to the right edge, and 1.5 um of met2 up to Ms1's gate
+    # rxout: minimum-width met2 from I1's drains, minimum met1 at y 31.15 (0.28 um over RB) to
+    # the right edge, and 1.5 um of met2 up to Ms1's gate
     seg(c, "m2", 42.79, 25.83, 42.79, 31.15, 0.14)
     c.rect("m1", 42.79, 27.355, 43.515, 27.495)                # to I2's gate pad
     seg(c, "m1", 42.79, 31.15, 49.8, 31.15, 0.14)
