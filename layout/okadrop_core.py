@@ -1221,7 +1221,7 @@ def draw_rxamp(ly):
 #   at the bottom); over them Ccp and Ccn side by side (y 33 to 45), their plates' tabs up.
 #   strip, x 23 to 28.6: vss strap VS1, vdd strap VD1, and the vertical wires of r, cp and cn.
 #   devices, x 28.3 to 47, in rows between taps (y): RA vss 47.8 / the pair (ABBA) / the mirror /
-#   RB vdd 30.59 / band B: hold gates, inverters R, main and C, output stage / RC vss 22.94 /
+#   RB vdd 30.59 / band B: hold gates, inverters R, C and main, output stage / RC vss 22.94 /
 #   band C: release logic / RD vdd 12.2. Cd over band C, at the lower right.
 _SCH_W, _SCH_H = 50.0, 49.0
 
@@ -1327,29 +1327,103 @@ def _schmitt_pair(c, x0, y0):
             "dl": sy[2], "xr": xr}
 
 
+def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True, swap=False):
+    """mos() of one finger without its gate bar and contact: the same diffusion, implants,
+    strips and straps, the gate finger carried ext beyond the diffusion on the gate side (to
+    meet another device's finger in poly) and 0.13 on the other. Without drain_strap the
+    drain strip's li stays on the diffusion (the caller contacts it there). With swap the
+    right strip (1) takes the outer strap, the one that meets a rail, and the left strip the
+    inner one."""
+    s = -1 if flip else 1
+    xr = x0 + 2 * SD + l
+
+    def R(layer, x1, y1, x2, y2):
+        c.rect(layer, x1, y0 + s * y1, x2, y0 + s * y2)
+
+    R("diff", x0, 0, xr, w)
+    R("psdm" if kind[0] == "p" else "nsdm", x0 - 0.125, -0.125, xr + 0.125, w + 0.125)
+    if kind[0] == "p":
+        R("nwell", x0 - 0.2, -0.2, xr + 0.2, w + 0.2)
+    if kind.endswith("lvt"):
+        R("lvtn", x0 - 0.18, -0.18, xr + 0.18, w + 0.18)
+    R("poly", x0 + SD, -ext, x0 + SD + l, w + 0.13)
+    n = max(1, int((w - 0.12 + 0.17) / 0.34 + 1e-6))
+    yb = w / 2 - (n * 0.34 - 0.17) / 2
+    outer, inner = (w + 0.86, w + 0.65, w + 0.91), (w + 0.47, w + 0.25, w + 0.51)
+    for i, (top, y1, y2) in ((0, inner if swap else outer), (1, outer if swap else inner)):
+        xs = x0 + SD / 2 + i * (SD + l)
+        for j in range(n):
+            R("licon", xs - 0.085, yb + j * 0.34, xs + 0.085, yb + j * 0.34 + 0.17)
+        if i == (0 if swap else 1) and not drain_strap:
+            R("li", xs - 0.085, yb - 0.08, xs + 0.085, yb + (n - 1) * 0.34 + 0.25)
+            continue
+        R("li", xs - 0.085, yb - 0.08, xs + 0.085, top)
+        R("mcon", xs - 0.085, top - 0.17, xs + 0.085, top)
+        R("m1", xs - 0.16, y1, xs + 0.16, y2)
+
+
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row below them; M1 over M3
-    (gates on one met1 line, x xi + 1.82), Mpre over M5 (gates on one line, x xi + 0.365).
-    Drawn alike for the decision inverter and its copies C and R; a copy's input joins its
-    output. Returns the output's met2 x and the input's via point."""
-    mos(c, xi, 29.06, "p", 0.42, 0.15)                       # Mpre: preset, source vdd
-    mos(c, xi + 1.28, 27.48, "plvt", 2, 0.5)                 # M1
+    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row. Drawn alike for the
+    decision inverter and its copies C and R; the placement keeps out short and off sin:
+    - M3 stands just under M1, 0.54 um apart (the well's edge between them), the two on one
+      poly gate; the input's one contact is a poly head on their left (x xi + 0.95, y 27.205),
+      so no gate bar or pad sits beside the output;
+    - mcons on M1's and M3's drain strips, where they face each other, meet a minimum-width
+      met1 vertical at xi + 2.6, 0.43 um right of the gate (the first cut ran out on met2
+      across the band, 0.18 um from sin's met2, and out carried 3.9 fF);
+    - Mpre stands right of M1, drain strip facing drain strip, the two joined by 0.73 um of li
+      at the diffusions' top (from left of M1 a met1 join ran 1.4 um under the vdd straps:
+      0.38 fF of out); the copies keep met1 straps there, for their outputs' wires;
+    - the copies join Mpre's gate to the footer's gate line by met1 at y 28.2; the decision
+      inverter's Mpre takes enl on its own met2 riser (the caller draws it), so that no enl
+      line crosses its drain;
+    - M3's source (nf) reaches the footer's drain on met1; a copy joins its input contact to
+      the output vertical.
+    Returns the vertical's x, the input contact, the footer gate line's x, the top strap's
+    point and Mpre's gate pad."""
+    # Mpre: preset, strip 0 drain (inner strap), strip 1 source (outer strap, to RB); its gate
+    # contact as mos() draws it, one licon wide
+    xp = xi + 2.63
+    _schmitt_fet(c, xp, 29.06, "p", 0.42, 0.15, ext=0.55, swap=True, drain_strap=copy)
+    xgp = xp + SD + 0.075
+    c.rect("poly", xgp - 0.165, 28.51, xgp + 0.165, 28.86)
+    c.rect("npc", xgp - 0.185, 28.5, xgp + 0.185, 28.87)
+    c.rect("licon", xgp - 0.085, 28.6, xgp + 0.085, 28.77)
+    c.rect("li", xgp - 0.165, 28.6, xgp + 0.165, 28.77)
+    c.via_li_m1(xgp, 28.685)
+    _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41,   # M1, finger down to M3's
+                 drain_strap=copy)
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
-    mos(c, xi + 1.23, 25.5, "nlvt", 1, 0.6, flip=True)       # M3: strip 0 nf, strip 1 out
-    c.rect("m1", xi + 0.425, 29.73, xi + 2.375, 29.99)       # out: Mpre and M1 drains
-    c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5 drain to M3
-    c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.815)     # footer and preset gates
-    c.rect("m1", xi + 1.65, 25.745, xi + 1.99, 27.235)       # M1 and M3 gates
-    xo = xi + 2.30
-    c.via_m1_m2(xo, 29.86)
-    c.via_m1_m2(xo, 24.12)
-    c.rect("m2", xo - 0.15, 23.99, xo + 0.15, 29.99)
-    c.via_m1_m2(xi + 1.82, 26.5)
+    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True,  # M3: strip 0 nf, 1 out
+                 drain_strap=False)
+    c.rect("lvtn", xi + 1.05, 25.76, xi + 2.54, 29.66)       # M1's and M3's lvtn as one
+    c.rect("li", xi + 2.13, 29.40, xi + 2.86, 29.57)         # out: M1's and Mpre's drains
+    if copy:                                                 # (and the copies' top strap)
+        c.rect("m1", xi + 2.375, 29.73, xi + 2.615, 29.87)
+    c.rect("m1", xi + 0.425, 23.59, xi + 1.535, 23.80)       # nf: M5's drain to M3's source
+    c.rect("m1", xi + 1.215, 23.59, xi + 1.535, 25.29)
+    if copy:                                                 # footer and preset gates
+        c.rect("m1", xi + 0.195, 26.295, xi + 0.535, 28.27)
+        c.rect("m1", xi + 0.195, 28.13, xgp + 0.07, 28.27)
+        c.rect("m1", xgp - 0.07, 28.13, xgp + 0.07, 28.685)
+    # the input: poly head, licon, li and mcon at (xi + 0.95, 27.205), a poly stub to the gate
+    xg, yg = xi + 0.95, 27.205
+    c.rect("poly", xg - 0.165, yg - 0.135, xi + 1.6, yg + 0.135)
+    c.rect("npc", xg - 0.185, yg - 0.185, xg + 0.185, yg + 0.185)
+    c.rect("licon", xg - 0.085, yg - 0.085, xg + 0.085, yg + 0.085)
+    c.via_li_m1(xg, yg)
+    c.rect("li", xg - 0.085, yg - 0.165, xg + 0.085, yg + 0.165)
+    xo = xi + 2.6
+    for xd, yc in ((xi + 2.215, 27.65), (xi + 2.265, 26.6)):  # M1's and M3's drain strips
+        c.rect("mcon", xd - 0.085, yc - 0.085, xd + 0.085, yc + 0.085)
+        c.rect("m1", xd - 0.115, yc - 0.145, xo + 0.07, yc + 0.145)
+    c.rect("m1", xo - 0.07, 26.455, xo + 0.07, 27.795)       # out: minimum-width vertical
     if copy:
-        c.rect("m2", xi + 1.66, 26.37, xo + 0.15, 26.63)
-    return {"out": xo, "in": (xi + 1.82, 26.5), "en": xi + 0.365}
+        c.rect("m1", xg, yg - 0.07, xo + 0.07, yg + 0.07)    # input joined to output
+    return {"out": xo, "in": (xg, yg), "en": xi + 0.365, "top": (xi + 2.215, 29.86),
+            "pre": (xgp, 28.685)}
 
 
 def _schmitt_tg(c, xt):
@@ -1395,17 +1469,17 @@ def draw_schmitt(ly):
     c.rect("m1", 23.4, 47.6, 45.1, 48.0)
     _schmitt_rail(c, 28.6, 46.0, 30.59, "n",                  # RB: vdd
                   [(x, up) for x in (32.445, 34.025, 34.815, 36.395)]
-                  + [(x + d, dn) for x in cells for d in (0.145, 1.425)]
-                  + [(41.345, dn), (42.745, dn)])
+                  + [(x + d, dn) for x in cells for d in (1.425, 3.215)]
+                  + [(41.895, dn), (43.295, dn)])
     c.rect("m1", 25.4, 30.39, 46.0, 30.79)
     _schmitt_rail(c, 28.4, 31.5, 31.7, "p",                   # RA3: vss under Mit
                   [(28.445, up), (30.025, up), (31.605, up)])
     c.rect("m1", 23.4, 31.5, 31.5, 31.9)
     c.rect("li", 31.4, 31.6, 31.69, 32.0)                     # Mit's last source strip
     _schmitt_rail(c, 41.0, 42.6, 31.7, "p")                   # RA2: vss under Ms2
-    c.rect("m1", 41.0, 31.5, 45.1, 31.9)
+    c.rect("m1", 41.0, 31.5, 42.6, 31.9)
     _schmitt_rail(c, 28.6, 47.0, 22.94, "p",                  # RC: vss
-                  [(x + 0.145, up) for x in cells] + [(41.345, up), (42.745, up)]
+                  [(x + 0.145, up) for x in cells] + [(41.895, up), (43.295, up)]
                   + [(x, dn) for x in (29.145, 32.845, 36.145, 39.145)])
     c.rect("m1", 23.4, 22.74, 48.6, 23.14)
     _schmitt_rail(c, 28.6, 47.0, 12.2, "n",                   # RD: vdd
@@ -1419,15 +1493,16 @@ def draw_schmitt(ly):
     for x in (25.7, 26.1):
         for y in (30.59, 12.2):
             V(x, y)
-    V(44.8, 31.7)                                             # RA2 up to RA
-    V(44.8, 47.8)
-    c.rect("m2", 44.65, 31.7, 44.95, 47.8)
+    V(41.15, 31.7)                                            # RA2 up to RA, over Ms2 and
+    V(41.15, 47.8)                                            # Mhn, away from rxout and o2
+    c.rect("m2", 41.0, 31.7, 41.3, 47.8)
     # wells and implants shared by neighbouring devices
     c.rect("nwell", 32.1, 30.5, 36.74, 38.4)                  # mirror, joined to RB's well
-    c.rect("nwell", 28.4, 27.28, 46.2, 30.975)                # band B pfets and RB
+    c.rect("nwell", 28.4, 27.28, 40.8, 30.975)                # band B pfets and RB
+    c.rect("nwell", 40.8, 27.6, 46.2, 30.975)                 # (raised over I1n and I2n)
     c.rect("nwell", 28.4, 11.82, 47.2, 14.35)                 # band C pfets and RD
     c.rect("psdm", 32.175, 31.575, 36.665, 38.325)
-    c.rect("psdm", 28.575, 27.355, 43.455, 29.605)
+    c.rect("psdm", 28.575, 27.355, 44.005, 29.605)
     c.rect("nsdm", 28.575, 23.925, 43.055, 26.175)
     c.rect("nsdm", 41.175, 40.865, 43.755, 46.815)
     c.rect("nsdm", 32.575, 20.675, 34.855, 21.955)
@@ -1506,17 +1581,28 @@ def draw_schmitt(ly):
     ml2 = mos(c, 34.67, 38.2, "p", 13, 0.5, nf=2, flip=True)   # XMl2 sin dl vdd
     c.rect("m1", ml1["g"][0] - 0.17, ml1["g"][1] - 0.13, ml1["g"][0] + 0.17, pr["dl"] + 0.05)
     c.rect("m1", ml2["g"][0] - 0.17, ml2["g"][1] - 0.13, ml2["g"][0] + 0.17, pr["dl"] + 0.05)
-    x_dl1 = ml1["g"][0]                                        # Ml1's drain up to dl
-    V(x_dl1, 31.32)
-    V(x_dl1, pr["dl"])
-    seg(c, "m2", x_dl1, 31.32, x_dl1, pr["dl"])
-    # sin: one met2 wire at x 36.82 from the pair's sin strap down to the inverter's input
-    xs = 36.82
-    c.rect("m1", pr["xs"][2] - 0.16, pr["sin"] - 0.13, xs + 0.16, pr["sin"] + 0.13)
-    c.rect("m1", 35.445, 31.19, xs + 0.16, 31.45)              # Ml2's drain
-    for y in (pr["sin"], 31.32, 34.78):
-        V(xs, y)
-    seg(c, "m2", xs, pr["sin"], xs, 26.5)
+    # Ml1's drain joins its gate (the diode) by an mcon on its drain strip just under the gate
+    # pad (a met2 column from its lower strap up to dl ran beside sin's wiring)
+    x_dl1 = ml1["g"][0]
+    c.rect("mcon", x_dl1 - 0.085, 37.415, x_dl1 + 0.085, 37.585)
+    c.rect("m1", x_dl1 - 0.17, 37.355, x_dl1 + 0.17, ml1["g"][1])
+    # sin: leaves the pair's strap on met2 at once (a met1 run there lay 0.14 um between the
+    # ds and dl straps), down in the gap between Ml1 and Ml2 and across to an mcon on Ml2's
+    # drain strip under its gate pad: that li strip carries sin down through the device to one
+    # met1 line at y 33.1, which takes Rm's lower end and Ms2's strip 0 by mcons on their li;
+    # from that line a column at x 39.05 drops to the decision inverter's input, on the side of
+    # its gate line away from out (see band B)
+    xs, ysl, ytop = 34.42, 33.1, 38.0
+    xd2 = ml2["d"][0] + 0.16                                   # Ml2's drain strip
+    V(pr["xs"][2], pr["sin"])
+    seg(c, "m2", pr["xs"][2], pr["sin"], xs, pr["sin"], 0.14)
+    seg(c, "m2", xs, pr["sin"], xs, ytop, 0.14)
+    seg(c, "m2", xs, ytop, xd2, ytop, 0.14)
+    V(xd2, ytop)
+    c.rect("mcon", xd2 - 0.085, ytop - 0.085, xd2 + 0.085, ytop + 0.085)
+    seg(c, "m1", xd2, ysl, 41.445, ysl, 0.14)
+    for x in (xd2, 40.0, 41.445):                              # Ml2's drain, Rm a, Ms2 strip 0
+        c.via_li_m1(x, ysl)
     # XMit ds nbias vss: 16/0.5 in 4 fingers, on RA3 at the left of the mirror
     mit = mos(c, 28.3, 36.81, "n", 16, 0.5, nf=4, flip=True)
     x_ds = _schmitt_sx(28.3, 0.5, 3)
@@ -1527,29 +1613,27 @@ def draw_schmitt(ly):
     # XRm c sin: res_high_po 0.69 x 10, a (bottom) on the sin line, b (top) to c
     res_hpo(c, 39.655, 32.7, 0.69, 10, 1)                     # XRm
     c.rect("rpm", 39.365, 32.5, 40.635, 47.06)                # rpm at its minimum width
-    c.via_li_m1(40.0, 34.75)
-    seg(c, "m1", xs, 34.78, 41.605, 34.78, 0.26)
     c.via_li_m1(40.0, 45.86)
     seg(c, "m1", 40.0, 45.86, 40.4, 45.86, 0.26)
     V(40.4, 45.86)
-    # XMs2 sin o2 hs: 1/0.15 on RA2, strip 0 sin, strip 1 hs
-    ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15)
-    # XMhn hs nbias vss (5.7/0.5) and XMs1 dl rxout hs (1/0.15), hanging from RA
+    # XMs2 sin o2 hs and XMs1 dl rxout hs: 1/0.15 side by side over RA2, gates down, so that
+    # rxout reaches Ms1's gate 1.5 um above its line (it ran 14 um up to Ms1 at the top,
+    # beside a vss strap). Ms2: strip 0 sin, strip 1 hs; Ms1: strip 0 dl, strip 1 hs.
+    ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15, gate_w=0.33)      # (gate bars one licon wide)
+    ms1 = mos(c, 44.385, 33.0, "n", 1, 0.15, gate_w=0.33)
+    # XMhn hs nbias vss (5.7/0.5), hanging from RA
     mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
-    ms1 = mos(c, 42.9, 45.5, "n", 1, 0.15)                    # XMs1: strip 0 hs, 1 dl
     c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
-    c.rect("m1", 42.47, 46.94, 42.75, 47.41)
-    c.rect("m1", 42.47, 47.15, 43.205, 47.41)                  # to Ms1's source
     V(42.6, 47.07)
-    seg(c, "m2", 42.6, 47.07, 42.6, 34.38)
-    c.rect("m1", 41.725, 34.25, 42.76, 34.51)                  # Ms2's hs strap
+    seg(c, "m2", 42.6, 47.07, 42.6, 34.38, 0.14)
+    c.rect("m1", 41.725, 34.25, 45.13, 34.51)                  # hs: Ms2's and Ms1's strips 1
     V(42.6, 34.38)
-    # dl to Ms1's drain: the pair's dl strap extended right, met2 up at Ms1's strip 1
-    x_ms1d = _schmitt_sx(42.9, 0.15, 1)
-    c.rect("m1", pr["xs"][4], pr["dl"] - 0.13, x_ms1d + 0.16, pr["dl"] + 0.13)
+    # dl to Ms1's strip 0: the pair's dl strap extended right, minimum met2 down to Ms1
+    x_ms1d = _schmitt_sx(44.385, 0.15, 0)
+    c.rect("m1", pr["xs"][4], pr["dl"] - 0.07, x_ms1d + 0.16, pr["dl"] + 0.07)
     V(x_ms1d, pr["dl"])
-    V(x_ms1d, 46.88)
-    seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 46.88)
+    V(x_ms1d, 34.78)
+    seg(c, "m2", x_ms1d, pr["dl"], x_ms1d, 34.78, 0.14)
     # nbias: port at x 30.025, down to Mit's gate; met2 at y 48.45 over to Mhn's gate
     xnb = mit["g"][0]
     V(xnb, mit["g"][1])
@@ -1571,55 +1655,71 @@ def draw_schmitt(ly):
     t1 = _schmitt_tg(c, 28.7)                                  # XMhnp cn enl r, XMhnn cn enlb r
     t2 = _schmitt_tg(c, 30.0)                                  # XMhpp cp enl r, XMhpn cp enlb r
     # r on met1 along the strap levels of both rows; cn on met1, cp on met2 (over the cn gate)
-    seg(c, "m1", XR, 29.38, 34.2, 29.38, 0.26)
+    seg(c, "m1", XR, 29.38, 34.13, 29.38, 0.26)              # to R's M1 drain strip
+    c.rect("mcon", 34.03, 29.295, 34.2, 29.465)
     seg(c, "m1", XR, 23.92, t2["n1"] + 0.16, 23.92, 0.26)
     seg(c, "m1", XCN, 29.78, t1["s0"], 29.78, 0.26)
     seg(c, "m1", XCN, 23.52, t1["s0"], 23.52, 0.26)
     seg(c, "m2", XCP, 29.78, t2["s0"], 29.78)
     seg(c, "m2", XCP, 23.52, t2["s0"], 23.52)
     for x, y in ((XR, 29.38), (XR, 23.92), (XCN, 29.78), (XCN, 23.52),
-                 (t2["s0"], 29.78), (t2["s0"], 23.52), (34.2, 29.38)):
+                 (t2["s0"], 29.78), (t2["s0"], 23.52)):
         V(x, y)
     # gates: enlb on the nfets' pads (met1 y 25.675) from x 31.0, enl on the pfets' (27.625)
     seg(c, "m1", t1["gn"][0], 25.675, 31.0, 25.675, 0.26)
     seg(c, "m1", t1["gp"][0], 27.625, 31.5, 27.625, 0.26)
     V(31.0, 25.675)
     V(31.5, 27.625)
+    # R, C, then the decision inverter, next to the output stage, so out stays inside the
+    # inverter and reaches I1's gate in 1.5 um of met1 at y 27.425.
     ir = _schmitt_inv(c, 31.9, True)        # XMr1 XMr3 XMr5 XMrpre: reference copy R (r)
-    im = _schmitt_inv(c, 35.0, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
-    ic = _schmitt_inv(c, 38.1, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
-    # c: C's output up to Rm's top end
-    c.rect("m2", ic["out"] - 0.15, 29.99, ic["out"] + 0.15, 45.86)
-    # out: the inverter's output on met1 y 29.38 to I1's gate
-    V(im["out"], 29.38)
-    seg(c, "m1", im["out"], 29.38, 41.565, 29.38, 0.26)
-    c.rect("m1", 41.395, 27.3, 41.735, 29.51)
-    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout
-    mos(c, 41.2, 27.8, "p", 1.68, 0.15)                        # XI1p
-    mos(c, 41.2, 24.89, "n", 0.84, 0.15, flip=True)            # XI1n
-    mos(c, 42.6, 28.64, "p", 0.84, 0.15)                       # XI2p
-    mos(c, 42.6, 24.47, "n", 0.42, 0.15, flip=True)            # XI2n
-    c.rect("m1", 41.395, 25.135, 41.735, 27.555)               # I1 gates
-    c.rect("m1", 42.795, 24.715, 43.135, 28.395)               # I2 gates
-    for y in (29.86, 23.67, 31.15):                            # rxout
-        V(41.9, y)
-    seg(c, "m2", 41.9, 23.67, 41.9, 31.15)
-    seg(c, "m2", 41.9, 26.5, 42.965, 26.5)
-    V(42.965, 26.5)
-    seg(c, "m1", 41.9, 31.15, 49.8, 31.15, 0.26)
-    V(44.2, 31.15)
+    ic = _schmitt_inv(c, 35.0, True)        # XMc1 XMc3 XMc5 XMcpre: centring copy C (c)
+    im = _schmitt_inv(c, 38.1, False)       # XM1 XM3 XM5 XMpre: the decision inverter (out)
+    # c: C's output from its top strap up to Rm's top end (minimum met2)
+    V(*ic["top"])
+    seg(c, "m2", ic["top"][0], 29.86, ic["top"][0], 45.86, 0.14)
+    seg(c, "m2", ic["top"][0], 45.86, 40.4, 45.86, 0.14)
+    # sin into the decision inverter: the column at x 39.05, left of M1, down onto the input
+    # contact, on the gate's side away from out
+    V(im["in"][0], ysl)
+    V(*im["in"])
+    seg(c, "m2", im["in"][0], ysl, im["in"][0], im["in"][1], 0.14)
+    # out: from the vertical at I1's gate level to I1's one gate pad
+    c.rect("m1", im["out"] - 0.07, 27.355, 42.115, 27.495)
+    # output stage: XI1p/XI1n rxout out, XI2p/XI2n o2 rxout, 0.29 um right of the decision
+    # inverter's Mpre. Each nfet stands just under its pfet (the well raised over them), gate
+    # bars facing, so the two gates share one bar and one contact, 0.33 wide (two contacts and
+    # a gate line across the band carried 0.9 fF of out); the nfets' sources reach RC on met1,
+    # I2p's source RB.
+    mos(c, 41.75, 27.8, "p", 1.68, 0.15, gate_w=0.33)          # XI1p
+    mos(c, 41.75, 27.05, "n", 0.84, 0.15, flip=True, gate_w=0.33)   # XI1n
+    mos(c, 43.15, 27.8, "p", 0.84, 0.15, gate_w=0.33)          # XI2p
+    mos(c, 43.15, 27.05, "n", 0.42, 0.15, flip=True, gate_w=0.33)   # XI2n
+    c.rect("nsdm", 41.625, 26.1, 44.005, 27.175)               # I1n, I2n and the band's nsdm
+    c.rect("m1", 41.735, 23.14, 42.055, 25.56)                 # I1n source to RC
+    c.rect("m1", 43.135, 23.14, 43.455, 25.98)                 # I2n source to RC
+    c.rect("m1", 43.135, 29.55, 43.455, 30.39)                 # I2p source to RB
+    c.rect("m1", 42.175, 29.73, 42.95, 29.99)                  # rxout: I1's drain straps
+    c.rect("m1", 42.175, 25.70, 42.95, 25.96)                  # extended right
+    for y in (29.86, 25.83, 27.425, 31.15):                    # rxout
+        V(42.79, y)
+    # rxout: minimum-width met2 from I1's drains, minimum met1 at y 31.15 (0.28 um over RB) to
+    # the right edge, and 1.5 um of met2 up to Ms1's gate
+    seg(c, "m2", 42.79, 25.83, 42.79, 31.15, 0.14)
+    c.rect("m1", 42.79, 27.355, 43.515, 27.495)                # to I2's gate pad
+    seg(c, "m1", 42.79, 31.15, 49.8, 31.15, 0.14)
+    V(ms1["g"][0], 31.15)
     V(49.8, 31.15)
     c.rect("m2", 49.64, 31.0, _SCH_W, 31.3)
     b.port("rxout", _SCH_W, 31.15)
-    seg(c, "m2", 44.2, 31.15, 44.2, ms1["g"][1])
-    V(44.2, ms1["g"][1])
-    seg(c, "m1", 44.2, ms1["g"][1], ms1["g"][0], ms1["g"][1], 0.26)
-    for y in (29.86, 23.67, 32.625):                           # o2
-        V(43.45, y)
-    c.rect("m1", 43.025, 29.73, 43.45, 29.99)
-    c.rect("m1", 43.025, 23.54, 43.45, 23.80)
-    seg(c, "m2", 43.45, 23.67, 43.45, 32.625)
-    seg(c, "m1", 43.45, 32.625, ms2["g"][0], 32.625, 0.26)
+    seg(c, "m2", ms1["g"][0], 31.15, ms1["g"][0], ms1["g"][1], 0.14)
+    V(*ms1["g"])
+    for y in (29.02, 26.25, 32.625):                           # o2
+        V(44.0, y)
+    c.rect("m1", 43.575, 28.89, 44.0, 29.15)
+    c.rect("m1", 43.575, 26.12, 44.0, 26.38)
+    seg(c, "m2", 44.0, 26.25, 44.0, 32.625)
+    seg(c, "m1", 44.0, 32.625, ms2["g"][0], 32.625, 0.26)
 
     # ---- band C: release delay logic -------------------------------------------------------
     # nfets hang from RC (m1 bottom 22.74), pfets stand on RD (m1 top 12.4); each gate pair on a
@@ -1663,13 +1763,13 @@ def draw_schmitt(ly):
     # the lines and their vias
     seg(c, "m1", 27.7, 15.0, 49.8, 15.0, 0.26)                 # en
     seg(c, "m1", 26.75, 15.5, 39.9, 15.5, 0.26)                # nd
-    seg(c, "m1", 29.885, 16.0, 35.365, 16.0, 0.26)             # enl
+    seg(c, "m1", 29.885, 16.0, im["pre"][0], 16.0, 0.26)      # enl
     seg(c, "m1", 29.365, 16.5, 34.9, 16.5, 0.26)               # enlb
     seg(c, "m1", 36.885, 17.0, 39.365, 17.0, 0.26)             # enb
     c.rect("m1", 39.195, 16.87, 39.535, 17.585)
-    for x, y in ((27.7, 15.0), (32.265, 15.0), (34.365, 15.0), (36.365, 15.0), (38.465, 15.0),
+    for x, y in ((27.7, 15.0), (32.265, 15.0), (34.365, 15.0), (36.365, 15.0), (35.365, 15.0),
                  (49.8, 15.0), (26.75, 15.5), (33.065, 15.5), (39.9, 15.5), (29.885, 16.0),
-                 (31.5, 16.0), (35.365, 16.0), (29.365, 16.5), (31.0, 16.5), (34.9, 16.5),
+                 (31.5, 16.0), (38.465, 16.0), (29.365, 16.5), (31.0, 16.5), (34.9, 16.5),
                  (36.885, 17.0)):
         V(x, y)
     c.rect("m2", 49.64, 14.85, _SCH_W, 15.15)
@@ -1677,9 +1777,12 @@ def draw_schmitt(ly):
     # up to band B: enlb and enl to the hold gates, en to R and C, enl to the inverter
     seg(c, "m2", 31.0, 16.5, 31.0, 25.675)
     seg(c, "m2", 31.5, 16.0, 31.5, 27.625)
-    for x, y0 in ((ir["en"], 15.0), (im["en"], 16.0), (ic["en"], 15.0)):
+    for x, y0 in ((ir["en"], 15.0), (ic["en"], 15.0), (im["en"], 16.0)):
         seg(c, "m2", x, y0, x, 26.425)
         V(x, 26.425)
+    V(im["pre"][0], 16.0)                                      # enl to the decision's Mpre
+    V(*im["pre"])
+    seg(c, "m2", im["pre"][0], 16.0, *im["pre"], 0.14)
     return b
 
 
