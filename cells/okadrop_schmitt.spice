@@ -17,7 +17,7 @@
 * rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state at most 11 mV of margin).
 *
 * Decision input and its centring (R1). sin drives the inverter M1/M3, whose threshold VT is the
-* one decision level at sin (r_final_v 0.91 / 0.78 / 1.04 V). sin is held through Rm by the
+* one decision level at sin (r_final_v 0.86 / 0.75 / 0.97 V). sin is held through Rm by the
 * centring copy C, a self-biased copy of that inverter (input joined to output), so with no
 * current from the stage sin rests on VT, and C follows VT with supply, temperature and process.
 * A second copy R, unloaded, rests on VT too: it biases cp and cn (the pair's input common mode,
@@ -26,14 +26,14 @@
 * Hysteresis. A sink Ih (about 12 uA at tt, estimate from amp_dc's unit current) is steered by
 * the output state: in state 1 (rxout high) it takes Ih from the mirror's diode, so the mirror
 * gives sin Ih more; in state 0 it takes Ih from sin. So sin rests Ih (Rm + Rc) above VT in
-* state 1 and as far below it in state 0 (sin0_minus_r -134 / -184 / -108 mV), and a pulse must
+* state 1 and as far below it in state 0 (sin0_minus_r -121 / -165 / -97 mV), and a pulse must
 * bring Ih of its own through the pair to cross. Referred to the stage's differential input the
-* half-window is about Ih / gm: h_mv 45.8 / 43.8 / 48.5 mV (the plan's 40 +- 8, over by 0.5 mV
-* at ff_hot), centred on the bias within 4.1 mV (centre_minus_bias_mv 0.8 / 4.1 / -1.9; 20 seeds
-* a corner: sigma 4.8 to 5.2 mV, h sigma 2.2).
+* half-window is about Ih / gm: h_mv 46.0 / 44.6 / 48.8 mV (the plan's 40 +- 8, over by 0.8 mV
+* at ff_hot), centred on the bias within 4.7 mV (centre_minus_bias_mv -0.8 / 3.1 / -4.7; 20 seeds
+* at tt: sigma 4.9 mV, h sigma 2.2).
 *
-* Cost: 128 / 76 / 201 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
-* threshold and take most of it), 0.23 mW at tt; delay from cp - cn passing 0.1 V to rxout at
+* Cost: 142 / 79 / 229 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
+* threshold and take most of it), 0.26 mW at tt; delay from cp - cn passing 0.1 V to rxout at
 * mid-supply 0.49 to 0.68 ns falling and 0.80 ns rising at ss_cold (probes of link_prbs's deck:
 * the rising decision goes through the mirror), and the link's latency row holds (link_edges);
 * area about that of the two Cc and the release capacitor, 12 x 12, 12 x 12 and 20 x 20 um of
@@ -98,14 +98,17 @@ XMs2 sin o2 hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * own output resistance it makes the stage's gain into sin about 2.9 (sin0_minus_r over h_mv at
 * tt); at twice the length the rising decision was slower (larger swings to cross).
 XRm c sin vss sky130_fd_pr__res_high_po w=0.69 l=10
-* Decision inverter: pfet_01v8_lvt 2/0.5 and nfet_01v8_lvt 1/0.6 (lvt: at ss_cold, 1.62 V,
+* Decision inverter: pfet_01v8_lvt 2/0.5 and nfet_01v8_lvt 1.5/0.6 (lvt: at ss_cold, 1.62 V,
 * regular devices leave a trip point where both sides are nearly off). Its copies C and R are
 * the same devices. Channels between the first cut's 0.35/0.4 (faster, but 6.4 mV sigma of
 * offset referred to the stage's input and about 1.5 times the copies' current) and 0.7/0.8
 * (4.3 mV, but a slow rising decision at ss_cold), from scratch DC sweeps of this cell with 16
-* seeds at tt; the final cell gives 4.8 to 5.2 mV sigma (schmitt_dc, 20 seeds a corner).
+* seeds at tt. The nfet was 1/0.6 until the core was drawn: on the extracted core its pull-down
+* of out (the rising decision) put the link's latency at 1.992 ns at ss_cold, against the 2 ns
+* row; at 1.5/0.6 (and the copies with it, so the centring holds) it is 1.928 ns (link_edges,
+* extracted). The cell gives 4.9 mV sigma of centre (schmitt_dc, 20 seeds at tt).
 XM1 out sin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 out sin nf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 out sin nf vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * Footer: 2/0.15, a few mV below M3's source at the stage's current.
 XM5 nf enl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Preset: minimum pfet, holds out high while enl is low (the footer is open then).
@@ -139,12 +142,12 @@ XId2p enl enlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XId2n enl enlb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Centring copy C: the decision inverter with input and output joined, at its size.
 XMc1 c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc3 c c nfc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3 c c nfc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMc5 nfc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcpre c en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Reference copy R: the same at the inverter's own size, unloaded but for Rb and the hold.
 XMr1 r r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr3 r r nfr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr3 r r nfr vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMr5 nfr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrpre r en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * enb: a minimum inverter.

@@ -1365,7 +1365,7 @@ def _schmitt_fet(c, x0, y0, kind, w, l, flip=False, ext=0.13, drain_strap=True, 
 # band B rows: pfets hang from RB (m1 bottom 30.39), nfets stand on RC (m1 top 23.14)
 def _schmitt_inv(c, xi, copy):
     """One decision inverter at xi: M1 (plvt 2/0.5) and preset Mpre (p 0.42/0.15) in the pfet
-    row, M3 (nlvt 1/0.6) and footer M5 (n 2/0.15) in the nfet row. Drawn alike for the
+    row, M3 (nlvt 1.5/0.6) and footer M5 (n 2/0.15) in the nfet row. Drawn alike for the
     decision inverter and its copies C and R; the placement keeps out short and off sin:
     - M3 stands just under M1, 0.54 um apart (the well's edge between them), the two on one
       poly gate; the input's one contact is a poly head on their left (x xi + 0.95, y 27.205),
@@ -1396,7 +1396,7 @@ def _schmitt_inv(c, xi, copy):
     _schmitt_fet(c, xi + 1.28, 27.48, "plvt", 2, 0.5, ext=0.41,   # M1, finger down to M3's
                  drain_strap=copy)
     mos(c, xi, 26.05, "n", 2, 0.15, flip=True)               # M5: footer, source vss
-    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1, 0.6, flip=True,  # M3: strip 0 nf, 1 out
+    _schmitt_fet(c, xi + 1.23, 26.94, "nlvt", 1.5, 0.6, flip=True,  # M3: strip 0 nf, 1 out
                  drain_strap=False)
     c.rect("lvtn", xi + 1.05, 25.76, xi + 2.54, 29.66)       # M1's and M3's lvtn as one
     c.rect("li", xi + 2.13, 29.40, xi + 2.86, 29.57)         # out: M1's and Mpre's drains
