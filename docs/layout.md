@@ -95,7 +95,7 @@ res_high_po bodies longer than a block is tall are drawn as legs in series, join
 | Rb | 8 legs of 41.25 um |
 | Rd | 6 legs of 33.335 um |
 | the amplifier loads | 3 legs of 5.335 um |
-| Rtop, Rbot | legs |
+| Rtop, Rbot | 3 legs of 5.965 um, 4 legs of 7.075 um |
 
 Each leg adds a contact head of about 0.7 kOhm (w 0.35) in the kit's model, which the schematic's single device counts once. For Rb, that is 5 kOhm more on 331 kOhm, about 1.5%.
 
