@@ -29,57 +29,80 @@ Pulsed-Current-Mode Transmission Line Interconnect" (Maekawa, Amakawa, Ito, Ishi
 
 ## Results
 
-Every figure below is from the **schematic** (all blocks as transistors with estimated wire
-loads; the layout is not drawn or extracted yet), from the run `signoff run
-signoff/okadrop.toml` of 2026-12-22 (commit 2093518; `.ci/run` at 67ed27b gives the same
-figures) at the corners tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), except the eye and model rows, which wait
-for the model. Worst corner shown; docs/link-budget.md has every corner and the crossings.
+Two runs on 2026-12-22, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and
+ff_hot (ff, 1.98 V, 85 C):
 
-| row | limit | worst | where | status |
+- **E**: `signoff run signoff/okadrop.toml` at commit 24657f2. The rows marked extracted ran
+  on okadrop_core as drawn (layout/okadrop_core.py) and extracted by Magic (capacitance). The
+  block rows ran on the leaf schematics with their estimated wire loads.
+- **ES**: the link benches on the schematic core at the same cells
+  (`signoff sim signoff/okadrop.toml link_prbs link_edges idle --schematic --samples 0`).
+
+signoff's table says "configured" for the link rows (every part of those benches is
+extracted, the kit's standard cells included) and "schematic" for the block rows. The eye and
+model rows wait for the model. Each row shows its worst corner; docs/link-budget.md has every
+corner, and the schematic crossings.
+
+| row | limit | extracted (E) | schematic | status |
 |---|---|---|---|---|
-| 127-bit PRBS at 500 Mb/s through the line, errors, typical | 0 bits | 0 of 127 | tt | met (schematic) |
-| the same at every corner | 0 bits | 0 of 127 | all | met (schematic) |
-| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | 0 of 32 | all 60 samples | met (schematic) |
-| latency din to rxout, slowest edge | <= 2 ns | 1.536 ns | ss_cold | met (schematic) |
-| pulse width, tau at the fast end (itau 0.3 uA) | <= 0.6 ns | 0.470 ns | ss_cold | met (schematic) |
-| pulse width, tau at the slow end (itau 0.05 uA) | >= 1.2 ns | 1.617 ns | ff_hot | met (schematic) |
-| idle current, data static, receiver off, itau 0.3 uA | <= 1 uA | 0.430 uA | ff_hot | met (schematic) |
-| power at 500 Mb/s PRBS, ibias and itau included | <= 2 mW | 1.411 mW | tt | met (schematic) |
-| receiver start-up from a cold start (startup) | <= 500 ns | 199 ns | ss_cold | met (schematic) |
+| 127-bit PRBS at 500 Mb/s through the line, errors, typical | 0 bits | 0 | 0 (ES) | met, extracted |
+| the same at every corner | 0 bits | 0, all corners | 0 (ES) | met, extracted |
+| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | | 0 in all 60 samples (E) | met, schematic block |
+| latency din to rxout, slowest edge | <= 2 ns | 1.938 ns at ss_cold | 1.352 ns at ss_cold (ES) | met, extracted |
+| pulse width, tau at the fast end (itau 0.3 uA) | <= 0.6 ns | | 0.470 ns at ss_cold (E) | met, schematic block |
+| pulse width, tau at the slow end (itau 0.05 uA) | >= 1.2 ns | | 1.617 ns at ff_hot (E) | met, schematic block |
+| idle current, data static, receiver off, itau 0.3 uA | <= 1 uA | 0.431 uA at ff_hot | 0.430 uA (ES) | met, extracted |
+| power at 500 Mb/s PRBS, ibias and itau included | <= 2 mW | 1.633 mW at tt | 1.416 mW (ES) | met, extracted |
+| receiver start-up from a cold start (startup) | <= 500 ns | 232 ns at ss_cold | 198 ns (ES) | met, extracted |
+| prbs_errors_drawn (signoff/okadrop_core.toml), every corner | 0 bits | 0 | | met, extracted |
 | eye width, 511-bit PRBS (model) | >= 0.6 UI | | | not built (pending) |
 | model latency against the transistors | <= 15 % | | | not built (pending) |
-| stretch: 127-bit PRBS at 1 Gb/s, typical | 0 bits | 0 of 127 | tt | met (schematic) |
-| stretch: 20 mV pulses, 20 samples a corner | 0 | 0 of 32 | all 60 samples | met (schematic) |
-| project: errors after a cold start, first edge 500 ns after enable | 0 bits | 0 | all | met (schematic) |
-| project: decision window centre against its bias (R1) | within 10 mV | 4.1 mV | ss_cold | met (schematic, nominal) |
-| project: hold margin before each data edge, 10 seeds a corner (D1) | >= 30 mV | 60.8 mV | ss_cold | met (schematic) |
-| project: PRBS errors with 10 seeds at ss_cold and ff_hot | 0 bits | 0 | all 20 samples | met (schematic) |
-| project: states lost under a 5% supply step in 1 ns | 0 | 0 | all | met (schematic) |
-| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | 133 mV | ss_cold | met (schematic) |
+| stretch: 127-bit PRBS at 1 Gb/s, typical | 0 bits | 0 | 0 (ES) | met, extracted |
+| stretch: 20 mV pulses, 20 samples a corner | 0 | | 16 in one ff_hot sample of 60 (E) | missed (stretch, pending) |
+| project: errors after a cold start, first edge 500 ns after enable | 0 bits | 0, all corners | 0 (ES) | met, extracted |
+| project: decision window centre against its bias (R1) | within 10 mV | | -4.7 mV at ff_hot (E) | met, schematic block |
+| project: hold margin before each data edge, 10 seeds a corner (D1) | >= 30 mV | 45.9 mV at ss_cold | | met, extracted |
+| project: PRBS errors with 10 seeds at ss_cold and ff_hot | 0 bits | 0 in all 20 samples | | met, extracted |
+| project: states lost under a 5% supply step in 1 ns | 0 | | 0 (E) | met, schematic block |
+| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | | 133 mV at ss_cold (E) | met, schematic block |
 
-Not yet met or built, all listed in `signoff/pending`: the model and its two rows, the drawn
-core and every extracted figure, the datasheet, the model and layout faults; the decision's
-feedback form against the specification's "PMOS-feedback" wording (for the steering side); and
-plan targets below the rows: amplifier gain, the window's ff_hot end, the floor, latency and
-delay budgets, the power target (missed by 0.01 mW), and the far-end margin at two crossings.
+**The drawn core.** `signoff run signoff/okadrop_core.toml` ends in SIGNOFF PASS:
+- DRC: no violation, in KLayout and in Magic;
+- LVS: 126 devices and 12 ports match;
+- extraction: 1,315 fF of wiring;
+- prbs_errors_drawn: 0 at every corner;
+- the planted layout fault (the pair's cross-over to the wrong finger) is caught.
+
+Area 127.9 x 112.8 um (14,431 um2, the bounding box). docs/layout.md has the floorplan and the matching, with the layout picture.
+
+**Still open, all listed in `signoff/pending`:**
+- the model and its two rows;
+- the datasheet;
+- the model's planted fault;
+- the stretch row at 20 mV;
+- the decision's feedback form against the specification's "PMOS-feedback" wording (for the steering side);
+- plan targets below the rows: amplifier gain, the window's ff_hot end, the floor, the latency and delay budgets (1.938 ns extracted against a 1.4 ns budget), the power target (1.633 mW extracted against 1.4), and the far-end margin at two crossings.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, from the repository root:
 
-    make link     # the main job: the whole link at typical (link_prbs, transistors)
+    make link     # the main job: the whole link at typical (link_prbs, on the extracted core)
     make test     # the project's own tests (installs pytest if missing)
 
-`make sim BENCH=tx_tau CORNER=ss_cold` runs one bench at one corner; `make crossings` runs each
+`make gds` draws the core (build/gds/okadrop_core.gds, from layout/okadrop_core.py) and writes its
+LVS schematic; `make layout-png` renders docs/okadrop_core_layout.png from it. `make link`,
+`make sim` and `make signoff` run `make gds` first. `make sim BENCH=tx_tau CORNER=ss_cold` runs one bench at one corner; `make crossings` runs each
 block's shortest bench at the specification's crossings (outside CI, about 12 minutes; results
 in build/crossings/summary.txt); `make signoff` runs the whole sign-off as CI does (`.ci/run` is CI itself: install, build from source, tests, sign-off,
 the pending list).
 
 Tools the project needs, as installed on the `chip` machine: ngspice 45, the sky130A kit under
-`$PDK_ROOT`, Python 3 with pytest, GNU make, and **`signoff`**, the project's tested sign-off
+`$PDK_ROOT`, Python 3 with pytest and the klayout module, Magic and Netgen (which signoff runs
+for DRC, LVS and extraction), KLayout, GNU make, and **`signoff`**, the project's tested sign-off
 command. `signoff run signoff/okadrop.toml` runs every bench at every corner the rows name and
-holds each figure to the specification; its last line decides: only **SIGNOFF PASS** is signed
+holds each figure to the specification, and `signoff run signoff/okadrop_core.toml` judges the
+drawn core (DRC, LVS, extraction, its row); the last line of each decides: only **SIGNOFF PASS** is signed
 off (SIGNOFF OPEN means every failure is on `signoff/pending`).
 
 ## Pins (okadrop_core)
@@ -101,17 +124,22 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
 - `cells/`: one block a file (okadrop_prebuf, okadrop_delay, okadrop_tx, okadrop_term,
   okadrop_rxamp, okadrop_schmitt) and the levels above (okadrop_tx_top, okadrop_rx_top,
   okadrop_core).
+- `layout/okadrop_core.py`: the drawn core, one klayout.db script (devices drawn from the kit's
+  layers; the transmitter, decision and amplifier blocks and the core's assembly);
+  `tools/mklvs.py` writes the LVS schematic, `tools/layout_png.py` the picture.
 - `line/okadrop_line.spice`: the 5 mm line as an RLGC ladder, generated by `tools/mkline.py`.
 - `benches/`: plain ngspice decks, one per figure group (tx_tau, amp_dc, schmitt_dc, rx_sens,
   rx_supply, line_loss, link_prbs, link_edges, idle); `benches/lib/` bench-side models (chip
-  bias, the core's pin wire loads, generated stimulus patterns from `tools/mkpattern.py`).
+  bias, the core's pin wire loads, the link benches' shared harness okadrop_link.spice,
+  generated stimulus patterns from `tools/mkpattern.py`).
 - `crossings/`: the side configuration with the specification's crossings as corners, and the
   script behind `make crossings` (outside CI).
 - `tools/linkmeas.py`: error counting, latency, pulse decoding, the decision's hold margin and
   the receiver's wake-up on the benches' records;
   `tools/bincheck.py`: every cell's MOSFET geometries against the kit's model bins, with
   ngspice's model checks on (signoff's runs have them off); both tested in `tests/`.
-- `signoff/`: the configuration, the locked limits copies (okadrop, and okadrop_core for the
-  drawn core, whose configuration is not written yet), and `pending` (every row, part and fault
-  not yet met or built).
-- `docs/`: link budget, design review table, design notes.
+- `signoff/`: the configurations (okadrop.toml for the link, okadrop_core.toml for the drawn
+  core), the locked limits' copies, and `pending` (every row, part and fault not yet met or
+  built). `tests/faults/` holds the planted faults (the delay line's starving gates on the
+  wrong pins; the pair's cross-over drawn to the wrong finger).
+- `docs/`: link budget, design review table, design notes, the layout note and picture.

@@ -337,3 +337,38 @@ units, each readiness condition, the drift check) were all caught.
   with its neighbour, so the finger order goes by pairs (AABBBBAAAABBBBAA). Drawing one
   finger's cross-over to the wrong device shorts aop to aon, and LVS fails (two letters tried
   on a scratch copy, both caught).
+- **Latency over 2 ns on the extracted core.** The first drawing, extracted (capacitance),
+  gave 2.192 ns at ss_cold (link_edges, rising data), against 1.536 ns on the schematic. The
+  estimated wire loads of the schematic were 3 to 10 times short. Finding the cause: scratch
+  runs of that extracted deck with the parasitic capacitors of one group of nets deleted gave
+  these rising latencies:
+
+  | nets deleted | rising latency |
+  |---|---|
+  | none | 2.192 ns |
+  | the decision's out | 1.992 ns |
+  | out to sin, c, vdd and vss | 2.041 ns |
+  | out to sin alone | 2.141 ns |
+  | sin | 2.048 ns |
+  | rxout | 2.119 ns |
+  | aop and aon (not their coupling to cp and cn) | 2.107 ns |
+  | d and db | 2.111 ns |
+
+  Resizing instead, in the same deck:
+  - the output inverter I1 at twice its width: 2.223 ns, worse (out carries its gate);
+  - the pre-buffer's final drivers at 1.5 times: 2.204 ns, worse;
+  - I1's nfet at half: rising 2.163 ns, but falling 1.772 ns against 1.664 (not taken);
+  - the decision inverter's nfet and its copies' at 1.5/0.6: 2.109 ns.
+
+  Fixes, each a recorded attempt:
+  1. The decision's out, sin, rxout and dl redrawn short. out went from 3.87 to 1.1 fF (0.12 fF
+     to sin), rxout from 7.6 to 3.9 fF, sin from 6.2 to 4.9 fF: 2.009 ns.
+  2. The transmitter's d and db on met3 to splits beside the switches: 32.9 fF each, against
+     42.5 and 43.6. With 1: 1.992 ns.
+  3. The decision inverter's nfet, with its copies C and R, at 1.5/0.6 (schematic). The window
+     stays centred (schmitt_dc centre -0.8 / 3.1 / -4.7 mV, h 46.0 / 44.6 / 48.8 mV), and the
+     decision draws 14 uA more at tt. With 1 and 2: 1.928 ns, and 1.938 ns in the whole
+     sign-off (run E).
+
+  The cost of step 3: the stretch row at 20 mV now misses in one ff_hot sample of 60 (16
+  pulses; it was 0 in all 60 before). It gates nothing and is listed in signoff/pending.

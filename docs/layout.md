@@ -84,7 +84,7 @@ Extracted wiring (`signoff run signoff/okadrop_core.toml --only drc,lvs,pex`, su
 | rxout, with the core's 7 um to its pin (about 0.65 fF, estimate) | 7.64 fF | 3.86 fF |
 | dl | 7.76 fF | 6.49 fF |
 
-At ss_cold (link_edges), the link's rising latency went from 2.192 ns to 2.009 ns and the falling latency from 1.664 ns to 1.539 ns, with no errors. The schematic gives 1.536 ns. The rising latency is still 9 ps over the 2 ns row.
+At ss_cold (link_edges on the extracted core, nominal devices) the link's rising latency went from 2.192 ns (the first drawing) to 2.009 ns with these nets redrawn, to 1.992 ns with the transmitter's data wires redrawn as well (below), and to 1.928 ns with the decision inverter's nfet (and its two copies') widened from 1/0.6 to 1.5/0.6 in the schematic (cells/okadrop_schmitt.spice says why). The whole sign-off then gives 1.938 ns there (run E in docs/link-budget.md, with the benches' standard cells extracted too), against 1.352 ns on the schematic at the same cells.
 
 ## Series legs and what extraction sees
 
@@ -104,7 +104,7 @@ The ballasts (res_generic_po, w 4) are one leg of 22.5 um (Rpu, Rnu) and three l
 Figures are from `signoff run signoff/okadrop_core.toml`:
 - LVS: 126 devices and 12 ports match;
 - DRC: no violation in KLayout or in Magic;
-- extraction: FIGURE_PEX fF of wiring capacitance in all.
+- extraction: 1,315 fF of wiring capacitance in all.
 
 The extracted wiring on the transmitter's internal data nets is well above the schematic's estimates:
 - d 32.9 fF and db 32.9 fF, against 5 fF (42.5 and 43.6 fF when d and db ran on the channel tracks to splits over S2's starving nfet);

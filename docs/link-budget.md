@@ -2,9 +2,11 @@
 
 The plan's level diagram (architecture, after "Highly Energy-Efficient On-Chip
 Pulsed-Current-Mode Transmission Line Interconnect", section 3.1) with each estimate replaced
-by a run. Every figure here is from the **schematic** (transistors with estimated wire loads;
-no layout is drawn or extracted yet), at commit 845c8df or its parent 2093518 (the same cells,
-benches and line). `.ci/run` on a clean clone at commit 67ed27b (hold margin and wake-up then
+by a run. The figures in the sections marked S, N, L, M and X are from the **schematic**
+(transistors with estimated wire loads), at commit 845c8df or its parent 2093518 (the same
+cells, benches and line, with the decision inverter's nfet at 1/0.6). The section "The drawn
+core, extracted (E)" has the link's figures on the extracted layout, after that nfet went to
+1.5/0.6. `.ci/run` on a clean clone at commit 67ed27b (hold margin and wake-up then
 read by tools/linkmeas.py) gave every row's figure again, the hold margins within 0.001 mV. The
 runs:
 
@@ -96,6 +98,33 @@ input crossing 0.1 V to its threshold about 0.34 ns on a rising edge against 0.1
 falling one, the inverter about 0.3 ns, the output stage 0.2 ns): in state 0 only the pair's
 side current less the feedback current reaches the decision input at once, the rest through
 the mirror (docs/design-notes.md).
+
+## The drawn core, extracted (E)
+
+- **E**: `signoff run signoff/okadrop.toml` at commit 24657f2 (2026-12-22, 9.6 min on 8 cores).
+  The link benches (link_prbs, link_edges, idle) ran on okadrop_core as drawn by
+  layout/okadrop_core.py and extracted by Magic (capacitance only), with the kit's standard
+  cells extracted from the kit's layout. The block benches stay schematic.
+- **ES**: `signoff sim signoff/okadrop.toml link_prbs link_edges idle --schematic --samples 0`
+  at the same cells: the schematic beside it.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| latency, slowest edge (link_edges), extracted | 1.404 ns | 1.938 ns | 1.106 ns | 2 ns |
+| the same, schematic (ES) | 0.946 ns | 1.352 ns | 0.761 ns | |
+| power at 500 Mb/s PRBS, extracted / schematic | 1.633 / 1.416 mW | | | 2 mW at tt |
+| idle current, extracted / schematic | | | 0.431 / 0.430 uA | 1 uA |
+| start-up (link_edges.wake_ns), extracted | 185 ns | 232 ns | 147 ns | 500 ns |
+| the same, schematic (ES) | 158 ns | 198 ns | 125 ns | |
+| hold margin, least over 10 seeds, extracted | 56.4 mV | 45.9 mV | 48.1 mV | 30 mV |
+| hold margin, nominal, extracted | 92.8 mV | 90.4 mV | 82.4 mV | |
+| gap_in_mv (undershoot at the decision's input), extracted | -8.4 mV | -8.9 mV | -7.9 mV | |
+
+Every link row holds on the extracted core: prbs_errors, wake_errors and prbs_errors_mismatch (20 samples) are 0, and prbs_1g (stretch) is 0.
+
+The drawn wiring costs the link about 0.46 to 0.59 ns of latency and about 0.22 mW at tt. The extracted wiring on the transmitter's data nets is 29 to 33 fF each, against estimates of 3 to 5 fF. aop and aon carry 35 to 40 fF, against 10. docs/design-notes.md says which nets cost what, and the three attempts that brought the ss_cold latency from 2.192 ns down to 1.938 ns.
+
+The crossings (X) were not rerun on the extracted core.
 
 ## Crossings
 

@@ -2,14 +2,18 @@
 
 Each finding of the plan's review (R1 to R8), of the second review (C1 to C3), of the review of
 the first cut (D1 to D3), of the review of the revised plan (P1 to P5) and the specification's
-crossings (X), with the run that shows it handled, its figure and its status. All figures are
-from the schematic (no layout is drawn or extracted yet), at commit 845c8df or its parent
-2093518 (same cells and benches); `.ci/run` at commit 67ed27b gave every row's figure again, the
-hold margins within 0.001 mV. Runs:
+crossings (X), with the run that shows it handled, its figure and its status. Figures are
+from the schematic at commit 845c8df or its parent 2093518 (same cells and benches; `.ci/run`
+at commit 67ed27b gave every row's figure again, the hold margins within 0.001 mV), except
+where a row names run E or K (the drawn core). Runs:
 
 - **S**: `signoff run signoff/okadrop.toml` (whole sign-off, 2026-12-22, 6 min on 8 cores).
 - **X**: `make crossings` (2026-12-22, commit 2093518), build/crossings/summary.txt.
 - **N**: `signoff sim signoff/okadrop.toml rx_sens --corner C --samples 0` (nominal devices).
+- **E**: `signoff run signoff/okadrop.toml` at commit 24657f2, the link benches on the extracted
+  core (docs/link-budget.md, section E).
+- **K**: `signoff run signoff/okadrop_core.toml` (DRC, LVS, extraction, prbs_errors_drawn and
+  the layout fault).
 - **M**: `signoff sim signoff/okadrop.toml schmitt_dc --corner C --samples 20`.
 - **P**: probe decks of link_prbs at ss_cold (scratch, the signoff run's deck with more nodes
   saved; not kept).
@@ -32,7 +36,8 @@ hold margins within 0.001 mV. Runs:
 | D3: the hold's release kicked the input and data followed 20 ns later | link_prbs (S): release figures | the release is a common-mode step on cp and cn (|cp - cn| at most 0.97 mV in the 50 ns after it), and the decision input is back within 5 mV of its rest 0.51 to 0.65 ns after it; data starts 520 ns after rx_en, three coupling time constants after the latest release; link_edges keeps its cold start | met |
 | P1: a differential decision can break the start-up row | link_edges at ss_cold first (S) | wake_ns redefined (bench header); 199 ns at ss_cold | met |
 | P2: a device-parameter probe voids link_prbs on an extracted core | link_prbs, link_edges, idle (S) | node figures only; the tail's Vds - Vdsat is read in amp_dc, a schematic block bench | met |
-| P3: LVS refuses the estimated wire loads | okadrop_core.spice, benches/lib/okadrop_pins.spice | the core's pin loads moved into the link benches; the LVS schematic without wire loads comes with the drawn core | pins done; rest with the drawn core (pending) |
+| P3: LVS refuses the estimated wire loads | okadrop_core.spice, benches/lib/okadrop_pins.spice; make lvs-netlist (tools/mklvs.py); K | the core's pin loads are in the link benches; LVS reads build/lvs/okadrop_core.spice, cells/ less the Cw* loads: 126 devices and 12 ports match | met |
+| L1: the drawn wiring costs the link its latency margin | E; scratch extractions (docs/design-notes.md) | the first drawing gave 2.192 ns at ss_cold against 2 ns; the decision's out, sin and rxout and the transmitter's d and db redrawn short, and the decision inverter's nfet at 1.5/0.6: 1.938 ns extracted (1.352 ns schematic) | met (stretch 20 mV row misses in one sample of 60, pending) |
 | P4: the model's latency row fitted on its own reference | the model, not built yet | none yet | not built (pending) |
 | P5: one order held the decision, the crossings, the power and the drawing | this table, X, S | the decision and the corners closed first, sizes frozen before the drawing | met |
 | X: crossings (slow and cold; fast and hot at low supply; passives against transistors) | X: tx_tau, schmitt_dc, amp_dc, rx_sens (nominal), link_edges, link_prbs at ss_cold, ff_hot, ff_hot_1v62, ss_cold_rclow, ff_hot_rchigh | every row met at every crossing, no void run (docs/link-budget.md has the table); far-end pulse 87.7 mV at ss_cold_rclow and 94.8 mV at ff_hot_1v62 against the plan's 95 mV | rows met; the plan margin listed (pending); a first run voided link_prbs at ss_cold_rclow (timestep too small), mended with Gear integration |
