@@ -122,7 +122,7 @@ the mirror (docs/design-notes.md).
 
 Every link row holds on the extracted core: prbs_errors, wake_errors and prbs_errors_mismatch (20 samples) are 0, and prbs_1g (stretch) is 0.
 
-The drawn wiring costs the link about 0.46 to 0.59 ns of latency and about 0.22 mW at tt. The extracted wiring on the transmitter's data nets is 29 to 33 fF each, against estimates of 3 to 5 fF. aop and aon carry 35 to 40 fF, against 10. docs/design-notes.md says which nets cost what, and the three attempts that brought the ss_cold latency from 2.192 ns down to 1.938 ns.
+The drawn wiring costs the link about 0.35 to 0.59 ns of latency (ff_hot 0.345, tt 0.458, ss_cold 0.586 ns: E less ES) and about 0.22 mW at tt. The extracted wiring on the transmitter's data nets is 29 to 33 fF each, against estimates of 3 to 5 fF. aop and aon carry 35 to 40 fF, against 10. docs/design-notes.md says which nets cost what, and the three attempts that brought the ss_cold latency from 2.192 ns down to 1.938 ns.
 
 The crossings (X) were not rerun on the extracted core.
 
