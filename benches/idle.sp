@@ -11,6 +11,9 @@ okadrop idle: supply current with data static and the receiver disabled
 * Simulated span: 600 ns.
 
 .param itau_link={itau_max}
+.include $ROOT/cells/okadrop_core.spice
+.include $ROOT/cells/okadrop_tx_top.spice
+.include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/benches/lib/okadrop_link.spice
 
 Vd dsrc 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)

@@ -27,6 +27,9 @@ okadrop link_edges: wake-up from a cold start, then isolated and dense edges
 .param tstop={t0+116*ui+12n}
 
 .param itau_link={itau_nom}
+.include $ROOT/cells/okadrop_core.spice
+.include $ROOT/cells/okadrop_tx_top.spice
+.include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/benches/lib/okadrop_link.spice
 
 Xpat dsrc 0 okadrop_pat_edges t0={t0} ui={ui} tr=100p vhi={vdd}

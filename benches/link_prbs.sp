@@ -34,6 +34,9 @@ okadrop link_prbs: the whole link through the 5 mm line, 127-bit PRBS7
 .param tstop={t0+127*ui+12n}
 
 .param itau_link={itau_nom}
+.include $ROOT/cells/okadrop_core.spice
+.include $ROOT/cells/okadrop_tx_top.spice
+.include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/benches/lib/okadrop_link.spice
 
 Xpat dsrc 0 okadrop_pat_prbs7 t0={t0} ui={ui} tr=100p vhi={vdd}

@@ -8,6 +8,9 @@
 * ensrc; ibias, 20 uA from vdd into the pin, following rx_en (the chip's bias); the tau bias
 * (okadrop_tau_bias at itau_link); okadrop_core; okadrop_line between txp/txn and rxp/rxn;
 * the core's pin wire loads (okadrop_pins); rxout into a sky130_fd_sc_hd__inv_2.
+* It does not include the core: each deck includes cells/okadrop_core.spice and its levels
+* before it (signoff replaces them with the drawn core, extracted), and the model's command
+* decks include signoff's netlist in their place.
 .param met_r=1 met_c=1
 * With the line's coupled inductors, ngspice's default truncation control (trtol 7) takes
 * steps that end in "timestep too small" at the first data edge at some corners; trtol 1
@@ -17,9 +20,6 @@
 * there; Gear integration runs, and moves the ss_cold figures by under 0.1%.
 .option cshunt=1e-16 trtol=1 method=gear
 .include $ROOT/benches/lib/okadrop_bench.spice
-.include $ROOT/cells/okadrop_core.spice
-.include $ROOT/cells/okadrop_tx_top.spice
-.include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/line/okadrop_line.spice
 .include $ROOT/benches/lib/okadrop_patterns.spice
 .include $ROOT/benches/lib/okadrop_tau_bias.spice
