@@ -612,6 +612,10 @@ def test_checker_prbs_is_the_typed_recurrence():
     while len(p9) < 511:
         p9.append(p9[-9] ^ p9[-5])
     assert linkmeas.prbs("prbs9") == p9
+    p15 = [1] * 15
+    while len(p15) < 32767:
+        p15.append(p15[-15] ^ p15[-14])
+    assert linkmeas.prbs("prbs15") == p15
 
 
 # hold ------------------------------------------------------------------------------------

@@ -140,6 +140,17 @@ def test_prbs(name, order, typed, ones):
     assert max(runs) == order and sum(runs) == len(bits)
 
 
+def test_prbs15():
+    """PRBS15 for the model's long records: the recurrence of x^15 + x^14 + 1, maximal length."""
+    bits = mkpattern.prbs("prbs15")
+    rec = [1] * 15
+    while len(rec) < 32767:
+        rec.append(rec[-15] ^ rec[-14])
+    assert bits == rec and sum(bits) == 16384
+    windows = {tuple((bits * 2)[i:i + 15]) for i in range(len(bits))}
+    assert len(windows) == 32767 and (0,) * 15 not in windows
+
+
 def test_prbs7_typed_start():
     """The first 28 bits of PRBS7 from the all-ones seed, typed."""
     assert "".join(map(str, mkpattern.prbs("prbs7")[:28])) == "1111111000000100000110000101"

@@ -4,6 +4,8 @@
     python3 tools/linkmeas.py prbs   --file F [--din v(din) --en v(rx_en) --out v(rxout)]
                                      [--pattern prbs7] [--max-delay-ns 4] [--ui-ns 2]
     python3 tools/linkmeas.py edges  --file F [--din --en --out --max-delay-ns 4] [--pattern edges]
+    python3 tools/linkmeas.py eye    --file F [--din v(din) --en v(rx_en) --out v(rxout)]
+                                     [--pattern prbs9] [--max-delay-ns 4] [--ui-ns 2]
     python3 tools/linkmeas.py pulses --file F --stim COL --out COL --name NAME [--gap-check]
                                      [--ui-ns 2]
     python3 tools/linkmeas.py hold   --file F --in COL --ref COL --pos COL --neg COL
@@ -18,10 +20,10 @@ the current directory. Columns are named as in the header; v(x) and x are the sa
 thresholds are half the supply column (--supply, default v(vdd)) at each sample, or half of
 --vdd. Crossings are found on the straight line between samples.
 
-prbs and edges: from rx_en's first rising crossing, din's crossings give the unit interval
-(every spacing a whole multiple within 5%) and the sent bits (din sampled mid-bit from its
-first edge). prbs requires those bits to be the named PRBS, all of its bits from its first
-transition. rxout is sampled at first edge + k UI + D for each bit, with D on a 10 ps grid
+prbs, edges and eye: from rx_en's first rising crossing, din's crossings give the unit
+interval (every spacing a whole multiple within 5%) and the sent bits (din sampled mid-bit from
+its first edge). prbs and eye require those bits to be the named PRBS, all of its bits from its
+first transition. rxout is sampled at first edge + k UI + D for each bit, with D on a 10 ps grid
 in 0..max-delay; as a BERT aligns, the D with the fewest errors (the middle of the longest
 such run) is taken. Latency: each din edge to the first rxout crossing of the same direction
 after it (and after the previous match), within max-delay.
@@ -31,6 +33,17 @@ after it (and after the previous match), within max-delay.
   edges checks every bit whose samples lie in the record and prints errors (bit errors plus
   unmatched edges), bits_checked, edges_checked, ui_ns, sample_delay_ns, latency_ns (slowest
   edge), latency_rise_ns, latency_fall_ns; an unmatched edge prints no latency and fails.
+  eye reads the model's record (logic levels 0 or vdd, a row pair at each event: the levels
+  just before it at t and after it at t + 1 fs) as prbs does, PRBS9 and a 2 ns UI by default.
+  Its span runs from din's first edge to the last bit's sample (first edge + (bits - 1) UI + D).
+  Prints errors, bits_checked, ui_ns, sample_delay_ns, edges_checked (din's edges in the
+  checked bits), rxout_edges (rxout's crossings in the span), and, when every din edge has its
+  rxout edge, latency_max_ns and latency_min_ns (else edges_unmatched). Only with no bit error,
+  every edge matched and rxout_edges equal to edges_checked it prints
+  eye_width_ui = 1 - (latency_max - latency_min) / UI: the UI less the peak-to-peak spread of
+  the din-to-rxout delay over all edges, the eye's horizontal opening at rxout. Otherwise it
+  prints no eye_width_ui, says why on stderr and exits 0, so the run's other figures stand and
+  the eye row fails.
 pulses: the stimulus is a zero-based signed pulse EMF; a pulse is where |v| exceeds half the
 peak. rxout must be high after a + pulse and low after a - pulse just before the next pulse
 (and at the record's end), with at most one rxout edge from one pulse's start to the next's.
@@ -86,8 +99,9 @@ class MeasError(Exception):
 # Patterns ------------------------------------------------------------------------------
 
 # The checker keeps its own PRBS generator (it does not borrow the stimulus generator's):
-# taps of x^7 + x^6 + 1 and x^9 + x^5 + 1, seed all ones, output the last stage.
-PRBS = {"prbs7": (7, 6), "prbs9": (9, 5)}
+# taps of x^7 + x^6 + 1, x^9 + x^5 + 1 and x^15 + x^14 + 1, seed all ones, output the last
+# stage.
+PRBS = {"prbs7": (7, 6), "prbs9": (9, 5), "prbs15": (15, 14)}
 
 
 def prbs(name):
@@ -142,13 +156,17 @@ class Wave:
             if len(fields) != len(names):
                 raise MeasError("%s line %d: %d fields, the header has %d"
                                 % (path, lineno, len(fields), len(names)))
-            for col, text in zip(cols, fields):
+            for name, col, text in zip(names, cols, fields):
                 try:
                     value = float(text)
                 except ValueError:
-                    raise MeasError("%s line %d: %r is not a number" % (path, lineno, text))
+                    why = (" (an unknown logic level, x or z)" if text.lower() in ("x", "z")
+                           else "")
+                    raise MeasError("%s line %d: %r in column %s is not a number%s"
+                                    % (path, lineno, text, name, why))
                 if not math.isfinite(value):
-                    raise MeasError("%s line %d: %r is not a finite number" % (path, lineno, text))
+                    raise MeasError("%s line %d: %r in column %s is not a finite number"
+                                    % (path, lineno, text, name))
                 col.append(value)
         self.t = cols[0]
         if len(self.t) < 2:
@@ -393,7 +411,7 @@ def link(wave, args, mode):
         lat.append((hit[0] - tc, d))
         after = hit[0]
     return dict(errors=errors, bits=nbits, ui=ui, delay=delay, lat=lat,
-                unmatched=unmatched, edges=len(checked))
+                unmatched=unmatched, edges=len(checked), t_first=t_first, out=out)
 
 
 def fmt(name, value):
@@ -438,6 +456,37 @@ def cmd_edges(args):
     lines += [fmt("latency_ns", max(rise + fall) * 1e9), fmt("latency_rise_ns", max(rise) * 1e9),
               fmt("latency_fall_ns", max(fall) * 1e9)]
     print("\n".join(lines))
+    return 0
+
+
+def cmd_eye(args):
+    r = link(Wave(resolve(args.file)), args, "prbs")
+    ui, t_first = r["ui"], r["t_first"]
+    # The span: from din's first edge to the last checked bit's sample.
+    span_end = t_first + (r["bits"] - 1) * ui + r["delay"]
+    out_edges = r["out"].count_between(t_first, span_end)
+    lines = [fmt("errors", r["errors"]), fmt("bits_checked", r["bits"]), fmt("ui_ns", ui * 1e9),
+             fmt("sample_delay_ns", r["delay"] * 1e9), fmt("edges_checked", r["edges"]),
+             fmt("rxout_edges", out_edges)]
+    why = []
+    if r["errors"]:
+        why.append("%d bits of %d are wrong" % (r["errors"], r["bits"]))
+    if r["unmatched"]:
+        lines.append(fmt("edges_unmatched", r["unmatched"]))
+        lead = "" if r["errors"] else ", yet no bit is wrong: %s leads %s" % (args.out, args.din)
+        why.append("%d %s edges have no %s edge of the same direction within %g ns%s"
+                   % (r["unmatched"], args.din, args.out, args.max_delay_ns, lead))
+    else:
+        lats = [x for x, _ in r["lat"]]
+        lines += [fmt("latency_max_ns", max(lats) * 1e9), fmt("latency_min_ns", min(lats) * 1e9)]
+    if out_edges != r["edges"]:
+        why.append("%s has %d edges from %.3f to %.3f ns, %s %d in those bits"
+                   % (args.out, out_edges, t_first * 1e9, span_end * 1e9, args.din, r["edges"]))
+    if not why:
+        lines.append(fmt("eye_width_ui", 1 - (max(lats) - min(lats)) / ui))
+    print("\n".join(lines))
+    if why:
+        print("linkmeas: no eye width: %s" % "; ".join(why), file=sys.stderr)
     return 0
 
 
@@ -649,7 +698,8 @@ def parser():
                        help="fail unless the unit interval is this within 5%% (pulses: with --gap-check)")
 
     for mode, helptext in (("prbs", "bit errors and latency on a PRBS"),
-                           ("edges", "bit errors and slowest-edge latency on any data")):
+                           ("edges", "bit errors and slowest-edge latency on any data"),
+                           ("eye", "eye width at rxout on a PRBS: the UI less the delay spread")):
         s = sub.add_parser(mode, help=helptext)
         common(s)
         s.add_argument("--din", default="v(din)")
@@ -658,6 +708,9 @@ def parser():
         s.add_argument("--step-ps", type=float, default=10.0, help="sampling-delay grid")
         if mode == "prbs":
             s.add_argument("--pattern", default="prbs7", choices=sorted(PRBS))
+        elif mode == "eye":
+            s.add_argument("--pattern", default="prbs9", choices=sorted(PRBS))
+            s.set_defaults(ui_ns=2.0)
         else:
             s.add_argument("--pattern", choices=sorted(PRBS) + ["edges"],
                            help="also check that din carries this pattern")
@@ -688,8 +741,8 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        return {"prbs": cmd_prbs, "edges": cmd_edges, "pulses": cmd_pulses, "hold": cmd_hold,
-                "wake": cmd_wake}[args.mode](args)
+        return {"prbs": cmd_prbs, "edges": cmd_edges, "eye": cmd_eye, "pulses": cmd_pulses,
+                "hold": cmd_hold, "wake": cmd_wake}[args.mode](args)
     except MeasError as e:
         print("linkmeas: error: %s" % e, file=sys.stderr)
         return 1

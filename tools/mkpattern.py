@@ -22,7 +22,8 @@ import sys
 # PRBS generators: Fibonacci shift registers, output the bit shifted out of the last stage,
 # feedback the XOR of the two tapped stages. Seed all ones, so each pattern starts with its
 # longest run of ones (7 for PRBS7, 9 for PRBS9) and the first bit is a rise at t0.
-PRBS_TAPS = {"prbs7": (7, 6), "prbs9": (9, 5)}
+# PRBS15 (x^15 + x^14 + 1) has no PWL subcircuit: it feeds the model's long records only.
+PRBS_TAPS = {"prbs7": (7, 6), "prbs9": (9, 5), "prbs15": (15, 14)}
 
 # okadrop_pat_edges, in order: isolated edges with 8-bit settling, a lone 1 and a lone 0
 # inside runs (0110, 1001), a 32-bit 1010 burst, then 40 ones (a held bit after a dense
