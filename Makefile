@@ -6,13 +6,18 @@
 #   make crossings each block's shortest bench at the specification's crossings, outside CI
 #   make gds      the drawn core (build/gds/okadrop_core.gds) and its LVS schematic
 #   make layout-png docs/okadrop_core_layout.png from the GDS
+#   make model    the model bench at one corner (CORNER=tt): block runs, parameters, Icarus
+#   make model-long a 32767-bit PRBS15 through the model at each corner, into docs/datasheet.md
+#   make datasheet-runs the datasheet's own runs (outside CI), then make plots
+#   make plots    the datasheet's PNGs from those runs and from the model bench's runs
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/okadrop.toml
 
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
-.PHONY: all generated check-generated link test bincheck signoff sim crossings clean gds lvs-netlist layout-png
+.PHONY: all generated check-generated link test bincheck signoff sim crossings clean gds lvs-netlist layout-png \
+	model model-long datasheet-runs plots matplotlib
 
 all: generated
 
@@ -84,6 +89,32 @@ signoff: generated gds
 J ?= 2
 crossings: generated gds
 	SIGNOFF=$(SIGNOFF) J=$(J) sh crossings/run.sh
+
+# The model bench alone at one corner (it also runs in `make signoff` and CI, at every corner).
+model: generated gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(or $(CORNER),tt)
+
+# PRBS15 through the model at the three corners (model/okadrop_model_long.toml, outside CI:
+# about 10 minutes on 3 cores), then its table into docs/datasheet.md, failures too.
+model-long: generated gds
+	$(SIGNOFF) sim model/okadrop_model_long.toml model_long --corner tt,ss_cold,ff_hot -j 3 \
+	  || echo "model-long: signoff sim reported a failure; the table records what ran"
+	$(PYTHON) tools/datasheet_long.py
+
+# The datasheet's own runs (side configurations under datasheet/, outside CI) and the model
+# bench at the three corners, then the plots.
+datasheet-runs: generated gds
+	$(SIGNOFF) sim datasheet/okadrop_rx.toml dec_curve --corner tt,ss_cold,ff_hot -j 2
+	$(SIGNOFF) sim datasheet/okadrop_rx.toml link_wave --corner tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	$(MAKE) plots
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+plots: matplotlib
+	$(PYTHON) tools/plot_rx.py
+	$(PYTHON) tools/plot_eye.py --label "signoff sim signoff/okadrop.toml model --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -369,3 +369,33 @@ def test_command_needs_signoff_environment(monkeypatch, capsys):
 
 def test_icarus_is_there():
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed"
+
+
+@pytest.mark.parametrize("over", [{"CPL_TAU_PS": 3000.0}, {"CPL_KICK_RISE_V": -0.12}])
+def test_memory_can_lose_bits(tmp_path, over):
+    """The model's memory acts as the circuit's would: a coupling too short (each pulse's
+    undershoot passes the opposite threshold) or a kick too large (it throws the new state
+    back) loses bits on link_edges's pattern, which the typed parameters decode without
+    error."""
+    _, vvp = model(tmp_path, **over)
+    rec = M.run_model(str(tmp_path), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
+                      10100.0)
+    got, _ = M.measure("edges", rec, ["--pattern", "edges"], decoded=True)
+    assert got["errors"] > 0
+
+
+def test_history_moves_edges(tmp_path):
+    """The amplifier's tail and the decision node's swing carry the last pulse into the next:
+    the first rise of the 1010 burst comes later than the isolated rise, by more than 0.1 ns,
+    and slower amplifier settling moves it further."""
+    lat = []
+    for tau in (600.0, 900.0):
+        d = tmp_path / ("t%d" % tau)
+        d.mkdir()
+        _, vvp = model(d, AMP_TAU_PS=tau)
+        rec = M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
+                          10100.0)
+        lat.append([x for x, _ in M.edge_latencies(rec)])
+    iso, burst = lat[0][0], lat[0][8]          # edge 0: isolated rise; edge 8: the burst's
+    assert burst - iso > 0.1e-9
+    assert (lat[1][8] - lat[1][0]) - (burst - iso) > 0.02e-9
