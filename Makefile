@@ -101,11 +101,22 @@ model-long: generated gds
 	  || echo "model-long: signoff sim reported a failure; the table records what ran"
 	$(PYTHON) tools/datasheet_long.py
 
-# The datasheet's own runs (side configurations under datasheet/, outside CI) and the model
-# bench at the three corners, then the plots.
+# The datasheet's own runs (side configurations under datasheet/, outside CI; about 40 minutes
+# on 3 cores) and the model bench at the three corners, then the plots. The usable tau range's
+# ends at 500 Mb/s (TAU_SLOW_corner, with 0.3 uA) are each run through link_prbs in a folder of
+# its own (datasheet/tx_results.md: how the slow ends were found from tx_energy's widths).
+TAU_SLOW_tt := 0.065u
+TAU_SLOW_ss_cold := 0.085u
+TAU_SLOW_ff_hot := 0.055u
 datasheet-runs: generated gds
 	$(SIGNOFF) sim datasheet/okadrop_rx.toml dec_curve --corner tt,ss_cold,ff_hot -j 2
 	$(SIGNOFF) sim datasheet/okadrop_rx.toml link_wave --corner tt
+	$(SIGNOFF) sim datasheet/okadrop_tx.toml tx_energy --corner tt,ss_cold,ff_hot -j 3
+	$(SIGNOFF) sim datasheet/okadrop_tx.toml cml_ref --corner tt,ss_cold,ff_hot -j 3
+	$(SIGNOFF) sim datasheet/okadrop_tx.toml link_prbs --corner tt,ss_cold,ff_hot --at itau_link=0.3u \
+	  --samples 0 -j 3 --out build/signoff/okadrop_tx.sim.link_prbs_fast
+	$(foreach c,tt ss_cold ff_hot,$(SIGNOFF) sim datasheet/okadrop_tx.toml link_prbs --corner $(c) \
+	  --at itau_link=$(TAU_SLOW_$(c)) --samples 0 --out build/signoff/okadrop_tx.sim.link_prbs_slow_$(c) &&) true
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
 	$(MAKE) plots
 
@@ -114,6 +125,7 @@ matplotlib:
 
 plots: matplotlib
 	$(PYTHON) tools/plot_rx.py
+	$(PYTHON) tools/plot_tx.py --run "signoff sim datasheet/okadrop_tx.toml tx_energy --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"
 	$(PYTHON) tools/plot_eye.py --label "signoff sim signoff/okadrop.toml model --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"
 
 clean:

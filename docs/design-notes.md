@@ -372,3 +372,45 @@ units, each readiness condition, the drift check) were all caught.
 
   The cost of step 3: the stretch row at 20 mV now misses in one ff_hot sample of 60 (16
   pulses; it was 0 in all 60 before). It gates nothing and is listed in signoff/pending.
+
+## Real-number model (model/); runs of the model bench, `signoff sim signoff/okadrop.toml model`, and scratch fits on its records
+
+Every figure here is the model's latency on link_edges's edges against the drawn core's
+(extracted) on the same edges, from the bench's own reference run, unless it says otherwise.
+
+**A kick of the wrong sign drifted the coupled input through the 1010 burst.** The first fit
+returned the step of cp - cn at a falling flip negated ("toward the new state"), while the model
+added it as it stood: every flip then stepped the input down, the steps piled up through the
+16 pairs of the burst under a 131 ns coupling, and the first held 1 after it fell: 40 bit errors
+on the edges pattern at tt. Fix: the kick is the measured step of cp - cn itself, in the fit and
+in the model alike (-5.8 mV at a flip to 1, +7.1 mV at a flip to 0 at tt: both against the new
+state), and a test holds the sign (tests/test_model.py, the decision's kick).
+
+**The amplifier's time constant from a small step overstated the memory.** Fitted on S1's 8 mV
+steps, the one pole came out at 687 ps at tt, where the drawn amplifier's return from its clip,
+what the next bit in a dense stretch meets, runs at about 520 ps early on (the link's probe at
+tt, 1010 burst). Fix: the pole is fitted, with the clip in place, on S3's pulses of the link's
+width at both amplitudes (617 ps at tt); the small step keeps the gain.
+
+**A slew-limited decision stage put the burst's falling edges 15% late at ff_hot.** With the
+decision node modelled as a one pole whose change is capped at its steepest 100 ps in S3 and
+whose swing is S3's extremes, the node left the top of its swing as slowly as it left rest;
+in the drawn decision the node's own load current adds to the pair's when it comes down from
+the top. Model latency error 14.9% at ff_hot (falls), the row's limit being 15%. Fix: the pair's
+current saturates (its target, gain times the input past the threshold, is clamped at the
+node's swing, read where S2's long pulses leave it) and then charges the node through one pole,
+so the return speeds up with the node's distance from its target. Worst error 9.7% (ff_hot,
+falls), the rises 5 to 6% early at every corner.
+
+**Under the planted decision fault the fit itself stopped the command.** With the feedback sink
+at a tenth of its width the decision's half-window is 3.9 mV while the drawn receiver's record
+still switches at 46 mV; the model's chain then did not decide one of S3's small pulses, and the
+output-delay fit raised an error: signoff would count a crash, and a crash catches nothing.
+Fix: a pulse the chain does not decide gives no output delay (the fit fails only when no pulse
+of a direction is decided), a negative fitted delay runs as 0 with its fitted value printed,
+and a model record that loses bits prints its counts without latency, so the fault's run ends
+with the half-window row failing.
+
+**The record's first row carried the unknown rxout.** The Icarus bench started its record on
+the enable's fall in the same time step as the preset, before the model's preset had acted,
+and wrote `x`; linkmeas refused the record. Fix: the first row 1 fs after the enable falls.
