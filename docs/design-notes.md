@@ -414,3 +414,20 @@ with the half-window row failing.
 **The record's first row carried the unknown rxout.** The Icarus bench started its record on
 the enable's fall in the same time step as the preset, before the model's preset had acted,
 and wrote `x`; linkmeas refused the record. Fix: the first row 1 fs after the enable falls.
+
+## Datasheet runs (datasheet/); runs of the side configurations datasheet/okadrop_tx.toml and datasheet/okadrop_rx.toml
+
+**tx_energy's line common mode did not settle with the receiver off.** With rx_en low the
+divider is off, so the line's common mode started from the operating point at 0.85 vdd (tt)
+and 0.995 vdd (ff_hot); six settling edges left it drifting 7 to 29 mV across the measured
+pair, and the fast-end energy read about 9% low (1.918 against 2.114 pJ at tt, 0.35 uA). Fix:
+`.ic` on vcm at 0.69 vdd and 48 settling edges; the drift is now about 1 mV (up to 11 mV at
+0.04 uA, ss_cold).
+
+**The constant-current reference's first sizing left its tail in triode.** A 16 um pair over a
+5/50 um mirror at l 0.5 put the reference diode at 1.33 V and the tail at 0.38 V: the mirror gave
+about 8 times and the far-end swing came out at 0.807 of the pulsed link's. Fix: a 48 um pair
+and a 15/150 um mirror at l 0.3 (about 9.6 times), reference 0.545 mA: swing ratio 0.999 at tt.
+
+**`>` in an ngspice control-block `let` is an output redirect.** "ambiguous output redirect";
+comparisons in .control blocks use `gt`.
