@@ -29,42 +29,50 @@ Pulsed-Current-Mode Transmission Line Interconnect" (Maekawa, Amakawa, Ito, Ishi
 
 ## Results
 
-Two runs on 2026-12-22, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and
-ff_hot (ff, 1.98 V, 85 C):
+Runs on 2026-12-22, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and
+ff_hot (ff, 1.98 V, 85 C). **docs/datasheet.md** has the electrical table (minimum, typical,
+maximum, each figure with its run and source), the pins, the operating conditions, the plots
+and the model's figures.
 
-- **E**: `signoff run signoff/okadrop.toml` at commit 24657f2. The rows marked extracted ran
-  on okadrop_core as drawn (layout/okadrop_core.py) and extracted by Magic (capacitance). The
-  block rows ran on the leaf schematics with their estimated wire loads.
-- **ES**: the link benches on the schematic core at the same cells
+- **S3**: `signoff run signoff/okadrop.toml` at commit aba5102: SIGNOFF OPEN with every locked
+  and project row met at every corner it names (the pending list's rows aside), and the two
+  planted circuit faults caught. The rows marked extracted ran on okadrop_core as drawn
+  (layout/okadrop_core.py) and extracted by Magic (capacitance). The block rows ran on the leaf
+  schematics with their estimated wire loads. The model rows ran the real-number model
+  (model/), its parameters from that corner's block runs. Every circuit figure equals that of
+  the earlier run E (commit 24657f2, the same cells and layout).
+- **ES**: the link benches on the schematic core at the cells of 24657f2 (the same cells)
   (`signoff sim signoff/okadrop.toml link_prbs link_edges idle --schematic --samples 0`).
 
 signoff's table says "configured" for the link rows (every part of those benches is
-extracted, the kit's standard cells included) and "schematic" for the block rows. The eye and
-model rows wait for the model. Each row shows its worst corner; docs/link-budget.md has every
+extracted, the kit's standard cells included) and "schematic" for the block rows and the
+model's (its bench lists the decision's schematic beside the drawn core). Each row shows its
+worst corner; docs/link-budget.md has every
 corner, and the schematic crossings.
 
-| row | limit | extracted (E) | schematic | status |
+| row | limit | extracted (S3) | schematic | status |
 |---|---|---|---|---|
 | 127-bit PRBS at 500 Mb/s through the line, errors, typical | 0 bits | 0 | 0 (ES) | met, extracted |
 | the same at every corner | 0 bits | 0, all corners | 0 (ES) | met, extracted |
-| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | | 0 in all 60 samples (E) | met, schematic block |
+| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | | 0 in all 60 samples (S3) | met, schematic block |
 | latency din to rxout, slowest edge | <= 2 ns | 1.938 ns at ss_cold | 1.352 ns at ss_cold (ES) | met, extracted |
-| pulse width, tau at the fast end (itau 0.3 uA) | <= 0.6 ns | | 0.470 ns at ss_cold (E) | met, schematic block |
-| pulse width, tau at the slow end (itau 0.05 uA) | >= 1.2 ns | | 1.617 ns at ff_hot (E) | met, schematic block |
+| pulse width, tau at the fast end (itau 0.3 uA) | <= 0.6 ns | 0.622 ns at ss_cold (run T, not a row; pending) | 0.470 ns at ss_cold (S3) | met, schematic block |
+| pulse width, tau at the slow end (itau 0.05 uA) | >= 1.2 ns | 1.86 ns at ff_hot (run T, not a row) | 1.617 ns at ff_hot (S3) | met, schematic block |
 | idle current, data static, receiver off, itau 0.3 uA | <= 1 uA | 0.431 uA at ff_hot | 0.430 uA (ES) | met, extracted |
 | power at 500 Mb/s PRBS, ibias and itau included | <= 2 mW | 1.633 mW at tt | 1.416 mW (ES) | met, extracted |
 | receiver start-up from a cold start (startup) | <= 500 ns | 232 ns at ss_cold | 198 ns (ES) | met, extracted |
 | prbs_errors_drawn (signoff/okadrop_core.toml), every corner | 0 bits | 0 | | met, extracted |
-| eye width, 511-bit PRBS (model) | >= 0.6 UI | | | not built (pending) |
-| model latency against the transistors | <= 15 % | | | not built (pending) |
+| eye width, 511-bit PRBS9 at 500 Mb/s (model) | >= 0.6 UI | | 0.660 UI at ss_cold (0.775 / 0.845 at tt / ff_hot) | met, model |
+| model latency against the drawn core, same edges | <= 15 % | | 9.74 % at ff_hot (7.38 / 6.67 at tt / ss_cold) | met, model against extracted |
 | stretch: 127-bit PRBS at 1 Gb/s, typical | 0 bits | 0 | 0 (ES) | met, extracted |
-| stretch: 20 mV pulses, 20 samples a corner | 0 | | 16 in one ff_hot sample of 60 (E) | missed (stretch, pending) |
+| stretch: 20 mV pulses, 20 samples a corner | 0 | | 16 in one ff_hot sample of 60 (S3) | missed (stretch, pending) |
 | project: errors after a cold start, first edge 500 ns after enable | 0 bits | 0, all corners | 0 (ES) | met, extracted |
-| project: decision window centre against its bias (R1) | within 10 mV | | -4.7 mV at ff_hot (E) | met, schematic block |
+| project: decision window centre against its bias (R1) | within 10 mV | | -4.7 mV at ff_hot (S3) | met, schematic block |
 | project: hold margin before each data edge, 10 seeds a corner (D1) | >= 30 mV | 45.9 mV at ss_cold | | met, extracted |
 | project: PRBS errors with 10 seeds at ss_cold and ff_hot | 0 bits | 0 in all 20 samples | | met, extracted |
-| project: states lost under a 5% supply step in 1 ns | 0 | | 0 (E) | met, schematic block |
-| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | | 133 mV at ss_cold (E) | met, schematic block |
+| project: states lost under a 5% supply step in 1 ns | 0 | | 0 (S3) | met, schematic block |
+| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | | 133 mV at ss_cold (S3) | met, schematic block |
+| project: the model's decision half-window, tt (the plan's 40 +- 8 mV) | 32 to 48 mV | | 46.0 mV (S3) | met, model |
 
 **The drawn core.** `signoff run signoff/okadrop_core.toml` ends in SIGNOFF PASS:
 - DRC: no violation, in KLayout and in Magic;
@@ -76,12 +84,15 @@ corner, and the schematic crossings.
 Area 127.9 x 112.8 um (14,431 um2, the bounding box). docs/layout.md has the floorplan and the matching, with the layout picture.
 
 **Still open, all listed in `signoff/pending`:**
-- the model and its two rows;
-- the datasheet;
-- the model's planted fault;
-- the stretch row at 20 mV;
-- the decision's feedback form against the specification's "PMOS-feedback" wording (for the steering side);
-- plan targets below the rows: amplifier gain, the window's ff_hot end, the floor, the latency and delay budgets (1.938 ns extracted against a 1.4 ns budget), the power target (1.633 mW extracted against 1.4), and the far-end margin at two crossings.
+- the stretch row at 20 mV (16 errors in one ff_hot sample of 60);
+- the drawn transmitter's fast-end pulse, 0.622 ns at ss_cold against the 0.6 ns row (the row
+  itself is judged on the schematic block bench, 0.470 ns): design review E1, the next order;
+- the decision's feedback form against the specification's "PMOS-feedback" wording (design
+  review E3, the order after);
+- plan targets below the rows: amplifier gain, the window's ff_hot end, the floor, the latency
+  and delay budgets (1.938 ns extracted against a 1.4 ns budget), the power target (1.633 mW
+  extracted against 1.4), and the far-end margin at two crossings;
+- one `tool:` row (signoff's ngspice runs without model checks; tools/bincheck.py stands in).
 
 ## Set-up and use
 
@@ -89,6 +100,12 @@ On a fresh machine with the tools below, from the repository root:
 
     make link     # the main job: the whole link at typical (link_prbs, on the extracted core)
     make test     # the project's own tests (installs pytest if missing)
+
+`make model CORNER=tt` runs the model bench at one corner (block runs, parameters, Icarus, the
+drawn core's reference); `make model-long` sends a 32767-bit PRBS15 through the model at the
+three corners and writes its table into docs/datasheet.md (outside CI, about 12 minutes);
+`make datasheet-runs` repeats the datasheet's own runs (outside CI, about 40 minutes) and
+`make plots` draws its PNGs (installs matplotlib if missing).
 
 `make gds` draws the core (build/gds/okadrop_core.gds, from layout/okadrop_core.py) and writes its
 LVS schematic; `make layout-png` renders docs/okadrop_core_layout.png from it. `make link`,
@@ -98,8 +115,9 @@ in build/crossings/summary.txt); `make signoff` runs the whole sign-off as CI do
 the pending list).
 
 Tools the project needs, as installed on the `chip` machine: ngspice 45, the sky130A kit under
-`$PDK_ROOT`, Python 3 with pytest and the klayout module, Magic and Netgen (which signoff runs
-for DRC, LVS and extraction), KLayout, GNU make, and **`signoff`**, the project's tested sign-off
+`$PDK_ROOT`, Python 3 with pytest, NumPy and the klayout module (matplotlib for the plots
+only), Icarus Verilog (iverilog, vvp) for the model, Magic and Netgen (which signoff runs for
+DRC, LVS and extraction), KLayout, GNU make, and **`signoff`**, the project's tested sign-off
 command. `signoff run signoff/okadrop.toml` runs every bench at every corner the rows name and
 holds each figure to the specification, and `signoff run signoff/okadrop_core.toml` judges the
 drawn core (DRC, LVS, extraction, its row); the last line of each decides: only **SIGNOFF PASS** is signed
@@ -134,12 +152,23 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
   generated stimulus patterns from `tools/mkpattern.py`).
 - `crossings/`: the side configuration with the specification's crossings as corners, and the
   script behind `make crossings` (outside CI).
-- `tools/linkmeas.py`: error counting, latency, pulse decoding, the decision's hold margin and
+- `tools/linkmeas.py`: error counting, latency, the eye width, pulse decoding, the decision's hold margin and
   the receiver's wake-up on the benches' records;
   `tools/bincheck.py`: every cell's MOSFET geometries against the kit's model bins, with
   ngspice's model checks on (signoff's runs have them off); both tested in `tests/`.
 - `signoff/`: the configurations (okadrop.toml for the link, okadrop_core.toml for the drawn
   core), the locked limits' copies, and `pending` (every row, part and fault not yet met or
   built). `tests/faults/` holds the planted faults (the delay line's starving gates on the
-  wrong pins; the pair's cross-over drawn to the wrong finger).
-- `docs/`: link budget, design review table, design notes, the layout note and picture.
+  wrong pins; the decision's feedback sink at a tenth of its width, caught by the model's
+  half-window row; the pair's cross-over drawn to the wrong finger).
+- `model/`: the real-number SystemVerilog model (okadrop_core.sv, one module a block; the line
+  okadrop_line.sv; the Icarus bench tb_okadrop.sv), its command bench okadrop_model.py (block
+  runs in model/decks/, parameters, Icarus, the drawn core's reference) and the side
+  configuration of its long records (okadrop_model_long.toml, outside CI).
+- `datasheet/`: the datasheet's own runs, outside CI: side configurations okadrop_tx.toml
+  (energy per transition against tau, the constant-current reference, the usable tau range)
+  and okadrop_rx.toml (the decision's transfer curve, the link's waveforms), their decks and
+  run records; `tools/plot_tx.py`, `tools/plot_rx.py`, `tools/plot_eye.py` draw the plots and
+  `tools/datasheet_long.py` writes the long records' table.
+- `docs/`: the datasheet, link budget, design review table, design notes, the layout note and
+  the datasheet's PNGs.
