@@ -238,6 +238,13 @@ def model(tmp_path, **over):
     return p, M.compile_model(str(tmp_path))
 
 
+def edges_record(d, **over):
+    """link_edges's pattern through the model with the tests' parameters (some changed), from
+    a cold start as link_edges's: the record's path."""
+    _, vvp = model(d, **over)
+    return M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0, 10100.0)
+
+
 def read_wave(path):
     w = M.linkmeas.Wave(path)
     return {n: np.array(w.column(n)) if n != "time" else np.array(w.t)
@@ -269,12 +276,10 @@ def test_model_pulses_know_their_figures(tmp_path):
 
 
 def test_model_decodes_the_link_patterns(tmp_path):
-    p, vvp = model(tmp_path)
-    rec = M.run_model(str(tmp_path), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
-                      10100.0)
-    got, _ = M.measure("edges", rec, ["--pattern", "edges"])
+    got, _ = M.measure("edges", edges_record(tmp_path), ["--pattern", "edges"])
     assert got["errors"] == 0 and got["edges_checked"] == 40
     assert 0.8 < got["latency_fall_ns"] < got["latency_rise_ns"] < 2.0
+    vvp = str(tmp_path / "okadrop_model.vvp")
     rec = M.run_model(str(tmp_path), vvp, "p9", M.mkpattern.prbs("prbs9"), 530100.0, 5000.0,
                       10100.0)
     got, _ = M.measure("eye", rec, ["--pattern", "prbs9"])
@@ -288,10 +293,8 @@ def test_amplifier_pole_moves_the_latency_error(tmp_path):
     for tau in (600.0, 1200.0):
         d = tmp_path / ("tau%d" % tau)
         d.mkdir()
-        _, vvp = model(d, AMP_TAU_PS=tau)
-        rec = M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
-                          10100.0)
-        got, _ = M.measure("edges", rec, ["--pattern", "edges"], decoded=True)
+        got, _ = M.measure("edges", edges_record(d, AMP_TAU_PS=tau), ["--pattern", "edges"],
+                           decoded=True)
         errs.append((got, M.latency_errors(got, ref)["latency_error_pct"]))
     (a, ea), (b, eb) = errs
     assert b["latency_rise_ns"] - a["latency_rise_ns"] > 0.05
@@ -377,10 +380,8 @@ def test_memory_can_lose_bits(tmp_path, over):
     undershoot passes the opposite threshold) or a kick too large (it throws the new state
     back) loses bits on link_edges's pattern, which the typed parameters decode without
     error."""
-    _, vvp = model(tmp_path, **over)
-    rec = M.run_model(str(tmp_path), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
-                      10100.0)
-    got, _ = M.measure("edges", rec, ["--pattern", "edges"], decoded=True)
+    got, _ = M.measure("edges", edges_record(tmp_path, **over), ["--pattern", "edges"],
+                       decoded=True)
     assert got["errors"] > 0
 
 
@@ -392,10 +393,7 @@ def test_history_moves_edges(tmp_path):
     for tau in (600.0, 900.0):
         d = tmp_path / ("t%d" % tau)
         d.mkdir()
-        _, vvp = model(d, AMP_TAU_PS=tau)
-        rec = M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0,
-                          10100.0)
-        lat.append([x for x, _ in M.edge_latencies(rec)])
+        lat.append([x for x, _ in M.edge_latencies(edges_record(d, AMP_TAU_PS=tau))])
     iso, burst = lat[0][0], lat[0][8]          # edge 0: isolated rise; edge 8: the burst's
     assert burst - iso > 0.1e-9
     assert (lat[1][8] - lat[1][0]) - (burst - iso) > 0.02e-9
