@@ -12,7 +12,7 @@
 // Differential line and amplifier voltages are p - n.
 //
 // Memory where the circuit has it: the amplifier's pole and its clip, the coupling's high-pass
-// with its kick at each flip, the decision node's pole, slew and swing (a pulse too small or too
+// with its kick at each flip, the decision node's pole and swing (a pulse too small or too
 // short is lost; a node left at the end of its swing by the last pulse decides late), and the
 // transmitter's pulses cut short by the next edge.
 `timescale 1ps/1fs
