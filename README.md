@@ -34,9 +34,11 @@ ff_hot (ff, 1.98 V, 85 C). **docs/datasheet.md** has the electrical table (minim
 maximum, each figure with its run and source), the pins, the operating conditions, the plots
 and the model's figures.
 
-- **S3**: `signoff run signoff/okadrop.toml` at commit aba5102: SIGNOFF OPEN with every locked
-  and project row met at every corner it names (the pending list's rows aside), and the two
-  planted circuit faults caught. The rows marked extracted ran on okadrop_core as drawn
+- **S3**: `signoff run signoff/okadrop.toml` at commit aba5102: every locked and project row
+  met at every corner it names, the stretch row at 20 mV aside, and the two planted circuit
+  faults caught. `.ci/run` on a clean clone at e6846b7 (the same circuits, model and benches)
+  gave every row's figure again to the last digit and ends in SIGNOFF PASS for both
+  configurations (979 s on 8 cores). The rows marked extracted ran on okadrop_core as drawn
   (layout/okadrop_core.py) and extracted by Magic (capacitance). The block rows ran on the leaf
   schematics with their estimated wire loads. The model rows ran the real-number model
   (model/), its parameters from that corner's block runs. Every circuit figure equals that of
