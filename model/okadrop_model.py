@@ -58,6 +58,11 @@ import mkpattern  # noqa: E402
 
 DT_PS = 1.0          # the model's time step
 UI_PS = 2000.0       # 500 Mb/s
+# The model bench's starts, (first bit, rx_en falls, rx_en rises) in ps, as the SPICE link
+# benches have them: link_edges's cold start (rx_en low from 0, the first edge 500 ns after it
+# rises) and link_prbs's warm start (rx_en high, low for 5 ns, data 520 ns after it rises).
+COLD_START = (510100.0, 0.0, 10100.0)
+WARM_START = (530100.0, 5000.0, 10100.0)
 
 
 class ModelError(Exception):
@@ -592,7 +597,7 @@ def main(argv=None):
 
         if args.long:
             bits = mkpattern.prbs(args.long)
-            rec = run_model(workdir, vvp, "model_" + args.long, bits, 530100.0, 5000.0, 10100.0)
+            rec = run_model(workdir, vvp, "model_" + args.long, bits, *WARM_START)
             eye, why = measure("eye", rec, ["--pattern", args.long])
             out += [fmt("long_" + k, v) for k, v in eye.items() if k != "eye_width_ui"]
             if "eye_width_ui" in eye:
@@ -602,12 +607,11 @@ def main(argv=None):
                 print(why, file=sys.stderr)
             return 0
 
-        # The model on link_edges's edges (a cold start: rx_en low from 0, rising at 10.1 ns,
-        # the first edge 500 ns later), and on a PRBS9 from a warm start as link_prbs's.
-        m_edges = run_model(workdir, vvp, "model_edges", mkpattern.edges_bits(), 510100.0,
-                            0.0, 10100.0)
-        m_prbs = run_model(workdir, vvp, "model_prbs9", mkpattern.prbs("prbs9"), 530100.0,
-                           5000.0, 10100.0, wave=True)
+        # The model on link_edges's edges from its cold start, and on a PRBS9 from link_prbs's
+        # warm start.
+        m_edges = run_model(workdir, vvp, "model_edges", mkpattern.edges_bits(), *COLD_START)
+        m_prbs = run_model(workdir, vvp, "model_prbs9", mkpattern.prbs("prbs9"), *WARM_START,
+                           wave=True)
         eye, why = measure("eye", m_prbs, ["--pattern", "prbs9"])
         for k, v in eye.items():
             out.append(fmt(k if k == "eye_width_ui" else "eye_" + k, v))

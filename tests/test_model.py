@@ -242,7 +242,7 @@ def edges_record(d, **over):
     """link_edges's pattern through the model with the tests' parameters (some changed), from
     a cold start as link_edges's: the record's path."""
     _, vvp = model(d, **over)
-    return M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), 510100.0, 0.0, 10100.0)
+    return M.run_model(str(d), vvp, "edges", M.mkpattern.edges_bits(), *M.COLD_START)
 
 
 def read_wave(path):
@@ -280,8 +280,7 @@ def test_model_decodes_the_link_patterns(tmp_path):
     assert got["errors"] == 0 and got["edges_checked"] == 40
     assert 0.8 < got["latency_fall_ns"] < got["latency_rise_ns"] < 2.0
     vvp = str(tmp_path / "okadrop_model.vvp")
-    rec = M.run_model(str(tmp_path), vvp, "p9", M.mkpattern.prbs("prbs9"), 530100.0, 5000.0,
-                      10100.0)
+    rec = M.run_model(str(tmp_path), vvp, "p9", M.mkpattern.prbs("prbs9"), *M.WARM_START)
     got, _ = M.measure("eye", rec, ["--pattern", "prbs9"])
     assert got["errors"] == 0 and 0.6 < got["eye_width_ui"] <= 1.0
 

@@ -8,7 +8,7 @@ build/signoff/okadrop.sim.model/spec/model after `signoff sim signoff/okadrop.to
 (the default), or build/signoff/okadrop/spec/model after `signoff run`. From each it reads
 model_prbs9_wave.txt (the Icarus bench's analog record of the 511-bit PRBS9: the decision's
 coupled input cpl, rxout) and command.log (the bench's figures: eye_width_ui, the decision's
-centre and half-window, the first bit's time is the bench's t0 of 530.1 ns).
+centre and half-window); the first bit's time is the bench's warm start, WARM_START.
 
 One panel a corner: the decision's input (cp - cn, model) folded on two unit intervals from
 each bit boundary, with the two thresholds (centre +- half-window), and rxout's edges below
@@ -22,11 +22,14 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "model"))
 import linkmeas  # noqa: E402
+import okadrop_model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-T0 = 530.1e-9          # the model bench's first bit (model/okadrop_model.py: PRBS9 run)
-UI = 2e-9
+T0 = okadrop_model.WARM_START[0] * 1e-12    # the PRBS9 run's first bit
+UI = okadrop_model.UI_PS * 1e-12
 NBITS = 511
 
 
