@@ -4,6 +4,7 @@
 #   make bincheck every cell's MOSFET geometries against the kit's model bins
 #   make signoff  the whole sign-off, as CI runs it (long: start it in the background)
 #   make crossings each block's shortest bench at the specification's crossings, outside CI
+#   make crossings-drawn the drawn core's receiver rows at the crossings (rx_sens, link_eye)
 #   make gds      the drawn core (build/gds/okadrop_core.gds) and its LVS schematic
 #   make layout-png docs/okadrop_core_layout.png from the GDS
 #   make model    the model bench at one corner (CORNER=tt): block runs, parameters, Icarus
@@ -16,7 +17,7 @@ CONFIG := signoff/okadrop.toml
 
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
-.PHONY: all generated check-generated link test bincheck signoff sim crossings clean gds lvs-netlist layout-png \
+.PHONY: all generated check-generated link test bincheck signoff sim crossings crossings-drawn clean gds lvs-netlist layout-png \
 	model model-long datasheet-runs plots matplotlib
 
 all: generated
@@ -89,6 +90,16 @@ signoff: generated gds
 J ?= 2
 crossings: generated gds
 	SIGNOFF=$(SIGNOFF) J=$(J) sh crossings/run.sh
+
+# The drawn core's receiver rows at the crossings, outside CI: rx_sens (30 mV and 20 mV pulses
+# at the core's pins) with 20 fixed-seed samples at the two low-supply crossings, and the drawn
+# core's eye (link_eye, nominal devices) at every crossing. Results in build/crossings-drawn/.
+crossings-drawn: generated gds
+	SIGNOFF=$(SIGNOFF) J=$(J) SAMPLES=20 BENCHES=rx_sens CORNERS="ss_hot_1v62 tt_cold_1v62" \
+	  OUT=build/crossings-drawn/rx_sens sh crossings/run.sh
+	SIGNOFF=$(SIGNOFF) J=$(J) CONFIG=crossings/okadrop_core_crossings.toml BENCHES=link_eye \
+	  CORNERS="ff_hot_1v62 ss_cold_rclow ff_hot_rchigh ss_hot_1v62 tt_cold_1v62" \
+	  OUT=build/crossings-drawn/link_eye sh crossings/run.sh
 
 # The model bench alone at one corner (it also runs in `make signoff` and CI, at every corner).
 model: generated gds

@@ -1,40 +1,53 @@
-* rx_sens: receiver sensitivity, okadrop_rx_top alone fed by a floating differential pulse source
+* rx_sens: receiver sensitivity on okadrop_core, fed at its rxp/rxn pins by a floating
+* differential pulse source, with the transmitter idle
 *
-* Holds: okadrop_rx_top (termination, amplifier, Schmitt) with rxout into a kit inv_2; rx_en from
-* a kit buf_2; ibias 20 uA from a source on vdd that follows rx_en. The stimulus is
-* okadrop_pat_pulses, a floating EMF behind 45 Ohm a side (no DC path of its own, so the
-* termination's divider sets the common mode): 32 pulses of 0.6 ns FWHM, signs alternating,
-* PRBS gaps of 1 to 7 x 2 ns and two gaps of 300 ns. Its amplitude is scaled at each corner and
-* sample so that the receiver pins see 30 mV (then 20 mV): an AC current between the pins
-* (zero in the transient) gives the pin impedance Z, and the pins take Z / 90 Ohm of the EMF.
+* Holds okadrop_core (listed with its layout in the configurations, so the drawn core runs,
+* extracted) with rxout into a kit inv_2; rx_en from a kit buf_2; ibias 20 uA from a source on
+* vdd that follows rx_en; din held low by a kit buf_2, so the transmitter is idle (all four
+* switches off) and its outputs txp/txn carry their pin wire loads alone; the tau bias at its
+* nominal programming current. The stimulus is okadrop_pat_pulses, a floating EMF behind
+* 45 Ohm a side (no DC path of its own, so the termination's divider sets the common mode):
+* 32 pulses of 0.6 ns FWHM, signs alternating, PRBS gaps of 1 to 7 x 2 ns and two gaps of
+* 300 ns. Five of them (pulses 9, 17, 21, 23 and 27) are a + pulse 2 ns after a - pulse: a
+* rising decision that starts from the previous pulse's tail (pulse 27 comes 12 ns after the
+* first pulse past a 300 ns gap). Its amplitude is
+* scaled at each corner and sample so that the receiver pins see 30 mV (then 20 mV): an AC
+* current between the pins (zero in the transient) gives the pin impedance Z, and the pins
+* take Z / 90 Ohm of the EMF.
 * Sequence, each amplitude: DC point with rx_en high; rx_en low from 2 ns to 7 ns (the preset:
 * rxout = 0, and the decision's coupled nodes are held on their bias until 85 to 130 ns after
 * rx_en returns);
 * data from 265 ns, three coupling time constants (85 ns at ss_cold, 70 ns at tt) after the
-* preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about 20 s
-* a run at tt).
+* preset; the last pulse ends at 1024 ns. Simulated span: two transients of 1025 ns (about a
+* minute a run on the extracted core).
 * Prints: pin_peak_mv and pin_fwhm_ns (first pulse, 30 mV run), gain_diff (the amplifier's
 * differential output swing over the pin peak on that pulse); errors_30mv and errors_20mv with
-* their _checked counts come from tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and
-* rx_sens_20mv.txt (columns emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the
-* decision input sin: the least overdrive od_min_NNmv_mv, how far the input's peak went past the
-* decision threshold, read from this sample's reference copy r (the amplifier's gain, the
-* coupling, the differential stage with its hysteresis and offset, kick and droop and the
-* copies' mismatch move it; the decision inverter's own mismatch against r does not); the least
-* signal
+* their _checked counts and the delays from each pulse to its rxout edge come from
+* tools/linkmeas.py pulses on the wave files rx_sens_30mv.txt and rx_sens_20mv.txt (columns
+* emf, v(rxout), v(vdd)). For each amplitude, pulse by pulse at the decision input sin: the
+* least overdrive od_min_NNmv_mv, how far the input's peak went past the decision threshold,
+* read from this sample's reference copy r (the amplifier's gain and bandwidth, the coupling,
+* the differential stage with its hysteresis and offset, kick and droop and the copies'
+* mismatch move it; the decision inverter's own mismatch against r does not); the least signal
 * sig_min_NNmv_mv, the peak's distance from the input's level at the pulse start; and
-* pulses_NNmv, the pulses counted on the EMF.
+* pulses_NNmv, the pulses counted on the EMF. Node figures only (the core is extracted).
 
+.include $ROOT/cells/okadrop_core.spice
+.include $ROOT/cells/okadrop_tx_top.spice
 .include $ROOT/cells/okadrop_rx_top.spice
 .include $ROOT/benches/lib/okadrop_patterns.spice
 .include $ROOT/benches/lib/okadrop_bench.spice
+.include $ROOT/benches/lib/okadrop_tau_bias.spice
+.include $ROOT/benches/lib/okadrop_pins.spice
 
 .param amp=0.057 t0d=265n
 
 Vdd vdd 0 {vdd}
+* The standard cells' own supply (not the IP's).
+Vddd vddd 0 {vdd}
 * rx_en from a kit buf_2; its input is an edge of 100 ps.
 Vens ens 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 7n 0 7.1n {vdd})
-XBen ens 0 0 vdd vdd rx_en sky130_fd_sc_hd__buf_2
+XBen ens 0 0 vddd vddd rx_en sky130_fd_sc_hd__buf_2
 * ibias: 20 uA from vdd while rx_en is high, in proportion to rx_en.
 Gib vdd ibias rx_en 0 {ibias_nom/vdd}
 * The floating pulse EMF, 45 Ohm a side.
@@ -43,11 +56,15 @@ Rsp ep rxp 45
 Rsn em rxn 45
 * AC-only probe between the pins (0 A in the transient).
 Iz rxp rxn DC 0 AC 1
-Xrx rxp rxn rx_en ibias rxout vdd 0 okadrop_rx_top
-XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
+* din held low: the transmitter idle.
+Vds dsrc 0 0
+Xdrv dsrc 0 0 vddd vddd din sky130_fd_sc_hd__buf_2
+Xbias vcn vcp vdd 0 okadrop_tau_bias itau={itau_nom}
+Xdut din vcn vcp txp txn rxp rxn rx_en ibias rxout vdd 0 okadrop_core
+XL rxout 0 0 vddd vddd rxl sky130_fd_sc_hd__inv_2
 
-.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xrx.xsch.sin) v(xrx.xsch.r)
-+ v(xrx.aop) v(xrx.aon)
+.save v(rxp) v(rxn) v(ep) v(em) v(rxout) v(vdd) v(xdut.xrx.xsch.sin) v(xdut.xrx.xsch.r)
++ v(xdut.xrx.aop) v(xdut.xrx.aon)
 
 .control
 set wr_singlescale
@@ -79,7 +96,7 @@ foreach mv 30 20
       echo "pin_fwhm_ns = $&pin_fwhm_ns"
       * The amplifier's differential gain on this first (+) pulse: the output's rise from its
       * level before the pulse (which holds the pair's offset) over the pin peak.
-      let vad = v(xrx.aop) - v(xrx.aon)
+      let vad = v(xdut.xrx.aop) - v(xdut.xrx.aon)
       meas tran apk max vad from=260n to=270n
       meas tran abase find vad at=260n
       let gain_diff = (apk - abase) / pk
@@ -92,7 +109,7 @@ foreach mv 30 20
   * the start went past the threshold, read from this sample's reference copy r (the decision
   * inverter's threshold). Signal: the peak's distance from the input's level at the pulse
   * start. The crossings are counted first, so no measure runs past the last.
-  let sin = v(xrx.xsch.sin)
+  let sin = v(xdut.xrx.xsch.sin)
   let ehp = vecmax(abs(emf)) / 2
   let up = emf gt ehp
   let dn = emf lt -ehp
@@ -107,7 +124,7 @@ foreach mv 30 20
     let tb = tp + 1.5n
     meas tran s0 find sin at=$&tp
     meas tran spk max sin from=$&tp to=$&tb
-    meas tran thr find v(xrx.xsch.r) at=$&tp
+    meas tran thr find v(xdut.xrx.xsch.r) at=$&tp
     let od = spk - thr
     let sg = spk - s0
     if od lt odmin
@@ -125,7 +142,7 @@ foreach mv 30 20
     let tb = tp + 1.5n
     meas tran s0 find sin at=$&tp
     meas tran spk min sin from=$&tp to=$&tb
-    meas tran thr find v(xrx.xsch.r) at=$&tp
+    meas tran thr find v(xdut.xrx.xsch.r) at=$&tp
     let od = thr - spk
     let sg = s0 - spk
     if od lt odmin

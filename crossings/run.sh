@@ -11,16 +11,19 @@
 #                                     of every run that did not end in met rows and exit 0
 #
 # ss_cold and ff_hot are the locked corners beside the crossings, for comparison; the slow and
-# cold crossing is ss_cold itself. Every bench runs with nominal devices (--samples 0), so the
-# mismatch rows (rx_sens's, link_prbs's hold margin and mismatch errors) are left out there.
+# cold crossing is ss_cold itself. Every bench runs with nominal devices (SAMPLES=0, the
+# default), so the mismatch rows (rx_sens's, link_prbs's hold margin and mismatch errors) are
+# left out there; SAMPLES=N runs N fixed-seed mismatch samples a corner instead (make
+# crossings-drawn: rx_sens with 20 at the two low-supply crossings).
 # J cores (default 2), one bench and corner at a time.
 set -u
 CONFIG=${CONFIG:-crossings/okadrop_crossings.toml}
 OUT=${OUT:-build/crossings}
 BENCHES=${BENCHES:-tx_tau schmitt_dc amp_dc rx_sens link_edges link_prbs}
-CORNERS=${CORNERS:-ss_cold ff_hot ff_hot_1v62 ss_cold_rclow ff_hot_rchigh}
+CORNERS=${CORNERS:-ss_cold ff_hot ff_hot_1v62 ss_cold_rclow ff_hot_rchigh ss_hot_1v62 tt_cold_1v62}
 SIGNOFF=${SIGNOFF:-signoff}
 J=${J:-2}
+SAMPLES=${SAMPLES:-0}
 
 mkdir -p "$OUT"
 sum=$OUT/summary.txt
@@ -32,12 +35,12 @@ begin=$(date +%s)
 {
   echo "okadrop crossings: $(date -u '+%Y-%m-%d %H:%M UTC'), commit $commit${dirty:+ (with uncommitted changes)}"
   echo "configuration $CONFIG; benches: $BENCHES; corners: $CORNERS"
-  echo "every figure is from the schematic (transistors with estimated wire loads)"
+  echo "figures from the netlists the configuration names: the drawn core, extracted, in the benches that instantiate it (link_prbs, link_edges, link_eye, rx_sens); the leaf schematics with their wire loads in the block benches"
   echo
 } > "$sum"
 
 for bench in $BENCHES; do
-  extra="--samples 0"
+  extra="--samples $SAMPLES"
   for corner in $CORNERS; do
     log=$OUT/$bench.$corner.txt
     t0=$(date +%s)

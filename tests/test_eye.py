@@ -1,4 +1,5 @@
-"""Tests of `linkmeas.py eye` on records in the model's layout, with known answers.
+"""Tests of `linkmeas.py eye` on records in the model's layout (and one as a transistor bench
+writes it), with known answers.
 
 The model writes din, rx_en, rxout and vdd as 0 or vdd, one row pair at each event: the
 levels just before it at t and the levels after it at t + 1 fs. The records here are written
@@ -199,6 +200,58 @@ def test_rise_and_fall_delays_unequal(tmp_path, capsys, rise, fall):
 
 
 # Data lost or added: no width, exit 0 --------------------------------------------------
+
+# Records as a transistor bench writes them (benches/link_eye.sp) ---------------------------
+
+def ramp_record(path, rise_ns, fall_ns, edge_ps=100.0, out_edge_ps=60.0, dt_ps=20.0):
+    """din, rx_en and rxout sampled every dt_ps, as ngspice's wrdata writes a transient: each
+    level change a linear ramp of edge_ps (din) or out_edge_ps (rxout) centred on its time, the
+    supply column a steady vdd. rxout's rising edges come rise_ns after din's, its falling ones
+    fall_ns after."""
+    def wave(events, ramp):
+        def v(t):
+            lv = 0.0
+            for te, b in events:
+                if t >= te + ramp / 2:
+                    lv = float(b)
+                elif t > te - ramp / 2:
+                    x = (t - (te - ramp / 2)) / ramp
+                    return (lv + (b - lv) * x) * VDD
+            return lv * VDD
+        return v
+    din_ev = steps(P9)
+    out_ev = steps(P9, lambda n, d: (rise_ns if d > 0 else fall_ns) * NS)
+    din, out = wave(din_ev, edge_ps * 1e-12), wave(out_ev, out_edge_ps * 1e-12)
+    en = wave([(T_EN, 1)], edge_ps * 1e-12)
+    t_end = T0 + 511 * UI + 10 * NS
+    n = int(t_end / (dt_ps * 1e-12)) + 1
+    # Only the rows near an event vary; the rest repeat the level (written sparsely to keep
+    # the file small, as a step bounded by count in the quiet stretches would).
+    times = set()
+    for te, _ in din_ev + out_ev + [(T_EN, 1)]:
+        k = int(te / (dt_ps * 1e-12))
+        times.update(range(max(k - 10, 0), min(k + 11, n)))
+    times.update({0, n - 1})
+    with open(path, "w") as f:
+        f.write("time v(vdd) v(din) v(rx_en) v(rxout)\n")
+        for k in sorted(times):
+            t = k * dt_ps * 1e-12
+            f.write("%.15e %.15e %.15e %.15e %.15e\n" % (t, VDD, din(t), en(t), out(t)))
+    return path
+
+
+@pytest.mark.parametrize("rise,fall", [(1.9, 1.2), (1.2, 1.9)])
+def test_ramped_record_as_a_bench_writes_it(tmp_path, capsys, rise, fall):
+    """A bench's record: ramped din (100 ps) and rxout (60 ps) edges on a 20 ps grid, rising
+    rxout edges 1.9 ns after din's and falling ones 1.2 ns (and swapped): the crossings are
+    read between samples, so the width is 1 - 0.7 / 2 = 0.65 in both orders."""
+    f = ramp_record(tmp_path / "bench.dat", rise, fall)
+    fig, err = eye(capsys, f)
+    assert fig["errors"] == 0 and fig["edges_checked"] == 256 and fig["rxout_edges"] == 256
+    assert fig["eye_width_ui"] == pytest.approx(0.65, abs=1e-4)
+    assert fig["latency_max_ns"] == pytest.approx(max(rise, fall), abs=1e-4)
+    assert fig["latency_min_ns"] == pytest.approx(min(rise, fall), abs=1e-4)
+
 
 def test_lost_bit_prints_no_width(tmp_path):
     """rxout misses the lone 1 of the first 010: one bit wrong, two edges unmatched."""

@@ -33,8 +33,9 @@ after it (and after the previous match), within max-delay.
   edges checks every bit whose samples lie in the record and prints errors (bit errors plus
   unmatched edges), bits_checked, edges_checked, ui_ns, sample_delay_ns, latency_ns (slowest
   edge), latency_rise_ns, latency_fall_ns; an unmatched edge prints no latency and fails.
-  eye reads the model's record (logic levels 0 or vdd, a row pair at each event: the levels
-  just before it at t and after it at t + 1 fs) as prbs does, PRBS9 and a 2 ns UI by default.
+  eye reads a PRBS record as prbs does, PRBS9 and a 2 ns UI by default: the model's (logic
+  levels 0 or vdd, a row pair at each event: the levels just before it at t and after it at
+  t + 1 fs) or a transistor bench's (benches/link_eye.sp, crossings between samples).
   Its span runs from din's first edge to the last bit's sample (first edge + (bits - 1) UI + D).
   Prints errors, bits_checked, ui_ns, sample_delay_ns, edges_checked (din's edges in the
   checked bits), rxout_edges (rxout's crossings in the span), and, when every din edge has its
