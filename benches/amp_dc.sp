@@ -4,7 +4,7 @@
 * which an extracted netlist renames; link benches print node figures only): okadrop_rxamp with
 * aop/aon into okadrop_schmitt, its next stage (nbias tied to the amplifier's ng, as in
 * okadrop_rx_top), rxout into a kit inv_2; en from a kit buf_2, held high; ibias 20 uA from a
-* source on vdd that follows en; the inter-block wire loads of okadrop_rx_top. Each input is
+* source on vdd that follows en; the enable's wire load of okadrop_rx_top. Each input is
 * driven from a DC source through 50 Ohm, the termination's half (the line's far end as the
 * pair sees it).
 * Cases: input common mode vcm at 0.55 vdd and at 0.7 vdd, the ends of the burst vcm budget
@@ -58,10 +58,8 @@ Rsn sn rxn 50
 Xamp rxp rxn ibias en aop aon ng vdd 0 okadrop_rxamp
 Xsch aop aon en ng rxout vdd 0 okadrop_schmitt
 XL rxout 0 0 vdd vdd rxl sky130_fd_sc_hd__inv_2
-* The wire loads between the blocks, as okadrop_rx_top has them.
-Cwaop aop 0 3f
-Cwaon aon 0 3f
-Cwen en 0 8f
+* The enable's wire load, as okadrop_rx_top has it (aop's and aon's are in okadrop_rxamp).
+Cwen en 0 51.9f
 
 .save v(vdd) v(aop) v(aon) v(rxp) v(rxn) v(xamp.tail) v(ng) v(xamp.vb)
 

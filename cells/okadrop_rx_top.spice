@@ -6,10 +6,9 @@
 Xterm rxp rxn rx_en vcm vdd vss okadrop_term
 Xamp rxp rxn ibias rx_en aop aon nbias vdd vss okadrop_rxamp
 Xsch aop aon rx_en nbias rxout vdd vss okadrop_schmitt
-* Estimated wire loads between the blocks (removed once the core is drawn): aop and aon 20 um
-* of met2 from the amplifier to the coupling capacitors, 3 fF each; rx_en 60 um to the three
-* blocks, 8 fF.
-Cwaop aop vss 3f
-Cwaon aon vss 3f
-Cwen rx_en vss 8f
+* Wire load for the schematic benches (left out of the LVS netlist), the drawn figure of the
+* core's extraction (signoff extract signoff/okadrop_core.toml okadrop_core, the net's wiring
+* summed to vss): rx_en 51.9 fF, the core's enable routing to the three blocks. aop's and aon's
+* wiring is in okadrop_rxamp.
+Cwen rx_en vss 51.9f
 .ends okadrop_rx_top

@@ -153,20 +153,21 @@ XMrpre r en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * enb: a minimum inverter.
 XMip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMin enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Estimated loads (schematic only, removed once drawn): each MIM's bottom plate over the devices
-* below it, about 144 um2 at 0.035 fF/um2, 5 fF; cp and cn 10 um of met1 to the pair, 1 fF;
-* sin 20 um to the inverter, the mirror and Rm, 2 fF; ds, dl, hs 5 um, 1 fF; out, ob, o2 5 um
-* each, 1 fF; c and r 10 um, 1 fF.
-Cwbpp aop vss 5f
-Cwbpn aon vss 5f
-Cwcp cp vss 1f
-Cwcn cn vss 1f
-Cwsin sin vss 2f
-Cwds ds vss 1f
-Cwdl dl vss 1f
-Cwhs hs vss 1f
-Cwout out vss 1f
-Cwo2 o2 vss 1f
-Cwc c vss 1f
-Cwr r vss 1f
+* Wire loads for the schematic benches (left out of the LVS netlist), the drawn figures of the
+* core's extraction (signoff extract signoff/okadrop_core.toml okadrop_core, each net's wiring
+* summed to vss): the wiring across each coupling MIM as Magic extracts it (12.7 fF, beside the
+* MIM itself), cp 10.6 fF and cn 9.9 fF besides it; sin 4.9, ds 4.3, dl 6.4, hs 2.8, out 1.1,
+* o2 1.7, c 3.6, r 10.6 fF. The bottom plates' own load on aop and aon is in okadrop_rxamp.
+Cwccp cp aop 12.7f
+Cwccn cn aon 12.7f
+Cwcp cp vss 10.6f
+Cwcn cn vss 9.9f
+Cwsin sin vss 4.9f
+Cwds ds vss 4.3f
+Cwdl dl vss 6.4f
+Cwhs hs vss 2.8f
+Cwout out vss 1.1f
+Cwo2 o2 vss 1.7f
+Cwc c vss 3.6f
+Cwr r vss 10.6f
 .ends okadrop_schmitt

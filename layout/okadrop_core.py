@@ -98,14 +98,16 @@ class Canvas:
 SD = 0.29  # source/drain strip: one licon (0.17) and 0.06 to each gate; the schematic's 0.29
 
 
-def mos(c, x0, y0, kind, w, l, nf=1, flip=False, gate_w=None):
+def mos(c, x0, y0, kind, w, l, nf=1, flip=False, gate_w=None, swap=False):
     """A MOSFET with nf vertical gate fingers of width w/nf.
 
     Origin (x0, y0) is the diffusion's lower-left corner (upper-left when flip). Strips count
-    from the left: even strips are the source, odd ones the drain. Gates join in a poly bar
-    below the diffusion (above when flip) with a met1 pad at its centre; the drain strips meet a
-    met1 strap just above the diffusion, the source strips one above that (mirrored when flip);
-    each strap is 0.26 high, as a via to met2 with its pad, and the two are 0.14 apart.
+    from the left: even strips are the source, odd ones the drain (the other way round with
+    swap, which draws a one-finger device as the mirror image of one without). Gates join in
+    a poly bar below the diffusion (above when flip) with a met1 pad at its centre; the drain
+    strips meet a met1 strap just above the diffusion, the source strips one above that
+    (mirrored when flip); each strap is 0.26 high, as a via to met2 with its pad, and the two
+    are 0.14 apart.
     Returns the met1 points: g (x, y), d and s (x1, x2, ymid), and the drawn box.
     """
     s = -1 if flip else 1
@@ -150,12 +152,12 @@ def mos(c, x0, y0, kind, w, l, nf=1, flip=False, gate_w=None):
         yb = wf / 2 - (n * 0.34 - 0.17) / 2
         for j in range(n):
             R("licon", xs - 0.085, yb + j * 0.34, xs + 0.085, yb + j * 0.34 + 0.17)
-        top = top_d if i % 2 else top_s
+        top = top_d if (i % 2 == 1) != swap else top_s
         R("li", xs - 0.085, yb - 0.08, xs + 0.085, top)
         R("mcon", xs - 0.085, top - 0.17, xs + 0.085, top)
     xs0 = x0 + SD / 2
-    dl = [xs0 + i * pitch for i in range(1, nf + 1, 2)]
-    sl = [xs0 + i * pitch for i in range(0, nf + 1, 2)]
+    dl = [xs0 + i * pitch for i in range(0 if swap else 1, nf + 1, 2)]
+    sl = [xs0 + i * pitch for i in range(1 if swap else 0, nf + 1, 2)]
     R("m1", dl[0] - 0.16, wf + 0.25, dl[-1] + 0.16, wf + 0.51)
     R("m1", sl[0] - 0.16, wf + 0.65, sl[-1] + 0.16, wf + 0.91)
     return {
@@ -200,13 +202,14 @@ def rail(c, x1, x2, y, kind, h=0.41):
 HEAD = 2.08  # res_high_po contact head: a 0.19 x 2.0 licon slot, 0.08 poly beyond it
 
 
-def res_hpo(c, x, y, w, lb, legs=1, space=0.6):
+def res_hpo(c, x, y, w, lb, legs=1, space=0.6, mirror=False):
     """res_high_po of width w in `legs` vertical legs of body length lb, in series.
 
     Legs stand side by side from x (left) and y (bottom of the heads); consecutive legs are
     joined by li across their heads, alternately at the top and the bottom. The marker layers
     (rpm, npc, psdm) cover all legs as one. Returns the two ends as li points (x, y) and the
-    box. Magic reads each leg as l = lb (the polyres body).
+    box: a at the first leg's foot, b at the last leg; mirror draws the mirror image, a at the
+    last leg's foot. Magic reads each leg as l = lb (the polyres body).
     """
     pitch = w + space
     ytop = y + 2 * HEAD + lb
@@ -223,10 +226,13 @@ def res_hpo(c, x, y, w, lb, legs=1, space=0.6):
         c.rect("li", xm - 0.175, ytop - HEAD - 0.08, xm + 0.175, ytop)
         if i + 1 < legs:
             xn = xm + pitch
-            yj = ytop - 0.5 if i % 2 == 0 else y + 0.5
+            at_top = (i if not mirror else legs - 2 - i) % 2 == 0
+            yj = ytop - 0.5 if at_top else y + 0.5
             c.rect("li", xm, yj - 0.2, xn, yj + 0.2)
     xe = x + (legs - 1) * pitch + w / 2
     ends = [(x + w / 2, y + 1.0), (xe, ytop - 1.0 if legs % 2 else y + 1.0)]
+    if mirror:
+        ends = [(xe, y + 1.0), (x + w / 2, ytop - 1.0 if legs % 2 else y + 1.0)]
     xr = x + (legs - 1) * pitch + w
     for lay, g in (("rpm", 0.2), ("npc", 0.095), ("psdm", 0.2)):
         c.rect(lay, x - g, y - g, xr + g, ytop + g)
@@ -275,7 +281,8 @@ def mim(c, x, y, w, l):
 # ---- blocks ----------------------------------------------------------------------------------
 class Block:
     """A drawn block: its own cell (origin at its lower-left corner), its size, and its ports
-    as met2 points {name: [(x, y), ...]} that the core's wiring reaches."""
+    as met2 points {name: [(x, y), ...]} that the core's wiring reaches (the decision's aop
+    and aon are on met3)."""
 
     def __init__(self, layout, name):
         self.c = Canvas(layout, name)
@@ -284,6 +291,11 @@ class Block:
 
     def port(self, name, x, y):
         self.ports.setdefault(name, []).append((snap(x), snap(y)))
+
+    def shift(self, dx):
+        """Move the drawing and its ports dx to the right inside the block."""
+        self.c.cell.transform(db.DTrans(db.DVector(dx, 0)))
+        self.ports = {n: [(snap(x + dx), y) for x, y in pts] for n, pts in self.ports.items()}
 
 
 # ---- transmitter (okadrop_tx_top) -----------------------------------------------------------
@@ -917,14 +929,14 @@ def draw_rxamp(ly):
     rail(c, 0.6, 43.3, Y_VSS, "p")
     rail(c, 0.6, 49.4, Y_VDD, "n")
     c.rect("nwell", 0.42, Y_VDD - 0.45, 49.58, Y_VDD + 0.45)   # the rail's well, 0.9 high
-    c.rect("m1", 5.35, Y_EN - 0.15, 48.95, Y_EN + 0.15)      # en track
+    c.rect("m1", 2.19, Y_EN - 0.15, 48.95, Y_EN + 0.15)      # en track
     c.rect("m1", 0.3, Y_VCM - 0.5, 44.7, Y_VCM + 0.5)        # vcm track
 
     # ---- amplifier core: tail, pair, lines ---------------------------------------------
     XC = 17.0
-    # XMt: tail, 24 fingers of 4/0.5; its 12 drain strips (lower strap) are the tail node,
-    # its 13 source strips (upper strap) vss, as the schematic's junction areas count them
-    mt = mos(c, XC - mos_width(0.5, 24) / 2, 3.35, "n", 96, 0.5, nf=24)
+    # XMt: tail, 32 fingers of 4/0.5; its 16 drain strips (lower strap) are the tail node,
+    # its 17 source strips (upper strap) vss, as the schematic's junction areas count them
+    mt = mos(c, XC - mos_width(0.5, 32) / 2, 3.35, "n", 128, 0.5, nf=32)
     Y_MT_TAIL, Y_MT_VSS = mt["d"][2], mt["s"][2]
     X_NG = 32.3
     hm1(XC, X_NG + 0.16, mt["g"][1])                          # ng from the tail's gate bar
@@ -932,19 +944,25 @@ def draw_rxamp(ly):
     vm2(X_NG, mt["g"][1] - 0.13, H)                           # ng to the top edge
     b.port("ng", X_NG, H)
 
-    # XM1/XM2: the pair, common centroid, under the lines
+    # XM1/XM2: the pair, common centroid, under the lines. aop leaves on the left, aon on the
+    # right, each on its riser at XC -+ 6.6 (the coupling MIMs' bottom plates below the vdd
+    # strap are 13.6 um apart). The lines above the pair: tail nearest, then aon, then aop,
+    # 0.8 and 1.0 um apart; the output lines and risers are minimum-width met2 (WO) under the
+    # vcm MIM's bottom plate (vss). With aon's line beside the tail line and aop's stubs the
+    # longer ones, the two nets' extracted wiring agrees within 1 fF.
+    WO = 0.14
     PY0, PWF, PL = 9.85, 5.0, 0.25
     px0 = XC - ((len(_RXAMP_PAIR_ORDER) + 1) * SD + len(_RXAMP_PAIR_ORDER) * PL) / 2
     YG = {"rxp": PY0 - 1.25, "rxn": PY0 - 0.75}
     YT = PY0 + PWF + 0.85
-    YL = {"tail": YT, "aon": YT + 0.5, "aop": YT + 1.0}
+    YL = {"tail": YT, "aon": YT + 0.8, "aop": YT + 1.8}
     pr = _rxamp_pair(c, px0, PY0, _RXAMP_PAIR_ORDER, PWF, PL, YG, YL)
-    X_AON, X_AOP = XC - 6.6, XC + 6.6
+    X_AOP, X_AON = XC - 6.6, XC + 6.6
     X_TL, X_TR = XC - 5.1, XC + 5.1                           # tail risers, both sides
-    X_MDS = 24.445                                            # XMd source (tail)
+    X_MDS = 25.445                                  # XMd source (tail), 1.85 right of aon
     hm2(X_TL - 0.3, X_MDS + 0.15, YL["tail"])
-    hm2(X_AON - 0.15, max(pr["drains"]["aon"]) + 0.16, YL["aon"])
-    hm2(min(pr["drains"]["aop"]) - 0.16, X_AOP + 0.15, YL["aop"])
+    hm2(X_AOP - 0.16, max(pr["drains"]["aop"]) + 0.16, YL["aop"], h=WO)
+    hm2(min(pr["drains"]["aon"]) - 0.16, X_AON + 0.16, YL["aon"], h=WO)
     for x in (X_TL, X_TR):
         for dx in (-0.16, 0.16):
             c.via_m1_m2(x + dx, Y_MT_TAIL)
@@ -953,8 +971,8 @@ def draw_rxamp(ly):
     X_RXP_END, X_RXN_END = 42.0, 43.0
     hm1(min(pr["gates"]["rxp"]) - 0.2, X_RXP_END + 0.16, YG["rxp"], h=0.3)
     hm1(min(pr["gates"]["rxn"]) - 0.2, X_RXN_END + 0.16, YG["rxn"], h=0.3)
-    # substrate taps beside the pair, up to a tap rail above the lines
-    Y_TAP2 = 17.3
+    # substrate taps beside the pair, up to a tap rail above the lines and their stubs
+    Y_TAP2 = YT + 2.6
     for xt in (XC - 6.3, XC + 5.89):
         _rxamp_ptap_v(c, xt, PY0, xt + 0.41, PY0 + PWF)
         c.rect("m1", xt, PY0, xt + 0.41, Y_TAP2)
@@ -970,49 +988,52 @@ def draw_rxamp(ly):
         b.port("vss", xs, 0)
 
     # ---- clamp, loads, bleeders (above the lines) ----------------------------------------
-    # XMc: clamp on the pair's axis, aon on its left strip, aop on its right, each run out
-    # to its riser (equal lengths); gate (vb) above
-    mc = mos(c, XC - 0.365, 22.6, "nlvt", 4, 0.15, flip=True)
-    hm1(X_AON - 0.16, mc["s"][1], mc["s"][2])
-    c.via_m1_m2(X_AON, mc["s"][2])
-    hm1(mc["d"][0], X_AOP + 0.16, mc["d"][2])
-    c.via_m1_m2(X_AOP, mc["d"][2])
-    vm2(X_AON, YL["aon"] - 0.15, H)                            # aon to the top edge
-    vm2(X_AOP, YL["aop"] - 0.15, H)                            # aop to the top edge
-    b.port("aon", X_AON, H)
+    # XMc: clamp on the pair's axis, aop on its left strip, aon on its right, each run out to
+    # its riser on met1 at one height (the left strip's lower strap jogs up to it), 0.6 um
+    # clear of the tap rail; gate (vb) above
+    mc = mos(c, XC - 0.365, Y_TAP2 + 5.3, "nlvt", 4, 0.15, flip=True)
+    y_mc = mc["d"][2]
+    x_j = mc["s"][0] - 0.5
+    hm1(x_j - 0.115, mc["s"][1], mc["s"][2])
+    vm1(x_j, mc["s"][2] - 0.13, y_mc + 0.13)
+    hm1(X_AOP - 0.16, x_j + 0.115, y_mc)
+    hm1(mc["d"][0], X_AON + 0.16, y_mc)
+    for x in (X_AOP, X_AON):
+        c.via_m1_m2(x, y_mc)
+    vm2(X_AOP, YL["aop"], H, w=WO)                             # aop to the top edge
+    vm2(X_AON, YL["aon"], H, w=WO)                             # aon to the top edge
     b.port("aop", X_AOP, H)
-    # XRLn / XRLp: res_high_po 0.69 x 16 in 3 legs, side by side on the pair's axis, the same
-    # way round: output at the first leg's foot (met1 from the riser), vdd at the last top
-    YR = 23.7
+    b.port("aon", X_AON, H)
+    # XRLp / XRLn: res_high_po 0.69 x 11.25 in 3 legs, side by side on the pair's axis, mirror
+    # images: output at the outer leg's foot (met1 from the riser), vdd at the inner leg's top
+    YR = mc["g"][1] + 0.725
     XRL = 3 * 0.69 + 2 * 0.6
-    rln = res_hpo(c, XC - 0.62 - XRL, YR, 0.69, 16 / 3, legs=3)
-    rlp = res_hpo(c, XC + 0.62, YR, 0.69, 16 / 3, legs=3)
-    for r, x in ((rln, X_AON), (rlp, X_AOP)):
+    rlp = res_hpo(c, XC - 0.62 - XRL, YR, 0.69, 11.25 / 3, legs=3)
+    rln = res_hpo(c, XC + 0.62, YR, 0.69, 11.25 / 3, legs=3, mirror=True)
+    for r, x in ((rlp, X_AOP), (rln, X_AON)):
         c.stack(*r["a"], "m1")
         hm1(min(x, r["a"][0]) - 0.16, max(x, r["a"][0]) + 0.16, r["a"][1])
         c.via_m1_m2(x, r["a"][1])
         c.via_li_m1(*r["b"])
         vm1(r["b"][0], r["b"][1] - 0.13, Y_VDD)
-    # XMbn / XMbp: bleeders, alike, mirrored about the axis just outside the loads, each
-    # drain on a short met2 run to its riser; gates on the pb line across the loads
+    # XMbp / XMbn: bleeders, mirror images about the axis just outside the loads, each drain
+    # strip (the outer one) under its riser; gates on the pb line across the loads
     YP = 28.0
-    mbn = mos(c, XC - 6.2, YP, "p", 4, 1.0)
-    mbp = mos(c, XC + 6.2 - mos_width(1.0, 1), YP, "p", 4, 1.0)
-    for m, x in ((mbn, X_AON), (mbp, X_AOP)):
-        xd = (m["d"][0] + m["d"][1]) / 2
-        c.via_m1_m2(xd, m["d"][2])
-        hm2(min(xd, x) - 0.15, max(xd, x) + 0.15, m["d"][2], h=0.26)
-        xs_ = (m["s"][0] + m["s"][1]) / 2
-        vm1(xs_, m["s"][2], Y_VDD)
-    c.rect("nwell", mbn["box"][0] - 0.2, YP - 0.2, mbn["box"][2] + 0.2, Y_VDD)
-    # XMd: vb diode into the tail node; XMbv, XMb0: the bleeder bias pfets
-    md = mos(c, 24.3, 18.3, "n", 0.5, 1.0)
-    mbv = mos(c, 24.3, YP, "p", 1, 1.0)
-    mb0 = mos(c, 26.6, YP, "p", 1, 1.0)
-    c.rect("nwell", mbp["box"][0] - 0.2, YP - 0.2, mb0["box"][2] + 0.2, Y_VDD)
+    mbp = mos(c, X_AOP - SD / 2, YP, "p", 4, 1.0, swap=True)
+    mbn = mos(c, X_AON + SD / 2 - mos_width(1.0, 1), YP, "p", 4, 1.0)
+    for m, x in ((mbp, X_AOP), (mbn, X_AON)):
+        c.via_m1_m2(x, m["d"][2])
+        vm1((m["s"][0] + m["s"][1]) / 2, m["s"][2], Y_VDD)
+    c.rect("nwell", mbp["box"][0] - 0.2, YP - 0.2, mbp["box"][2] + 0.2, Y_VDD)
+    # XMd: vb diode into the tail node; XMbv, XMb0: the bleeder bias pfets, XMbv's drain strip
+    # straight above XMd's so that one vb column joins them
+    md = mos(c, X_MDS - SD / 2, Y_TAP2 + 1.0, "n", 0.5, 2.5)
+    mbv = mos(c, md["d"][0] + 0.16 - SD - 1.0 - SD / 2, YP, "p", 1, 1.0)
+    mb0 = mos(c, mbv["xr"] + 0.72, YP, "p", 1, 1.0)
+    c.rect("nwell", mbn["box"][0] - 0.2, YP - 0.2, mb0["box"][2] + 0.2, Y_VDD)
     X_PB = 31.2
-    hm1(mbn["g"][0] - 0.17, X_PB + 0.16, mbn["g"][1])          # pb line
-    c.via_m1_m2(X_PB, mbn["g"][1])
+    hm1(mbp["g"][0] - 0.17, X_PB + 0.16, mbp["g"][1])          # pb line
+    c.via_m1_m2(X_PB, mbp["g"][1])
     xd = (md["d"][0] + md["d"][1]) / 2                          # XMd drain = gate = vb
     hm1(md["g"][0] - 0.17, xd + 0.115, md["g"][1])
     vm1(xd, md["g"][1] - 0.13, mc["g"][1] + 0.13)
@@ -1075,12 +1096,12 @@ def draw_rxamp(ly):
     c.via_m1_m2(rbot["a"][0], Y_DV)
     vm2(rbot["a"][0], Y_VCM, Y_DV + 0.13)                        # divider tap to vcm
     # XMsn (term): nbot to vss, gate en; XMin (term): enb; flipped, straps on the vss rail
-    msnt = mos(c, 3.0, 7.7, "n", 4, 0.15, flip=True)
+    msnt = mos(c, 2.8, 7.7, "n", 4, 0.15, flip=True)
     mint = mos(c, 1.0, 4.12, "n", 0.42, 0.15, flip=True)
     for m in (msnt, mint):
         xs_ = (m["s"][0] + m["s"][1]) / 2
         vm1(xs_, Y_VSS, m["s"][2])
-    X_ENT = 5.5
+    X_ENT = 2.35                        # en (term), left of XMsn: the tail's row starts at 4.2
     c.via_m1_m2(X_ENT, Y_EN)
     vm2(X_ENT, Y_EN - 0.13, YP - 0.245)
     for m in (msnt, mint):
@@ -1108,15 +1129,14 @@ def draw_rxamp(ly):
     c.via_m1_m2(xe, Y_EBT)
     hm1(mipt["g"][0] - 0.17, X_ENT + 0.16, mipt["g"][1])          # en to XMip (term)
     c.via_m1_m2(X_ENT, mipt["g"][1])
-    xd = (mspt["d"][0] + mspt["d"][1]) / 2                       # ntop
-    c.via_m1_m2(xd, mspt["d"][2])
-    vm2(xd, 21.5 - 0.15, mspt["d"][2] + 0.13)
-    hm2(xd - 0.15, rtop["b"][0] + 0.15, 21.5)
-    vm2(rtop["b"][0], rtop["b"][1], 21.5)
+    xd = (mspt["d"][0] + mspt["d"][1]) / 2                       # ntop: XMsp's drain column
+    c.via_m1_m2(xd, mspt["d"][2])                                # down to XRtop's top end,
+    vm2(xd, rtop["b"][1] - 0.15, mspt["d"][2] + 0.13)            # away from aop's riser
+    hm2(xd - 0.15, rtop["b"][0] + 0.15, rtop["b"][1])
     c.stack(*rtop["b"], "m2")
-    c.rect("m2", 2.2, 0, 3.4, Y_VSS + 0.2)                       # vss strap (left)
-    _rxamp_vias(c, 2.25, Y_VSS - 0.2, 3.35, Y_VSS + 0.2)
-    b.port("vss", 2.8, 0)
+    c.rect("m2", 3.0, 0, 4.2, Y_VSS + 0.2)                       # vss strap (left)
+    _rxamp_vias(c, 3.05, Y_VSS - 0.2, 4.15, Y_VSS + 0.2)
+    b.port("vss", 3.6, 0)
 
     # ---- bias and enable (right column) ---------------------------------------------------
     X_EN = 33.0
@@ -1144,7 +1164,7 @@ def draw_rxamp(ly):
     Y_S1 = mbm["d"][2]
     hm1(X_PB - 0.16, mbm["d"][1], Y_S1)                          # pb from XMbm
     c.via_m1_m2(X_PB, Y_S1)
-    vm2(X_PB, Y_S1 - 0.13, mbn["g"][1] + 0.13)
+    vm2(X_PB, Y_S1 - 0.13, mbp["g"][1] + 0.13)
     Y_NG = mbm["g"][1]                                           # ng line (met1)
     hm1(X_NG - 0.16, 41.96, Y_NG)
     c.via_m1_m2(X_NG, Y_NG)
@@ -1216,14 +1236,16 @@ def draw_rxamp(ly):
 
 
 # ---- okadrop_schmitt: the receiver's decision --------------------------------------------------
-# Floorplan (um, block origin at the lower left; 50 x 49):
-#   left, x 1 to 23: Rbp and Rbn (8 legs each, ends at the top) side by side, Rd (6 legs, ends
-#   at the bottom); over them Ccp and Ccn side by side (y 33 to 45), their plates' tabs up.
-#   strip, x 23 to 28.6: vss strap VS1, vdd strap VD1, and the vertical wires of r, cp and cn.
+# Floorplan (um, in the drawing's coordinates; the block is 53.8 x 49 and its left edge lies
+# 3.8 um left of the drawing's origin, at the left of the coupling MIMs):
+#   left, x -3.8 to 23: Rbp and Rbn (8 legs each, ends at the top) side by side, Rd (8 legs,
+#   ends at the bottom); over them Ccp and Ccn side by side (y 32 to 44), their plates' tabs up.
+#   strip, x 23.4 to 28.1: vss strap VS1, vdd strap VD1, and the vertical wires of cn, r, cp.
 #   devices, x 28.3 to 47, in rows between taps (y): RA vss 47.8 / the pair (ABBA) / the mirror /
 #   RB vdd 30.59 / band B: hold gates, inverters R, C and main, output stage / RC vss 22.94 /
 #   band C: release logic / RD vdd 12.2. Cd over band C, at the lower right.
 _SCH_W, _SCH_H = 50.0, 49.0
+_SCH_DX = 3.8
 
 
 def _schmitt_seg(c, lay, x1, y1, x2, y2, w=0.3):
@@ -1439,29 +1461,30 @@ def draw_schmitt(ly):
     """Receiver decision: okadrop_schmitt with its coupling and release-delay MIMs."""
     b = Block(ly, "okadrop_core_schmitt")
     c = b.c
-    b.w, b.h = _SCH_W, _SCH_H
+    b.w, b.h = _SCH_DX + _SCH_W, _SCH_H
     V = c.via_m1_m2
     seg = _schmitt_seg
-    # the strip's vertical wires: cn under its own capacitor's plate, r between cn and cp
-    XCN, XR, XCP = 27.0, 27.6, 28.8
+    # the strip's vertical wires (minimum width) on a 1 um pitch, r between cn and cp; cn 1 um
+    # clear of VD1, cp left of Mit and 1.8 um clear of nbias
+    XCN, XR, XCP = 26.0, 27.0, 28.0
 
     # ---- supplies ---------------------------------------------------------------------------
-    # VS1 (vss) and VD1 (vdd) in the strip; VS2, VS3 (vss) at the lower right; VD0 and VD2 (vdd)
-    # at the top corners on the top vdd line.
-    c.rect("m2", 23.4, 0.0, 24.4, 48.0)                       # VS1
+    # VS1 (vss) and VD1 (vdd) in the strip, 0.6 um wide, at its left; VS2, VS3 (vss) at the
+    # lower right; VD0 and VD2 (vdd) at the top corners on the top vdd line.
+    c.rect("m2", 23.4, 0.0, 24.0, 48.0)                       # VS1
     c.rect("m2", 47.6, 0.0, 48.6, 23.2)                       # VS2
     c.rect("m2", 45.4, 0.0, 46.4, 23.2)                       # VS3
-    c.rect("m2", 25.4, 12.0, 26.4, _SCH_H)                    # VD1
+    c.rect("m2", 24.3, 12.0, 24.9, _SCH_H)                    # VD1
     c.rect("m2", 0.4, 48.25, 1.4, _SCH_H)                     # VD0
     c.rect("m2", 48.3, 48.25, 49.3, _SCH_H)                   # VD2
-    b.port("vss", 23.9, 0.0)
+    b.port("vss", 23.7, 0.0)
     b.port("vss", 45.9, 0.0)
     b.port("vss", 48.1, 0.0)
     b.port("vdd", 0.9, _SCH_H)
-    b.port("vdd", 25.9, _SCH_H)
+    b.port("vdd", 24.6, _SCH_H)
     b.port("vdd", 48.8, _SCH_H)
     c.rect("m1", 0.4, 48.4, 49.6, 48.7)                       # top vdd line
-    for x in (0.7, 1.1, 25.7, 26.1, 48.6, 49.0):
+    for x in (0.7, 1.1, 24.6, 48.6, 49.0):
         V(x, 48.55)
     up, dn = 1, -1
     cells = (31.9, 35.0, 38.1)
@@ -1471,7 +1494,7 @@ def draw_schmitt(ly):
                   [(x, up) for x in (32.445, 34.025, 34.815, 36.395)]
                   + [(x + d, dn) for x in cells for d in (1.425, 3.215)]
                   + [(41.895, dn), (43.295, dn)])
-    c.rect("m1", 25.4, 30.39, 46.0, 30.79)
+    c.rect("m1", 24.3, 30.39, 46.0, 30.79)
     _schmitt_rail(c, 28.4, 31.5, 31.7, "p",                   # RA3: vss under Mit
                   [(28.445, up), (30.025, up), (31.605, up)])
     c.rect("m1", 23.4, 31.5, 31.5, 31.9)
@@ -1484,13 +1507,13 @@ def draw_schmitt(ly):
     c.rect("m1", 23.4, 22.74, 48.6, 23.14)
     _schmitt_rail(c, 28.6, 47.0, 12.2, "n",                   # RD: vdd
                   [(x, up) for x in (29.145, 32.845, 34.145, 36.145)])
-    c.rect("m1", 25.4, 12.0, 47.0, 12.4)
-    for x in (23.7, 24.1):
+    c.rect("m1", 24.3, 12.0, 47.0, 12.4)
+    for x in (23.7,):
         for y in (47.8, 31.7, 22.94):
             V(x, y)
     for x in (45.7, 46.1, 47.9, 48.3):
         V(x, 22.94)
-    for x in (25.7, 26.1):
+    for x in (24.6,):
         for y in (30.59, 12.2):
             V(x, y)
     V(41.15, 31.7)                                            # RA2 up to RA, over Ms2 and
@@ -1512,45 +1535,47 @@ def draw_schmitt(ly):
 
     # ---- resistors --------------------------------------------------------------------------
     # XRbp, XRbn: res_high_po 0.35 x 330 (8 legs of 41.25), side by side, ends at the top: a = r,
-    # b = the coupled node. XRd: res_high_po 0.35 x 200 (6 legs of 33.335), a = en, b = nd.
-    rbp = _schmitt_res_top(c, 1.0, 1.6, 0.35, 41.25, 8)        # XRbp r cp
-    rbn = _schmitt_res_top(c, 9.4, 1.6, 0.35, 41.25, 8)        # XRbn r cn
-    rd = res_hpo(c, 17.7, 1.6, 0.35, 33.335, 6)                # XRd en nd
-    # r: both a ends on a met1 line at y 45.2, down the strip at x 27.6 (between cn and cp)
-    c.via_li_m1(rbp["a"][0], 45.2)
-    c.via_li_m1(rbn["a"][0], 45.2)
-    seg(c, "m1", rbp["a"][0], 45.2, XR, 45.2, 0.26)
-    # cn: Rbn's b end on a met1 line at y 45.75 to the strip at x 27.0
-    c.via_li_m1(rbn["b"][0], 45.75)
-    seg(c, "m1", rbn["b"][0], 45.75, XCN, 45.75, 0.26)
-    # cp: Rbp's b end under Ccp's landing; met2 at y 46.2 to x 23.0, then met1 at y 47.275
-    # across the strip to the pair's A bar
-    c.via_li_m1(rbp["b"][0], 46.45)
+    # b = the coupled node. XRd: res_high_po 0.35 x 200 (8 legs of 25, so that its upper heads
+    # stay below the coupling MIMs), a = en, b = nd.
+    rbp = _schmitt_res_top(c, -0.9, 1.6, 0.35, 41.25, 8)       # XRbp r cp
+    rbn = _schmitt_res_top(c, 7.5, 1.6, 0.35, 41.25, 8)        # XRbn r cn
+    rd = res_hpo(c, 15.8, 1.6, 0.35, 25.0, 8)                  # XRd en nd
+    # r: both a ends on a met1 line at y 45.0 to the strip
+    c.via_li_m1(rbp["a"][0], 45.0)
+    c.via_li_m1(rbn["a"][0], 45.0)
+    seg(c, "m1", rbp["a"][0], 45.0, XR, 45.0, 0.14)
 
     # ---- MIMs -------------------------------------------------------------------------------
-    # XCcp cp aop, XCcn cn aon: 12 x 12, side by side, alike; each top plate (met4) leaves by a
-    # tab 5.625 um from the cap's left edge to a landing 1.52 um above it, each bottom plate
-    # (met3) by a tab 1 um from the left edge to its port wire.
-    for cx in (2.2, 15.8):
-        mim(c, cx, 33.2, 12, 12)
-        xl, xb = cx + 5.625, cx + 1.0
-        c.rect("m4", xl - 0.2, 44.8, xl + 0.2, 46.96)
-        c.rect("m3", xl - 0.35, 46.58, xl + 0.35, 46.96)     # landing, 1.38 above capm
-        c.via_m3_m4(xl, 46.77)
-        c.via_m2_m3(xl, 46.72)
-        V(xl, 46.72)
-        c.rect("m3", xb - 0.3, 45.2, xb + 0.3, 46.885)
-        c.via_m2_m3(xb, 46.72)
-        c.rect("m2", xb - 0.2, 46.58, xb + 0.2, _SCH_H)
-    b.port("aop", 3.2, _SCH_H)
-    b.port("aon", 16.8, _SCH_H)
-    xcp, xcn = 2.2 + 5.625, 15.8 + 5.625
-    c.rect("m1", xcp - 0.17, 46.32, xcp + 0.17, 46.85)        # Rbp b to the cp landing
-    seg(c, "m2", xcp, 46.72, xcp, 46.2)
-    seg(c, "m2", xcp, 46.2, 23.0, 46.2)
-    V(23.0, 46.2)
-    seg(c, "m1", 23.0, 46.2, 23.0, 47.275, 0.26)             # up to the cp line at y 47.275
-    c.rect("m1", xcn - 0.17, 45.62, xcn + 0.17, 46.85)        # Rbn b line to the cn landing
+    # XCcp cp aop, XCcn cn aon: 12 x 12, side by side, alike, over the bias resistors' bodies
+    # and nothing else (under Ccn's plate lay VS1, VD1, the cn and r wires and Rd's heads):
+    # left of the strip, 0.8 um clear of VS1, 3.8 um of them left of the drawing's origin,
+    # 13.6 um apart (capm.11 keeps one MIM 1.34 um from the other's plate), 0.4 um more than
+    # the amplifier's risers. Each top plate (met4) leaves by a tab 9.125 um from the cap's
+    # left edge to a landing 1.38 um above it, over its resistor's b end (Ccp) or on the cn
+    # line (Ccn); each bottom plate (met3) by a tab 11.9 um from the left edge, straight up
+    # on met3 to the top edge (the port) and on across the vdd strap.
+    Y_CC, X_CT, X_CB = 32.0, 9.125, 11.9
+    for cx in (-3.2, 10.4):
+        mim(c, cx, Y_CC, 12, 12)
+        xl, xb, yl = cx + X_CT, cx + X_CB, Y_CC + 12 + 1.57
+        c.rect("m4", xl - 0.2, Y_CC + 11.6, xl + 0.2, yl + 0.19)
+        c.rect("m3", xl - 0.35, yl - 0.19, xl + 0.35, yl + 0.19)  # landing, 1.38 above capm
+        c.via_m3_m4(xl, yl)
+        c.via_m2_m3(xl, yl - 0.05)
+        V(xl, yl - 0.05)
+        c.rect("m3", xb - 0.165, Y_CC + 12, xb + 0.165, _SCH_H)
+    b.port("aop", -3.2 + X_CB, _SCH_H)
+    b.port("aon", 10.4 + X_CB, _SCH_H)
+    xcp, xcn, ylp = -3.2 + X_CT, 10.4 + X_CT, Y_CC + 12 + 1.52
+    # cp: Rbp's b end under Ccp's landing; met2 at y 47.275, above the resistors' heads, to
+    # x 23.0, then met3 over the strip and the cn line to XCP and to the pair's A bar (met1
+    # there lay 0.2 um under RA)
+    Y_CPL = 47.275
+    c.via_li_m1(xcp, ylp)
+    seg(c, "m2", xcp, ylp, xcp, Y_CPL, 0.14)
+    seg(c, "m2", xcp, Y_CPL, 23.0, Y_CPL, 0.14)
+    for x in (23.0, XCP):
+        c.via_m2_m3(x, Y_CPL)
     # XCd nd vss: 20 x 20 over band C; top plate by a met4 tab to a landing at (26.2, 3.2),
     # bottom plate by a met3 tab up to VS2 at (47.3, 23.15).
     mim(c, 27.8, 2.4, 20, 20)
@@ -1642,26 +1667,34 @@ def draw_schmitt(ly):
     seg(c, "m2", xnb, 48.45, mhn["g"][0], 48.45)
     seg(c, "m2", mhn["g"][0], 48.45, mhn["g"][0], mhn["g"][1])
     V(*mhn["g"])
-    # cp and cn: strip wires down to the pair's bars and to the hold gates
-    seg(c, "m1", 23.0, pr["a"][1], pr["a"][0], pr["a"][1], 0.26)
-    seg(c, "m1", XCN, pr["b"][1], pr["b"][0], pr["b"][1], 0.26)
-    for x, y in ((XR, 45.2), (XCN, 45.75), (XCP, pr["a"][1]), (XCN, pr["b"][1])):
+    # cp and cn: strip wires down to the pair's bars and to the hold gates. cn: Rbn's b end
+    # on one met1 line at the pair's B bar height, past Ccn's landing and XCN to the B bar,
+    # 1.6 um above the r line; cp on met3 from x 23.0 (above) to XCP and the A bar. The cp,
+    # cn and r wires here and in band B are of minimum width.
+    c.via_li_m1(rbn["b"][0], pr["b"][1])
+    seg(c, "m1", rbn["b"][0], pr["b"][1], pr["b"][0], pr["b"][1], 0.14)
+    seg(c, "m1", xcn, ylp, xcn, pr["b"][1], 0.14)
+    seg(c, "m3", 23.0, Y_CPL, pr["a"][0], Y_CPL)
+    c.via_m2_m3(pr["a"][0], Y_CPL)
+    V(pr["a"][0], Y_CPL)
+    for x, y in ((XR, 45.0), (XCN, pr["b"][1])):
         V(x, y)
-    seg(c, "m2", XR, 45.2, XR, 23.92)                      # r
-    seg(c, "m2", XCP, pr["a"][1], XCP, 23.52)                # cp
-    seg(c, "m2", XCN, pr["b"][1], XCN, 23.52)                # cn
+    seg(c, "m2", XR, 45.0, XR, 23.92, 0.14)                # r
+    seg(c, "m2", XCP, pr["a"][1], XCP, 23.52, 0.14)          # cp
+    seg(c, "m2", XCN, pr["b"][1], XCN, 23.52, 0.14)          # cn
 
     # ---- band B: hold gates, the three inverters, the output stage ----------------------------
     t1 = _schmitt_tg(c, 28.7)                                  # XMhnp cn enl r, XMhnn cn enlb r
     t2 = _schmitt_tg(c, 30.0)                                  # XMhpp cp enl r, XMhpn cp enlb r
     # r on met1 along the strap levels of both rows; cn on met1, cp on met2 (over the cn gate)
-    seg(c, "m1", XR, 29.38, 34.13, 29.38, 0.26)              # to R's M1 drain strip
+    seg(c, "m1", XR, 29.38, 34.13, 29.38, 0.14)              # to R's M1 drain strip
     c.rect("mcon", 34.03, 29.295, 34.2, 29.465)
-    seg(c, "m1", XR, 23.92, t2["n1"] + 0.16, 23.92, 0.26)
-    seg(c, "m1", XCN, 29.78, t1["s0"], 29.78, 0.26)
-    seg(c, "m1", XCN, 23.52, t1["s0"], 23.52, 0.26)
-    seg(c, "m2", XCP, 29.78, t2["s0"], 29.78)
-    seg(c, "m2", XCP, 23.52, t2["s0"], 23.52)
+    c.rect("m1", 34.0, 29.235, 34.23, 29.525)
+    seg(c, "m1", XR, 23.92, t2["n1"] + 0.16, 23.92, 0.14)
+    seg(c, "m1", XCN, 29.78, t1["s0"], 29.78, 0.14)
+    seg(c, "m1", XCN, 23.52, t1["s0"], 23.52, 0.14)
+    seg(c, "m2", XCP, 29.78, t2["s0"], 29.78, 0.14)
+    seg(c, "m2", XCP, 23.52, t2["s0"], 23.52, 0.14)
     for x, y in ((XR, 29.38), (XR, 23.92), (XCN, 29.78), (XCN, 23.52),
                  (t2["s0"], 29.78), (t2["s0"], 23.52)):
         V(x, y)
@@ -1783,6 +1816,7 @@ def draw_schmitt(ly):
     V(im["pre"][0], 16.0)                                      # enl to the decision's Mpre
     V(*im["pre"])
     seg(c, "m2", im["pre"][0], 16.0, *im["pre"], 0.14)
+    b.shift(_SCH_DX)
     return b
 
 
@@ -1834,23 +1868,6 @@ def _hop(c, x, y1, y2):
     _m3v(c, x, y1, y2, 0.33)
 
 
-def _jog_levels(nets, lo, step, n_max):
-    """Levels for the met3 jogs above the vdd strap. Each net rises on met3 at its lower x
-    through the strap and jogs on met3 to its upper x, where met2 takes it on: nets is
-    [(x_below, x_above)]. A jog must pass above every riser it spans, so a net whose riser
-    lies within another's jog gets the lower level."""
-    import itertools
-    n = len(nets)
-    if n > n_max:
-        raise ValueError("no room for the jogs above the vdd strap")
-    for order in itertools.permutations(range(n)):
-        lev = {net: lo + step * k for k, net in enumerate(order)}
-        if all(not (min(xb, xa) - 0.5 < xbj < max(xb, xa) + 0.5) or lev[j] < lev[i]
-               for i, (xb, xa) in enumerate(nets) for j, (xbj, _) in enumerate(nets) if i != j):
-            return [lev[k] for k in range(n)]
-    raise ValueError("the jogs above the vdd strap cross each other: reorder the ports")
-
-
 def _via2_block(c, x1, y1, x2, y2):
     """met2 and met3 over a box joined by as many via2 cuts as fit."""
     c.rect("m2", x1, y1, x2, y2)
@@ -1870,11 +1887,12 @@ def draw_core(ly):
     gap = 8.0               # between the columns: the met3 tie of the vss straps, vcm's via
     x_tx = pin_ch
     x_rx = x_tx + tx.w + gap
-    w_rx = max(sch.w, amp.w)
-    x_en = x_rx + w_rx + 2.0      # right channel: rx_en reaches both receiver blocks on met3
+    x_sch = x_rx + amp.w - sch.w  # right edges aligned: the decision's coupling MIMs reach
+    #                               3.8 um into the gap, 2.7 um clear of the vss tie
+    x_en = x_rx + amp.w + 2.0     # right channel: rx_en reaches both receiver blocks on met3
     width = x_en + 5.0            # right pin channel, with the vss tie at width - 1.5
     p_tx = place(top, tx, x_tx, ys)
-    p_sch = place(top, sch, x_rx, ys)
+    p_sch = place(top, sch, x_sch, ys)
     y_vdd = ys + max(tx.h, sch.h) + 2.0          # vdd strap: y_vdd .. y_vdd + 3
     y_amp = y_vdd + 3.0 + 3.0                    # the amplifier's vdd side
     p_amp = place(top, amp, x_rx, y_amp, mirror_y=True)
@@ -1925,18 +1943,22 @@ def draw_core(ly):
     top.rect("via3", x_slot - 0.1, yc - 0.1, x_slot + 0.1, yc + 0.1)
 
     # ---- the decision's inputs from the amplifier, across the vdd strap -----------------
-    pairs = [("aop", "aop"), ("aon", "aon"), ("nbias", "ng")]
-    nets = [(p_sch[a][0][0], p_amp[b][0][0]) for a, b in pairs]
-    levels = _jog_levels(nets, y_vdd + 3.7, 0.8, 3)
-    for (a, b), (xs_, xa_), lev in zip(pairs, nets, levels):
-        ys_ = p_sch[a][0][1]
-        ya_ = p_amp[b][0][1]
-        _m2v(top, xs_, ys_, y_vdd - 0.8)
-        top.via_m2_m3(xs_, y_vdd - 0.8)
-        _m3v(top, xs_, y_vdd - 0.8, lev + 0.165, 0.33)
+    # aop and aon: met3 from the coupling MIMs' bottom plates straight up across the strap,
+    # one jog each, alike, on one level, to the amplifier's risers (met2). nbias: met2 from
+    # the decision, met3 across the strap, its jog one level higher.
+    lev = y_vdd + 3.7
+    for net in ("aop", "aon", "nbias"):
+        (xs_, ys_), = p_sch[net]
+        (xa_, ya_), = p_amp["ng" if net == "nbias" else net]
+        if net == "nbias":
+            lev += 0.8
+            _m2v(top, xs_, ys_, y_vdd - 0.8)
+            top.via_m2_m3(xs_, y_vdd - 0.8)
+            ys_ = y_vdd - 0.8
+        _m3v(top, xs_, ys_, lev + 0.165, 0.33)
         top.rect("m3", min(xs_, xa_) - 0.165, lev - 0.165, max(xs_, xa_) + 0.165, lev + 0.165)
         top.via_m2_m3(xa_, lev)
-        _m2v(top, xa_, lev, ya_)
+        _m2v(top, xa_, lev, ya_, 0.3 if net == "nbias" else 0.14)
 
     # ---- rx_en: one met3 riser in the right channel to both receiver blocks --------------
     (xe1, ye1), = p_sch["en"]

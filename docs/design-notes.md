@@ -373,6 +373,78 @@ units, each readiness condition, the drift check) were all caught.
   The cost of step 3: the stretch row at 20 mV now misses in one ff_hot sample of 60 (16
   pulses; it was 0 in all 60 before). It gates nothing and is listed in signoff/pending.
 
+## The drawn receiver's recovery between opposite pulses (okadrop_rxamp, layout); runs of rx_sens and link_eye on the drawn core, extracted, and scratch edits of its extracted netlist
+
+**The drawn receiver lost most of the margin that 30 mV leaves, and the drawn eye missed 0.6 UI
+at ss_cold.** rx_sens had run okadrop_rx_top's leaf schematics with the first estimates of
+their wire loads (3 fF on aop and aon). Run at the core's pins on the core as drawn (commit
+5df6282's circuits, rx_sens and link_eye as now, `signoff sim`): 0 errors at 30 mV over 20
+samples a corner, but a least overdrive at the decision input of 44.0 mV (ss_cold sample 4)
+against 122 mV on the schematic block bench (S3); 20 mV pulses lost in 28 of 60 samples; with
+nominal devices at ss_cold the drawn core decoded down to 22 mV (20 mV lost 3 pulses), the
+schematic block bench down to 16 mV (15 mV lost 2); pulse gain 7.38 / 7.54 / 6.86 (tt / ss_cold
+/ ff_hot, rx_sens gain_diff). The drawn eye on a 511-bit PRBS9 (link_eye) was 0.730 / 0.598 /
+0.821 UI, under the row at ss_cold, where the model gave 0.660.
+
+Cause. aop and aon carried 35.1 and 39.7 fF of drawn wiring (12.9 and 13.6 fF of it across
+the coupling MIMs) against 10 fF of estimates, and cp and cn about 12 fF each against 1 fF, so
+the amplifier's output time constant grew by about half. At ss_cold the edges of the drawn eye
+sort by the run before them: a rising decision after a single 0 came 1.91 to 1.96 ns after its
+din edge, after three or more 0s 1.38 to 1.43 ns; a falling one after a single 1 1.51 to
+1.58 ns, after longer runs 1.15 to 1.22 ns. Probes of the link at ss_cold (scratch copy of
+link_eye's deck saving the receiver's nodes): the far-end pulses are about 1.3 ns wide (the
+drawn transmitter's, design review E1), aop - aon clips near 0.75 V and decays with a time
+constant of about 1 ns, and the decision input sin is driven about 0.4 V past its threshold
+while |cp - cn| stays above about 0.1 V; the next pulse of the other sign starts from that
+tail. Deleting wiring from the extracted netlist (ss_cold, nominal devices) bounded what the
+drawing alone could give back: aop's and aon's wiring (not across the MIMs), eye 0.616 UI and
+least overdrive 106 mV at 30 mV (82 mV as drawn); with cp's and cn's too, 0.616 UI and
+119 mV; all the transmitter's wiring, 0.659 UI; all the receiver's, 0.655 UI.
+
+Attempts, each on the extracted netlist at ss_cold with the device sizes edited (nominal
+devices; eye from link_eye, overdrive from rx_sens at 30 mV):
+
+| change | eye (UI) | least overdrive (mV) | note |
+|---|---|---|---|
+| none (as drawn) | 0.598 | 82.1 | 20 mV loses 3 pulses |
+| loads 0.7 of 16 um, tail 32 units | 0.628 | 98.6 | |
+| loads 0.6 of 16 um, tail 36 units | 0.636 | 104.2 | about 0.06 mW more than 32 units |
+| clamp diode Md lvt | 0.564 | 81.9 | Md's lower Vgs clips later: the wrong way |
+| Md 0.5/4 | 0.652 | 82.7 | |
+| loads 0.7, tail 32, Md 0.5/4 | 0.687 | 97.2 | at ff_hot gain 5.6 and 16 of the 20 mV pulses lost |
+| loads 0.7, tail 32, Md 0.5/8 | 0.739 | 89.2 | 20 mV loses 5 pulses at ss_cold |
+| loads 0.7, tail 32, Md 0.5/2 | 0.649 | 98.7 | |
+| loads 0.7, tail 32, Md 0.5/2.5 | 0.659 | 98.6 | taken; 0.796 / 0.908 UI at tt / ff_hot, 20 mV decodes at all three |
+
+DC sweeps of the amplifier's schematic (scratch deck, vcm 0.62 vdd) put the clip, where the DC
+gain halves, at 0.70 / 0.66 / 0.61 V of aop - aon (ss_cold / tt / ff_hot) with Md at 0.5/1,
+0.53 / 0.49 / 0.43 V at 0.5/2.5 and 0.45 / 0.39 / 0.33 V at 0.5/4: the clip falls towards
+ff_hot, where the 20 mV pulses need the most gain, so 0.5/2.5 is the shortest clip that
+leaves them alone there.
+
+Fix: loads 0.69 x 11.25 um, tail 32 units of 4/0.5, Md 0.5/2.5 (cells/okadrop_rxamp.spice),
+the amplifier redrawn for them, and the outputs' wiring cut and balanced (aop 31.2 fF, aon
+32.0 fF, 12.7 fF of each across its MIM; cp 23.3, cn 22.6 fF; docs/layout.md). The schematic
+block benches' wire loads now carry these drawn figures. The drawn core then gives (signoff
+sim at the fix's commit): eye 0.803 / 0.661 / 0.912 UI (0.701 at tt 1.62 V -20 C, 0.902 at ss
+1.62 V 85 C); 30 mV decodes in all 60 samples with a least overdrive of 73.6 mV; the 20 mV
+stretch row misses in 14 of 60 samples; latency 1.250 / 1.793 / 0.952 ns (1.404 / 1.938 /
+1.106 before); hold margin at least 60.8 mV over 30 samples (45.9 before); power 1.763 mW at
+tt (1.633 before, the tail's 68 uA more); the transmitter's drawing is unchanged.
+
+Layout failures on the way (`signoff run signoff/okadrop_core.toml --only drc,lvs,pex`):
+- nsdm.1: the 32-finger tail's n-implant ended 0.235 um from the termination's enable nfet's
+  (0.38 needed). Fix: that device moved 0.2 um left, its en column left of it.
+- m1.5: narrowing the r line to 0.14 um left an mcon on R's drain strip with 0.03 um of met1
+  around it. Fix: a 0.23 x 0.29 um met1 pad.
+- aon came out 1.2 fF above aop with aop's line beside the tail's: the upper output's stubs
+  are 1 um longer and its line sits by the tap rail. Fix: aon's line beside the tail's; the
+  two agree within 0.8 fF.
+- A met2 column 3.3 um from aop's riser (the divider's ntop) still cost 0.27 fF: Magic counts
+  side coupling on met2 out to about 8 um. Fix: ntop rerouted.
+- Not taken: slots in the vcm MIM over the two output risers (about 1.5 fF less on each, 2.4 um
+  more core height).
+
 ## Real-number model (model/); runs of the model bench, `signoff sim signoff/okadrop.toml model`, and scratch fits on its records
 
 Every figure here is the model's latency on link_edges's edges against the drawn core's
