@@ -16,53 +16,52 @@
 * from no run.
 *
 * What sets the sizes: the drawn receiver's recovery between opposite pulses 2 ns apart. Each
-* pulse leaves a tail of the output time constant RL Cout, and at link amplitudes the output
-* clips; the next pulse of the other sign starts from that tail, and the decision input sin,
-* driven past its threshold while |cp - cn| is large, comes back only as the tail decays. The
-* loads are therefore low (5.8 kOhm at tt) with the tail current raised to keep the gain, and
-* the clamp clips at about 0.5 V differential, above the 30 mV pulse's swing (about 0.27 V at
-* ss_cold) and well below the unclamped swing. With the drawing's wiring (aop and aon about
-* 19 fF each) a first cut at 8 kOhm, 24 tail units and a clamp diode of 0.5/1 gave the drawn
-* core an eye of 0.598 UI at ss_cold (link_eye) and a least overdrive of 44 mV at 30 mV over 20
-* samples (rx_sens); docs/design-notes.md has the runs.
+* pulse leaves a tail of the output time constant RL Cout, and the next pulse of the other sign
+* starts from that tail. The loads are therefore low (5.8 kOhm at tt), with the tail current
+* raised to keep the gain. With the drawing's wiring (aop and aon about 19 fF each) a first cut
+* at 8 kOhm and 24 tail units gave the drawn core an eye of 0.598 UI at ss_cold (link_eye) and
+* a least overdrive of 44 mV at 30 mV over 20 samples (rx_sens); docs/design-notes.md has the
+* runs, with the tighter clamps tried and why the clamp stayed as it is.
 *
 * Levels (amp_dc, at rest): the tail carries 273 / 284 uA at tt, 253 / 266 uA at ss_cold and
 * 292 / 303 uA at ff_hot, less than the 320 uA of its width ratio (see the tail below); at tt
 * that is 0.49 mW (1.8 V x 273 uA). Each side's bleeder supplies about a fifth of its pair
-* device's current (27 of 133 uA at tt, 24 of 123 at ss_cold, 30 of 143 at ff_hot, vcm 0.55
-* vdd), so the load drop (vdd less the rest level: 0.62 / 0.66 V at tt, 0.64 / 0.69 V at
-* ss_cold, 0.59 / 0.62 V at ff_hot) is that of a smaller current while the pair keeps its full
-* current for gm. The outputs rest at 1.18 / 1.14 V at tt, 0.98 / 0.93 V at ss_cold and
-* 1.39 / 1.36 V at ff_hot: they fall as vcm rises, since the tail's current grows with its drain
+* device's current (27 of 132 uA at tt, 24 of 123 at ss_cold, 30 of 142 at ff_hot, vcm 0.55
+* vdd), so the load drop (vdd less the rest level: 0.61 / 0.65 V at tt, 0.63 / 0.68 V at
+* ss_cold, 0.58 / 0.62 V at ff_hot) is that of a smaller current while the pair keeps its full
+* current for gm. The outputs rest at 1.19 / 1.15 V at tt, 0.99 / 0.94 V at ss_cold and
+* 1.40 / 1.36 V at ff_hot: they fall as vcm rises, since the tail's current grows with its drain
 * voltage. The tail keeps Vds - Vdsat >= 235 mV at tt, 120 mV at ss_cold and 352 mV at ff_hot
 * at vcm 0.55 and 0.7 vdd with the inputs at rest or held at +-180 mV, least at rest with vcm
 * at 0.55 vdd (amp_dc tail_margin_mv; row tail_margin, >= 50 mV).
-* Gain, aop - aon over the pins: small-signal at DC 11.0 at tt, 12.3 at ss_cold, 9.3 at ff_hot
-* (amp_dc gain_dc_055; within 8% at 0.7 vdd), falling 3 dB at 372, 321 and 449 MHz (amp_dc
-* f3db_055_mhz) with 95, 100 and 90 fF at each output (amp_dc cout: the decision's coupled
+* Gain, aop - aon over the pins: small-signal at DC 11.0 at tt, 12.3 at ss_cold, 9.2 at ff_hot
+* (amp_dc gain_dc_055; within 3% at 0.7 vdd), falling 3 dB at 371, 321 and 449 MHz (amp_dc
+* f3db_055_mhz) with 95, 100 and 89 fF at each output (amp_dc cout: the decision's coupled
 * node through Cc, pair drains, bleeder, clamp, load poly and the drawn wiring); for a 0.6 ns
-* pulse 8.5 at tt, 9.1 at ss_cold, 7.2 at ff_hot (rx_sens gain_diff, drawn core), short of the
-* plan's 12. The pair's gm (2.34 to 2.50 mS, amp_dc gm) over that capacitance sets the product
+* pulse 8.8 at tt, 9.1 at ss_cold, 8.0 at ff_hot (rx_sens gain_diff, drawn core), short of the
+* plan's 12. The pair's gm (2.33 to 2.49 mS, amp_dc gm) over that capacitance sets the product
 * of gain and bandwidth.
 * Clamp: Mc (lvt) across aop/aon with its gate at vb = tail + Vgs(Md), Md a regular-Vt diode fed
 * by Mbv. Mc is off at rest and turns on as the lower output falls to about tail + (Vgs(Md) -
 * Vgs(Mc)); it then carries current from the higher output into the lower one and holds the
 * lower one up, so + and - pulses clip at the same level before either pair device leaves
-* saturation, and the clip level follows the input common mode through the tail node. Md's
-* length sets that level: at 0.5/2.5 the DC gain halves at aop - aon of about 0.49 V at tt,
-* 0.53 V at ss_cold and 0.43 V at ff_hot (DC sweeps of this schematic at vcm 0.62 vdd, scratch
-* deck, not kept), against 0.66 / 0.70 / 0.61 V at 0.5/1; in scratch runs of the drawn core
-* the eye at ss_cold went from 0.628 to 0.659 UI with it, and at 0.5/4 the clamp bit into the
-* 20 mV pulses at ff_hot (16 pulses lost, nominal devices). With +-180 mV held at the pins
-* (the link's largest far-end pulse, 173 mV at ff_hot: tx_tau far_mv), Mc carries 59 / 87 uA
-* at tt (58 / 83 at ss_cold, 59 / 89 at ff_hot), aop - aon is 742 / 524 mV at tt (778 / 554 at
-* ss_cold, 684 / 473 at ff_hot), the same in both signs, and the pair keeps Vds - Vdsat
-* >= 166 mV at tt, 111 mV at ss_cold and 228 mV at ff_hot (amp_dc pair_margin_mv).
+* saturation, and the clip level follows the input common mode through the tail node: the DC
+* gain halves at aop - aon of about 0.71 V at tt, 0.75 V at ss_cold, 0.66 V at ff_hot and
+* 0.46 V at ss, 1.62 V, 85 C (DC sweeps of this schematic at vcm 0.6 vdd, scratch deck, not
+* kept). A tighter clip (Md at 0.5/2.5: 0.55 V at ss_cold) shortened the tail after each link
+* pulse and opened the drawn eye at ss_cold by 0.03 UI, but its clip falls with temperature: at
+* ss, 1.62 V, 85 C (0.28 V) it bit into the 30 mV pulses and all 20 samples lost them, and at
+* ff, 1.98 V, 85 C with high passives it held the outputs together at rest (link_eye decoded
+* nothing); Md stays at 0.5/1. With +-180 mV held at the pins (the link's largest far-end
+* pulse, 173 mV at ff_hot: tx_tau far_mv), Mc carries 38 / 74 uA at tt (40 / 73 at ss_cold,
+* 34 / 74 at ff_hot), aop - aon is 935 / 642 mV at tt (958 / 663 at ss_cold, 890 / 598 at
+* ff_hot), the same in both signs, and the pair keeps Vds - Vdsat >= 111 mV at tt, 61 mV at
+* ss_cold and 168 mV at ff_hot (amp_dc pair_margin_mv).
 * Junction areas: diffusion 0.29 um long, ad = as = 0.29 w, pd = ps = 2 (w + 0.29) a strip;
 * fingered devices count nf/2 drain strips and nf/2 + 1 source strips.
 .subckt okadrop_rxamp rxp rxn ibias en aop aon ng vdd vss
 * Input pair: lvt for headroom at ss_cold with vcm at 0.55 vdd; 40 um (8 fingers of 5 um) puts
-* 123 to 150 uA a device in moderate inversion (amp_dc ipair over the corners and both vcm), gm/ID
+* 123 to 149 uA a device in moderate inversion (amp_dc ipair over the corners and both vcm), gm/ID
 * 18.4 at tt, 20.2 at ss_cold, 16.4 at ff_hot (amp_dc gm over ipair, vcm 0.55 vdd); L = 0.25
 * rather than 0.15 raises ro about four times (an estimate: at 0.15 um ro was near the load
 * value, and the pulse gain was 7.7 in scratch runs of an earlier schematic).
@@ -81,16 +80,16 @@ XMb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * 7.5 at ss_cold, 9.5 at ff_hot (amp_dc iunit_055_ua), like the tail's units, less than its width
 * ratio.
 XMbm pb ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Clamp bias: Mbv, a copy of Mb0, sends Mb0's current through Md (regular Vt, 0.5/2.5: its Vgs
-* above the lvt clamp's sets the clip level, above) from vb into the tail node. Only vdd - vb is
-* left across Mbv: 252 to 290 mV at vcm 0.55 vdd and 125 to 145 mV at 0.7 vdd (amp_dc
+* Clamp bias: Mbv, a copy of Mb0, sends Mb0's current through Md (regular Vt, 0.5/1 for a Vgs
+* about 0.15 V above the lvt clamp's, an estimate) from vb into the tail node. Only vdd - vb is
+* left across Mbv: 399 to 473 mV at vcm 0.55 vdd and 204 to 245 mV at 0.7 vdd (amp_dc
 * vb_headroom), under its Vdsat of about 0.4 to 0.5 V (an estimate from scratch op runs), so it
-* runs in triode and Md carries 6.5 / 3.9 uA at tt, 5.9 / 3.6 at ss_cold, 7.0 / 4.2 at ff_hot
+* runs in triode and Md carries 8.0 / 5.8 uA at tt, 7.0 / 5.2 at ss_cold, 8.8 / 6.3 at ff_hot
 * (amp_dc iclampbias).
 XMbv vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd vb vb tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Clamp device: one symmetric lvt device, 4 um; with +-180 mV held it carries 58 to 59 uA at
-* vcm 0.55 vdd and 83 to 89 uA at 0.7 vdd (amp_dc iclamp), a fifth to a third of the tail.
+XMd vb vb tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Clamp device: one symmetric lvt device, 4 um; with +-180 mV held it carries 34 to 40 uA at
+* vcm 0.55 vdd and 73 to 74 uA at 0.7 vdd (amp_dc iclamp), an eighth to a quarter of the tail.
 XMc aop vb aon vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail: 32 units of 4/0.5 as 32 fingers, 16 times the diode's width (320 uA, 10 uA a unit, by
 * width); 8 units more than the first cut's 24, to keep the gain with the lower loads. It

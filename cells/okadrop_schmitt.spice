@@ -14,7 +14,7 @@
 * current into the decision input sin. So the decision sees only aop - aon: what is common to
 * aop and aon (the common-mode climb under traffic, each pulse's common-mode part, the dip at
 * each pulse onset, a supply step reaching both loads) reaches cp and cn alike and the pair
-* rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state at most 11 mV of margin).
+* rejects it (rx_supply: a 5% step of vdd in 1 ns costs the held state at most 13 mV of margin).
 *
 * Decision input and its centring (R1). sin drives the inverter M1/M3, whose threshold VT is the
 * one decision level at sin (r_final_v 0.86 / 0.75 / 0.97 V). sin is held through Rm by the
@@ -23,16 +23,20 @@
 * A second copy R, unloaded, rests on VT too: it biases cp and cn (the pair's input common mode,
 * high enough for the pair's tail at ss_cold) and gives benches this sample's threshold.
 *
-* Hysteresis. A sink Ih (about 12 uA at tt, estimate from amp_dc's unit current) is steered by
+* Hysteresis. A sink Ih (about 10 uA at tt, estimate from amp_dc's unit current) is steered by
 * the output state: in state 1 (rxout high) it takes Ih from the mirror's diode, so the mirror
 * gives sin Ih more; in state 0 it takes Ih from sin. So sin rests Ih (Rm + Rc) above VT in
-* state 1 and as far below it in state 0 (sin0_minus_r -121 / -165 / -97 mV), and a pulse must
+* state 1 and as far below it in state 0 (sin0_minus_r -97 / -132 / -78 mV), and a pulse must
 * bring Ih of its own through the pair to cross. Referred to the stage's differential input the
-* half-window is about Ih / gm: h_mv 46.0 / 44.6 / 48.8 mV (the plan's 40 +- 8, over by 0.8 mV
-* at ff_hot), centred on the bias within 4.7 mV (centre_minus_bias_mv -0.8 / 3.1 / -4.7; 20 seeds
-* at tt: sigma 4.9 mV, h sigma 2.2).
+* half-window is about Ih / gm: h_mv 36.2 / 34.4 / 39.0 mV (the plan's 40 +- 8), centred on the
+* bias within 4.4 mV (centre_minus_bias_mv -1.0 / 3.1 / -4.3; 20 seeds at tt: sigma 4.6 mV,
+* h 32.5 to 39.6 mV, sigma 1.8). The window is the lower half of the plan's: with Ih at 12 uA
+* (46.0 / 44.6 / 48.5 mV) the decision input rested further from its threshold, so at ss,
+* 1.62 V, 85 C a 30 mV pulse 2 ns after one of the other sign did not bring it back across in
+* time (1 of 20 samples lost 11 pulses, several kept under 40 mV of overdrive; rx_sens on the
+* drawn core); at 10 uA every sample decodes there with at least 88 mV.
 *
-* Cost: 142 / 79 / 229 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
+* Cost: 144 / 79 / 234 uA at rest in state 0 (i_rest0_ua; the inverter's two copies run at their
 * threshold and take most of it), 0.26 mW at tt; delay from cp - cn passing 0.1 V to rxout at
 * mid-supply 0.49 to 0.68 ns falling and 0.80 ns rising at ss_cold (probes of link_prbs's deck:
 * the rising decision goes through the mirror), and the link's latency row holds (link_edges);
@@ -82,7 +86,7 @@ XMl2 sin dl vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=
 * amp_dc's unit current); off with en, as nbias is. Four units rather than two: a faster
 * mirror and a larger swing at sin (the rising decision at ss_cold).
 XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* Feedback current (the Schmitt's positive feedback). Mhn, 5.7/0.5 on nbias (about 12 uA, Ih,
+* Feedback current (the Schmitt's positive feedback). Mhn, 4.7/0.5 on nbias (about 10 uA, Ih,
 * sized for the half-window), is a sink that two nfet switches steer by the output state: Ms1
 * (gate rxout, high in state 1) takes Ih from the mirror's diode dl, so the mirror gives sin Ih
 * more; Ms2 (gate o2, high in state 0) takes Ih from sin. So sin gets +Ih in state 1 and -Ih in
@@ -91,11 +95,11 @@ XMit ds nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd
 * the diode starved it in state 0 and slowed every rising decision; one that sourced 2 Ih
 * against a sink of Ih was off centre by 12 to 19 mV, docs/design-notes.md). Switches: minimum
 * length, gates at the rails.
-XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 ad=1.653 as=1.653 pd=11.98 ps=11.98
+XMhn hs nbias vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.5 ad=1.363 as=1.363 pd=9.98 ps=9.98
 XMs1 dl rxout hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2 sin o2 hs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sin's load: Rm, res_high_po 0.69 x 10 um (about 5.2 kOhm), to the centring copy C. With C's
-* own output resistance it makes the stage's gain into sin about 2.9 (sin0_minus_r over h_mv at
+* own output resistance it makes the stage's gain into sin about 2.7 (sin0_minus_r over h_mv at
 * tt); at twice the length the rising decision was slower (larger swings to cross).
 XRm c sin vss sky130_fd_pr__res_high_po w=0.69 l=10
 * Decision inverter: pfet_01v8_lvt 2/0.5 and nfet_01v8_lvt 1.5/0.6 (lvt: at ss_cold, 1.62 V,

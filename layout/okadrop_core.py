@@ -1025,9 +1025,11 @@ def draw_rxamp(ly):
         c.via_m1_m2(x, m["d"][2])
         vm1((m["s"][0] + m["s"][1]) / 2, m["s"][2], Y_VDD)
     c.rect("nwell", mbp["box"][0] - 0.2, YP - 0.2, mbp["box"][2] + 0.2, Y_VDD)
-    # XMd: vb diode into the tail node; XMbv, XMb0: the bleeder bias pfets, XMbv's drain strip
-    # straight above XMd's so that one vb column joins them
-    md = mos(c, X_MDS - SD / 2, Y_TAP2 + 1.0, "n", 0.5, 2.5)
+    # XMd (0.5/1): vb diode into the tail node, flipped (gate bar above, straps below), so that
+    # the tail's column from its line ends under the diffusion, away from XMd's gate pad (vb);
+    # XMbv, XMb0: the bleeder bias pfets, XMbv's drain strip straight above XMd's so that one
+    # vb column joins them and XMc's gate
+    md = mos(c, X_MDS - SD / 2, Y_TAP2 + 1.8, "n", 0.5, 1.0, flip=True)
     mbv = mos(c, md["d"][0] + 0.16 - SD - 1.0 - SD / 2, YP, "p", 1, 1.0)
     mb0 = mos(c, mbv["xr"] + 0.72, YP, "p", 1, 1.0)
     c.rect("nwell", mbn["box"][0] - 0.2, YP - 0.2, mb0["box"][2] + 0.2, Y_VDD)
@@ -1036,14 +1038,14 @@ def draw_rxamp(ly):
     c.via_m1_m2(X_PB, mbp["g"][1])
     xd = (md["d"][0] + md["d"][1]) / 2                          # XMd drain = gate = vb
     hm1(md["g"][0] - 0.17, xd + 0.115, md["g"][1])
-    vm1(xd, md["g"][1] - 0.13, mc["g"][1] + 0.13)
+    vm1(xd, md["d"][2] - 0.13, mc["g"][1] + 0.13)
     hm1(mc["g"][0] - 0.17, xd + 0.115, mc["g"][1])             # vb line to XMc's gate
     c.via_m1_m2(xd, mc["g"][1])
     vm2(xd, mc["g"][1] - 0.13, mbv["d"][2] + 0.13)             # XMbv drain = vb
     c.via_m1_m2(xd, mbv["d"][2])
     xs_ = (md["s"][0] + md["s"][1]) / 2                         # XMd source = tail
     c.via_m1_m2(xs_, md["s"][2])
-    vm2(xs_, YL["tail"] - 0.15, md["s"][2] + 0.13)
+    vm2(xs_, YL["tail"] - 0.15, md["s"][2])
     xd0 = (mb0["d"][0] + mb0["d"][1]) / 2                       # XMb0 drain = gate = pb
     vm1(xd0, mb0["g"][1] - 0.13, mb0["d"][2] + 0.13)
     for m in (mbv, mb0):
@@ -1527,7 +1529,7 @@ def draw_schmitt(ly):
     c.rect("psdm", 32.175, 31.575, 36.665, 38.325)
     c.rect("psdm", 28.575, 27.355, 44.005, 29.605)
     c.rect("nsdm", 28.575, 23.925, 43.055, 26.175)
-    c.rect("nsdm", 41.175, 40.865, 43.755, 46.815)
+    c.rect("nsdm", 41.175, 41.865, 43.755, 46.815)
     c.rect("nsdm", 32.575, 20.675, 34.855, 21.955)
     c.rect("psdm", 32.575, 13.185, 34.855, 14.275)
     c.rect("lvtn", 28.52, 27.82, 31.11, 29.18)
@@ -1646,8 +1648,9 @@ def draw_schmitt(ly):
     # beside a vss strap). Ms2: strip 0 sin, strip 1 hs; Ms1: strip 0 dl, strip 1 hs.
     ms2 = mos(c, 41.3, 33.0, "n", 1, 0.15, gate_w=0.33)      # (gate bars one licon wide)
     ms1 = mos(c, 44.385, 33.0, "n", 1, 0.15, gate_w=0.33)
-    # XMhn hs nbias vss (5.7/0.5), hanging from RA
-    mhn = mos(c, 41.3, 40.99, "n", 5.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
+    # XMhn hs nbias vss (4.7/0.5), hanging from RA: its straps at the rail, its source strip
+    # tied to RA's tap
+    mhn = mos(c, 41.3, 41.99, "n", 4.7, 0.5)                  # XMhn: strip 0 vss, 1 hs
     c.rect("m1", 42.075, 46.94, 42.75, 47.2)                   # hs: Mhn's drain
     V(42.6, 47.07)
     seg(c, "m2", 42.6, 47.07, 42.6, 34.38, 0.14)

@@ -11,10 +11,11 @@
 // holds no circuit figure of its own. Units: time in ps (the timescale), voltage in V.
 // Differential line and amplifier voltages are p - n.
 //
-// Memory where the circuit has it: the amplifier's pole and its clip, the coupling's high-pass
-// with its kick at each flip, the decision node's pole and swing (a pulse too small or too
-// short is lost; a node left at the end of its swing by the last pulse decides late), and the
-// transmitter's pulses cut short by the next edge.
+// Memory where the circuit has it: the amplifier's pole, its clamp and its clip, the coupling's
+// high-pass with its kick at each flip, the decision node's poles and swing (a pulse too small
+// or too short is lost; a node left far out by the last pulse decides late), the mirror's
+// delay on the node's pull-up, the decision inverter's swing, and the transmitter's pulses cut
+// short by the next edge.
 `timescale 1ps/1fs
 `include "okadrop_params.svh"
 
@@ -72,15 +73,19 @@ module okadrop_tx_top #(
     end
 endmodule
 
-// The amplifier: one pole, tau dv/dt = GAIN (rxp - rxn) - v, with its output clipped at
-// +-CLIP (the symmetric clamp across aop/aon). Off (en low) its output returns to rest: the
-// tail is cut, both loads pull to their rest. aop/aon = REST +- v/2.
+// The amplifier: one pole, TAU dv/dt = GAIN (rxp - rxn) - v, and the clamp: above CLAMP_ON the
+// clamp device across aop/aon conducts and pulls |v| back toward CLAMP_ON through CLAMP_TAU
+// (so a pulse that drives the output into the clamp returns from it faster than the loads
+// alone would take it), with v held within +-CLIP. Off (en low) its output returns to rest:
+// the tail is cut, both loads pull to their rest. aop/aon = REST +- v/2.
 module okadrop_rxamp #(
-    parameter real DT   = `OKADROP_DT_PS,
-    parameter real GAIN = `OKADROP_AMP_GAIN,
-    parameter real TAU  = `OKADROP_AMP_TAU_PS,
-    parameter real CLIP = `OKADROP_AMP_CLIP_V,
-    parameter real REST = `OKADROP_AMP_REST_V
+    parameter real DT        = `OKADROP_DT_PS,
+    parameter real GAIN      = `OKADROP_AMP_GAIN,
+    parameter real TAU       = `OKADROP_AMP_TAU_PS,
+    parameter real CLIP      = `OKADROP_AMP_CLIP_V,
+    parameter real CLAMP_ON  = `OKADROP_AMP_CLAMP_ON_V,
+    parameter real CLAMP_TAU = `OKADROP_AMP_CLAMP_TAU_PS,
+    parameter real REST      = `OKADROP_AMP_REST_V
 ) (
     input  real rxp,
     input  real rxn,
@@ -89,12 +94,22 @@ module okadrop_rxamp #(
     output real aon
 );
     real v = 0.0;
-    real k;                       // exact one-pole step for a held input
-    initial k = 1.0 - $exp(-DT / TAU);
+    real k, kc, drive, target;    // exact steps of the pole alone and with the clamp, held input
+    initial begin
+        k = 1.0 - $exp(-DT / TAU);
+        kc = 1.0 - $exp(-DT * (1.0 / TAU + 1.0 / CLAMP_TAU));
+    end
 
     always #(DT) begin
-        if (en === 1'b1) v = v + (GAIN * (rxp - rxn) - v) * k;
-        else v = 0.0;
+        if (en === 1'b1) begin
+            drive = GAIN * (rxp - rxn);
+            if (v > CLAMP_ON || v < -CLAMP_ON) begin
+                target = (drive / TAU + (v > 0.0 ? CLAMP_ON : -CLAMP_ON) / CLAMP_TAU)
+                         / (1.0 / TAU + 1.0 / CLAMP_TAU);
+                v = v + (target - v) * kc;
+            end else
+                v = v + (drive - v) * k;
+        end else v = 0.0;
         if (v > CLIP) v = CLIP;
         if (v < -CLIP) v = -CLIP;
         aop = REST + v / 2.0;
@@ -102,60 +117,78 @@ module okadrop_rxamp #(
     end
 endmodule
 
-// The decision, okadrop_schmitt: coupling, a differential stage with hysteresis, the output
-// stage, the enable.
+// The decision, okadrop_schmitt: coupling, a differential stage with hysteresis, the decision
+// inverter, the output stage, the enable.
 // Coupling: the decision's input vc = cp - cn is the amplifier's differential output through
 // the coupling capacitors: a high-pass of time constant CPL_TAU and gain CPL_GAIN (the
-// capacitors against the pair's input). Each flip of rxout steps vc by KICK_RISE (a flip to
-// state 1) or KICK_FALL (to state 0), then decays with the coupling (the circuit's steps push
-// against the new state: KICK_RISE < 0 < KICK_FALL).
+// capacitors against the pair's input). Each flip of rxout steps vc by -KICK (a flip to state 1)
+// or +KICK (to state 0), then decays with the coupling: the state's own level coupled into the
+// input, pushing against the new state (KICK > 0); a flip and the flip back cancel.
 // Differential stage: its output x is the decision node sin against the decision inverter's
-// trip point, so the state flips where x crosses 0. The pair's current, DEC_GAIN times the
-// input's distance past the threshold of the state rxout holds (u = vc - CENTRE - HALF in
-// state 0, vc - CENTRE + HALF in state 1: the feedback current, steered by rxout, moves the
-// threshold by 2 HALF, the hysteresis), limited by the tail to X_LO..X_HI (in volts across the
-// node's load), charges the node through one pole DEC_TAU. So with vc still x rests at
-// DEC_GAIN u, and state 0 leaves as vc passes CENTRE + HALF, state 1 as it passes
-// CENTRE - HALF. A large overdrive decides at the tail's limit, a small one on the pole; a
-// pulse that ends before x reaches 0 is lost; and a node left near the end of its swing by the
-// last pulse (the amplifier's tail after a dense stretch) decides late.
-// Output stage: rxout follows x's crossing T_RISE (T_FALL) later; the feedback and the kick
-// switch with rxout.
+// trip point. Two currents drive the node, in volts across its load: the pair's,
+// DEC_GAIN (vc - CENTRE) limited by its tail to PAIR_LO..PAIR_HI, and the feedback current,
+// +DEC_GAIN HALF in state 1 and -DEC_GAIN HALF in state 0 (steered by rxout; it adds beyond the
+// tail's limit, so a pulse that leaves a state drives the node only to the tail's limit less
+// the feedback, and the state it sets holds it further out). So with vc still x rests at
+// DEC_GAIN (vc - CENTRE -+ HALF), state 0 leaves as vc passes CENTRE + HALF and state 1 as it
+// passes CENTRE - HALF (the hysteresis). The node's pull-down is the pair device: x falls to
+// its level through TAU_DN at once. Its pull-up is the pair's current through the mirror: x
+// rises to the level the pair set MIRROR_DLY earlier, through TAU_UP (the rising decision waits
+// for the mirror). A pulse that ends before x reaches 0 is lost, and a node left far out by
+// the last pulse (the amplifier's tail after a dense stretch) decides late.
+// Decision inverter: past its trip point its output swings at a rate that follows x's
+// distance past it; the model integrates x (V ps) from its crossing, and the output stage
+// switches once the integral reaches INV_RISE (x above 0 in state 0) or INV_FALL (x below 0 in
+// state 1). If x returns across 0 first the integral restarts. So a small overdrive, or one
+// that grows slowly (a pulse from a node left far out), decides late.
+// Output stage: rxout follows T_RISE (T_FALL) after that; the feedback and the kick switch with
+// rxout.
 // Enable: en low presets rxout = 0 (state 0) and holds vc at 0 (both coupled nodes on their
 // bias); the hold releases RELEASE after en rises. Before the first preset the state is
 // unknown, and rxout is x.
 module okadrop_schmitt #(
-    parameter real DT        = `OKADROP_DT_PS,
-    parameter real CPL_GAIN  = `OKADROP_CPL_GAIN,
-    parameter real CPL_TAU   = `OKADROP_CPL_TAU_PS,
-    parameter real KICK_RISE = `OKADROP_CPL_KICK_RISE_V,
-    parameter real KICK_FALL = `OKADROP_CPL_KICK_FALL_V,
-    parameter real CENTRE    = `OKADROP_DEC_CENTRE_V,
-    parameter real HALF      = `OKADROP_DEC_HALF_V,
-    parameter real DEC_GAIN  = `OKADROP_DEC_GAIN,
-    parameter real DEC_TAU   = `OKADROP_DEC_TAU_PS,
-    parameter real X_HI      = `OKADROP_DEC_X_HI_V,
-    parameter real X_LO      = `OKADROP_DEC_X_LO_V,
-    parameter real T_RISE    = `OKADROP_DEC_T_RISE_PS,
-    parameter real T_FALL    = `OKADROP_DEC_T_FALL_PS,
-    parameter real RELEASE   = `OKADROP_DEC_RELEASE_PS
+    parameter real DT         = `OKADROP_DT_PS,
+    parameter real CPL_GAIN   = `OKADROP_CPL_GAIN,
+    parameter real CPL_TAU    = `OKADROP_CPL_TAU_PS,
+    parameter real KICK       = `OKADROP_CPL_KICK_V,
+    parameter real CENTRE     = `OKADROP_DEC_CENTRE_V,
+    parameter real HALF       = `OKADROP_DEC_HALF_V,
+    parameter real DEC_GAIN   = `OKADROP_DEC_GAIN,
+    parameter real PAIR_HI    = `OKADROP_DEC_PAIR_HI_V,
+    parameter real PAIR_LO    = `OKADROP_DEC_PAIR_LO_V,
+    parameter real TAU_UP     = `OKADROP_DEC_TAU_UP_PS,
+    parameter real TAU_DN     = `OKADROP_DEC_TAU_DN_PS,
+    parameter real MIRROR_DLY = `OKADROP_DEC_MIRROR_DLY_PS,
+    parameter real INV_RISE   = `OKADROP_DEC_INV_RISE_VPS,
+    parameter real INV_FALL   = `OKADROP_DEC_INV_FALL_VPS,
+    parameter real T_RISE     = `OKADROP_DEC_T_RISE_PS,
+    parameter real T_FALL     = `OKADROP_DEC_T_FALL_PS,
+    parameter real RELEASE    = `OKADROP_DEC_RELEASE_PS
 ) (
     input  real aop,
     input  real aon,
     input  wire en,
     output reg  rxout
 );
+    // The pair's current MIRROR_DLY ago: a ring of its last ND values, one a step.
+    localparam integer ND = (MIRROR_DLY / DT < 1.0) ? 1 : $rtoi(MIRROR_DLY / DT + 0.5);
+    real pair_buf [0:ND-1];
+    integer ip = 0;
+    integer j;
     real vc = 0.0;        // the decision's input, cp - cn
     real va_last = 0.0;   // the amplifier's output at the last step
     real x = 0.0;         // the decision node against its trip point
-    real u, a, k;
+    real q = 0.0;         // the decision inverter's swing: x's integral past its trip point, V ps
+    real pair, fb, down, up, ku, kd, a;
     reg held = 1'b1;      // coupled nodes held on their bias
-    reg crossed = 1'b0;   // x has crossed for the state rxout holds; rxout not yet flipped
+    reg crossed = 1'b0;   // the inverter has swung for the state rxout holds; rxout not flipped
     integer enables = 0;  // en edges seen; a scheduled step acts only for the newest
 
     initial begin
         a = $exp(-DT / CPL_TAU);
-        k = 1.0 - $exp(-DT / DEC_TAU);
+        ku = 1.0 - $exp(-DT / TAU_UP);
+        kd = 1.0 - $exp(-DT / TAU_DN);
+        for (j = 0; j < ND; j = j + 1) pair_buf[j] = -DEC_GAIN * CENTRE;
         rxout = 1'bx;
     end
 
@@ -171,8 +204,9 @@ module okadrop_schmitt #(
             #(dly);
             if (id == enables) begin
                 rxout = to;
-                if (!held) vc = vc + (to ? KICK_RISE : KICK_FALL);
+                if (!held) vc = vc + (to ? -KICK : KICK);
                 crossed = 1'b0;
+                q = 0.0;
             end
         end
     endtask
@@ -180,12 +214,13 @@ module okadrop_schmitt #(
     always @(en) begin
         enables = enables + 1;   // cancels a pending release or flip
         crossed = 1'b0;
+        q = 0.0;
         if (en === 1'b1)
             fork end_hold(enables); join_none
         else begin
             held = 1'b1;
             rxout = 1'b0;
-            x = DEC_GAIN * (-CENTRE - HALF);
+            x = -DEC_GAIN * (CENTRE + HALF);
         end
     end
 
@@ -193,19 +228,29 @@ module okadrop_schmitt #(
         if (held) vc = 0.0;
         else vc = a * vc + CPL_GAIN * (aop - aon - va_last);
         va_last = aop - aon;
+        pair = DEC_GAIN * (vc - CENTRE);
+        if (pair > PAIR_HI) pair = PAIR_HI;
+        if (pair < PAIR_LO) pair = PAIR_LO;
         if (rxout === 1'b0 || rxout === 1'b1) begin
-            u = DEC_GAIN * (vc - CENTRE + (rxout ? HALF : -HALF));
-            if (u > X_HI) u = X_HI;
-            if (u < X_LO) u = X_LO;
-            x = x + (u - x) * k;
-            if (en === 1'b1 && !crossed && rxout === 1'b0 && x > 0.0) begin
-                crossed = 1'b1;
-                fork flip(enables, 1'b1, T_RISE); join_none
-            end else if (en === 1'b1 && !crossed && rxout === 1'b1 && x < 0.0) begin
-                crossed = 1'b1;
-                fork flip(enables, 1'b0, T_FALL); join_none
+            fb = rxout ? DEC_GAIN * HALF : -DEC_GAIN * HALF;
+            down = pair + fb;             // the pair device's level, at once
+            up = pair_buf[ip] + fb;       // the mirror's, MIRROR_DLY late
+            if (down < x) x = x + (down - x) * kd;
+            else if (up > x) x = x + (up - x) * ku;
+            if (en === 1'b1 && !crossed) begin
+                if ((rxout === 1'b0 && x > 0.0) || (rxout === 1'b1 && x < 0.0)) begin
+                    q = q + (x > 0.0 ? x : -x) * DT;
+                    if (q >= (rxout ? INV_FALL : INV_RISE)) begin
+                        crossed = 1'b1;
+                        if (rxout) fork flip(enables, 1'b0, T_FALL); join_none
+                        else fork flip(enables, 1'b1, T_RISE); join_none
+                    end
+                end else
+                    q = 0.0;
             end
         end
+        pair_buf[ip] = pair;
+        ip = (ip + 1) % ND;
     end
 endmodule
 

@@ -14,7 +14,8 @@ extracted), SIGNOFF_DIR (where it works and writes), SIGNOFF_CORNER and SIGNOFF_
    blk_tx   model/decks/blk_tx.sp: the drawn transmitter, din to the line, and the line, near
             end to far end (isolated edges);
    blk_rx   model/decks/blk_rx.sp: the drawn receiver, pins to rxout (ramps, steps, clipping
-            pulses, pulses at two amplitudes);
+            pulses, pulses at two amplitudes, and the pulses of a bit sequence at the link's
+            rate, each meeting the last one's tail);
    blk_dec  benches/schmitt_dc.sp: the decision's schematic (okadrop_schmitt) alone: its
             thresholds, hysteresis and release.
 2. The parameters (`OKADROP_*` in okadrop_params.svh, written in SIGNOFF_DIR) from those runs
@@ -22,8 +23,10 @@ extracted), SIGNOFF_DIR (where it works and writes), SIGNOFF_CORNER and SIGNOFF_
 3. Icarus: model/okadrop_core.sv, model/okadrop_line.sv, model/tb_okadrop.sv, compiled against
    that file; the edges pattern as link_edges sends it, and a 511-bit PRBS9 at 500 Mb/s as
    link_prbs sends its PRBS7 (a warm start, data 520 ns after rx_en rises).
-4. The reference: model/decks/ref_edges.sp, the drawn core, extracted, on link_edges's edges.
-   Its latency is the figure the model is judged against and never enters the parameters.
+4. The references: model/decks/ref_edges.sp, the drawn core, extracted, on link_edges's edges,
+   and model/decks/ref_prbs9.sp, the same core on the model's PRBS9 from the same warm start.
+   Their latency and eye are the figures the model is judged against; neither enters the
+   parameters.
 5. tools/linkmeas.py reads every record: `edges` gives the latencies (model and reference,
    rise and fall apart), `eye` the eye width of the PRBS9 record.
 
@@ -34,8 +37,10 @@ ref_latency_fall_ns, model_latency_rise_ns, model_latency_fall_ns, model_edge_er
 of the model on the edges pattern); latency_error_rise_pct, latency_error_fall_pct, and
 latency_error_pct, the larger of the two: the magnitude of the model's slowest rising (falling)
 edge latency less the reference's, over the reference's; edge_error_max_pct, the largest such
-difference edge by edge; half_window_mv, the model's decision half-window (the fault row's
-figure).
+difference edge by edge; ref_eye_width_ui (the drawn core's eye on the PRBS9, only when its every
+bit and edge is right) with its counts (ref_eye_...), and eye_error_ui, the magnitude of the
+model's eye width less the drawn core's; half_window_mv, the model's decision half-window (the
+fault row's figure).
 
 Any simulation that fails (ngspice or vvp exits non-zero, an error in its log, a record missing)
 or a record that cannot be read ends the command with a message and a non-zero exit. A model
@@ -176,6 +181,39 @@ def golden(f, lo, hi, n=60):
     return (a + b) / 2
 
 
+def simplex(f, x0, step, n=120):
+    """A minimum of f near x0 by the Nelder-Mead simplex (reflect 1, expand 2, contract and
+    shrink 1/2), n steps from the simplex x0, x0 + step[i] along each axis."""
+    pts = [np.array(x0, dtype=float)]
+    for i in range(len(x0)):
+        q = np.array(x0, dtype=float)
+        q[i] += step[i]
+        pts.append(q)
+    vals = [f(q) for q in pts]
+    for _ in range(n):
+        order = np.argsort(vals)
+        pts, vals = [pts[i] for i in order], [vals[i] for i in order]
+        c = np.mean(pts[:-1], axis=0)
+        xr = c + (c - pts[-1])
+        fr = f(xr)
+        if fr < vals[0]:
+            xe = c + 2 * (c - pts[-1])
+            fe = f(xe)
+            pts[-1], vals[-1] = (xe, fe) if fe < fr else (xr, fr)
+        elif fr < vals[-2]:
+            pts[-1], vals[-1] = xr, fr
+        else:
+            xc = c + 0.5 * (pts[-1] - c)
+            fc = f(xc)
+            if fc < vals[-1]:
+                pts[-1], vals[-1] = xc, fc
+            else:
+                for i in range(1, len(pts)):
+                    pts[i] = pts[0] + 0.5 * (pts[i] - pts[0])
+                    vals[i] = f(pts[i])
+    return pts[int(np.argmin(vals))]
+
+
 # The transmitter and the line (blk_tx) ----------------------------------------------------
 
 def tx_params(rec):
@@ -261,38 +299,94 @@ def high_pass(t, u, tau):
     return (u - u[0]) - one_pole(t, u - u[0], tau)
 
 
-def stage(t, vc, state1, x0, gain, centre, half, lo, hi, tau):
-    """The decision's differential stage as the model has it: x' = (clamp(gain u, lo, hi) - x)
-    / tau, u = vc - centre - half where state1 is false and vc - centre + half where true."""
-    x = np.empty_like(vc, dtype=float)
-    x[0] = x0
-    k = 1 - np.exp(-np.diff(t) / tau)
-    for i in range(1, len(vc)):
-        u = gain * (vc[i - 1] - centre + (half if state1[i - 1] else -half))
-        x[i] = x[i - 1] + (min(max(u, lo), hi) - x[i - 1]) * k[i - 1]
+def stage(t, vc, state1, x0, node):
+    """The decision node x as the model has it, node = (gain, centre, half, lo, hi, tau_up,
+    tau_dn, delay) in V and s. The pair's current u = clamp(gain (vc - centre), lo, hi) (lo..hi:
+    its tail's limit, in volts at the node) and the feedback current f = +gain half where
+    state1 is true, -gain half where false (beyond the tail's limit) set the level x is driven
+    to. The node's pull-down is the pair device: x falls to u + f through tau_dn at once. Its
+    pull-up is the mirror's output: x rises to u_d + f through tau_up, u_d being u delay
+    earlier. Between the two (the pull-down released, the pull-up not yet there) x holds."""
+    gain, centre, half, lo, hi, tau_up, tau_dn, delay = node
+    u = np.clip(gain * (np.asarray(vc, dtype=float) - centre), lo, hi)
+    ud = np.interp(t - delay, t, u)
+    fb = np.where(state1, gain * half, -gain * half)
+    dt = np.diff(t)
+    ku, kd = 1 - np.exp(-dt / tau_up), 1 - np.exp(-dt / tau_dn)
+    x = np.empty(len(u))
+    x[0] = acc = x0
+    for i in range(1, len(u)):
+        down, up = u[i - 1] + fb[i - 1], ud[i - 1] + fb[i - 1]
+        if down < acc:
+            acc += (down - acc) * kd[i - 1]
+        elif up > acc:
+            acc += (up - acc) * ku[i - 1]
+        x[i] = acc
     return x
+
+
+def overdrive(t, x, d):
+    """The decision inverter's output swing as the model has it: the time integral of d x
+    (V s) since x last crossed 0 toward d, 0 wherever d x <= 0 (trapezoids on the record's own
+    steps)."""
+    q = np.zeros_like(x, dtype=float)
+    acc = 0.0
+    for i in range(1, len(x)):
+        if d * x[i] > 0:
+            acc += 0.5 * (max(d * x[i - 1], 0.0) + d * x[i]) * (t[i] - t[i - 1])
+        else:
+            acc = 0.0
+        q[i] = acc
+    return q
 
 
 # The receiver's segments (model/decks/blk_rx.sp), in ns after its .param ts: S0 ramps from 0,
 # S1 steps from 220 (+) and 260 (-), S2 large pulses from 300 (+) and 316 (-), S3 pulses from
-# 340, 12 ns apart, signs alternating from +, four large then four small.
+# 340, 12 ns apart, signs alternating from +, four large then four small, S4 from 446 the
+# link-like pulses of a bit sequence at 2 ns a bit (the deck lists it).
 S1_STEPS = (220.0, 260.0)
 S2_POS, S2_NEG = 300.0, 316.0
 S3_FIRST, S3_SPACING, S3_COUNT = 340.0, 12.0, 8
+S4_FIRST = 446.0
 
 
 def s3_start(ts, k):
     return ts + (S3_FIRST + S3_SPACING * k) * 1e-9
 
 
+def amplifier(t, pins, gain, tau, clip, clamp_on, clamp_tau, y0=0.0):
+    """The amplifier as the model has it (p - n): y' = (gain pins - y) / tau, and while |y| is
+    above clamp_on the clamp device's conductance across the outputs pulls y back toward it,
+    -(|y| - clamp_on) sign(y) / clamp_tau; y held within +-clip. Exact steps of whichever pole
+    holds at each step's start, pins held over each step, on the record's own steps."""
+    y = np.empty(len(t))
+    y[0] = acc = y0
+    dt = np.diff(t)
+    k_tau = 1 / tau
+    k_both = 1 / tau + 1 / clamp_tau
+    for i in range(1, len(t)):
+        drive = gain * pins[i - 1]
+        if abs(acc) > clamp_on:
+            target = (drive / tau + math.copysign(clamp_on, acc) / clamp_tau) / k_both
+            acc = target + (acc - target) * math.exp(-dt[i - 1] * k_both)
+        else:
+            acc = drive + (acc - drive) * math.exp(-dt[i - 1] * k_tau)
+        acc = min(max(acc, -clip), clip)
+        y[i] = acc
+    return y
+
+
 def amp_params(t, pins, amp, ts):
-    """The amplifier: gain, clip and time constant (p - n, V and ps).
+    """The amplifier: gain, clip, time constant and the clamp's turn-on level and time constant
+    (p - n, V and ps).
     Gain: the settled output step over the pins' step, mean of S1's two signs (means over the
-    last 5 ns of each step against the 5 ns before it). Clip: the output's level late in S2's
-    6 ns pulses, against its level before them, mean of both signs. Time constant: the clipped
-    one pole driven by the recorded pins, least squares on the recorded output over S3's eight
-    pulses (the link's pulse width at both amplitudes: the rise into the clip and the return
-    from it, which the next bit meets)."""
+    last 5 ns of each step against the 5 ns before it; S1's steps stay below the clamp's
+    turn-on). Clip: the output's level late in S2's 6 ns pulses, against its level before them,
+    mean of both signs. Time constant, clamp level and clamp time constant: the model's
+    amplifier (amplifier()) driven by the recorded pins, least squares on the recorded output
+    over S3's eight pulses and S4's (the rise into the clamp and the return from it, which the
+    next bit meets: the clamp's conductance speeds the return until the output falls below its
+    turn-on), by the simplex from the pole alone."""
     ns = 1e-9
     gains = []
     for start in S1_STEPS:
@@ -313,24 +407,38 @@ def amp_params(t, pins, amp, ts):
         raise ModelError("blk_rx: the amplifier does not swing both ways in S2")
     clip = (hi - lo) / 2
 
-    def err(ltau):
+    spans = [(s3_start(ts, k) - 0.5 * ns, s3_start(ts, k) + 5.5 * ns) for k in range(S3_COUNT)]
+    spans.append((ts + (S4_FIRST - 0.5) * ns, t[-1]))
+    segs = []
+    for a, b in spans:
+        m = (t >= a) & (t <= b)
+        if m.sum() < 10:
+            raise ModelError("blk_rx: the record holds no samples from %.3f to %.3f ns"
+                             % (a / ns, b / ns))
+        segs.append((t[m], pins[m], amp[m], np.gradient(t[m])))
+
+    def err(v):
         e = 0.0
-        for k in range(S3_COUNT):
-            a = s3_start(ts, k) - 0.5 * ns
-            m = (t >= a) & (t <= a + 6 * ns)
-            y = one_pole(t[m], gain * pins[m], math.exp(ltau), amp[m][0], clip)
-            e += float(np.sum((y - amp[m]) ** 2 * np.gradient(t[m])))
+        for tm, pm, am, w in segs:
+            y = amplifier(tm, pm, gain, 1e-12 * math.exp(v[0]), clip, v[1],
+                          1e-12 * math.exp(v[2]), am[0])
+            e += float(np.sum((y - am) ** 2 * w))
         return e
-    tau = math.exp(golden(err, math.log(10e-12), math.log(5e-9)))
-    return {"AMP_GAIN": gain, "AMP_CLIP_V": clip, "AMP_TAU_PS": tau * 1e12}
+    tau0 = math.exp(golden(lambda v: err([v, clip, 0.0]), math.log(10.0), math.log(5000.0)))
+    v = simplex(err, [math.log(tau0), 0.7 * clip, math.log(tau0)], [0.3, 0.1 * clip, 0.7], 60)
+    return {"AMP_GAIN": gain, "AMP_CLIP_V": clip, "AMP_TAU_PS": math.exp(v[0]),
+            "AMP_CLAMP_ON_V": float(v[1]), "AMP_CLAMP_TAU_PS": math.exp(v[2])}
 
 
 def coupling_params(t, amp, cpl, flips, ts):
-    """The coupling: cpl = KC hp(amp) + a lasting step at each flip (KICK_RISE at a flip to
-    state 1, KICK_FALL to state 0) through the same high-pass, + the high-pass's own decay
-    from its state at ts; least squares from ts to the end of S2 for each time constant, the
-    time constant by golden section. The 0.2 ns before each flip and the 1 ns after it are
-    left out (there the kick still rides the amplifier's own pole). flips: (times, +1/-1)."""
+    """The coupling: cpl = KC hp(amp) + a lasting step at each flip, -KICK at a flip to state 1
+    and +KICK at a flip to state 0, through the same high-pass, + the high-pass's own decay from
+    its state at ts; least squares from ts to the end of S2 for each time constant, the time
+    constant by golden section. The kick is one figure of both signs: it is the state's own
+    level coupled into the input (the node and the feedback switches move with the state and
+    back), so a flip and the flip back leave no charge. The 0.2 ns before each flip and the
+    1 ns after it are left out (there the kick still rides the amplifier's own pole). flips:
+    (times, +1/-1)."""
     ns = 1e-9
     a, b = ts, ts + (S2_NEG + 14) * ns
     m = (t >= a) & (t <= b)
@@ -343,26 +451,25 @@ def coupling_params(t, amp, cpl, flips, ts):
 
     def fit(ltau):
         tau = math.exp(ltau)
-        cols = [high_pass(tm, am, tau), np.exp(-(tm - a) / tau)]
-        for sgn in (1, -1):
-            c = np.zeros(len(tm))
-            for tk, dk in zip(ft, fd):
-                if dk == sgn and tk < b:
-                    c += np.where(tm > tk, np.exp(-(tm - tk) / tau), 0.0)
-            cols.append(c)
-        A = np.array(cols).T[keep] * w[:, None]
+        c = np.zeros(len(tm))
+        for tk, dk in zip(ft, fd):
+            if tk < b:
+                c -= dk * np.where(tm > tk, np.exp(-(tm - tk) / tau), 0.0)
+        A = np.array([high_pass(tm, am, tau), np.exp(-(tm - a) / tau), c]).T[keep] * w[:, None]
         y = (cm - cm[0])[keep] * w
         coef, *_ = np.linalg.lstsq(A, y, rcond=None)
         return float(np.sum((A @ coef - y) ** 2)), coef
     ltau = golden(lambda v: fit(v)[0], math.log(5e-9), math.log(2e-6))
     coef = fit(ltau)[1]
     return {"CPL_GAIN": float(coef[0]), "CPL_TAU_PS": math.exp(ltau) * 1e12,
-            "CPL_KICK_RISE_V": float(coef[2]), "CPL_KICK_FALL_V": float(coef[3])}
+            "CPL_KICK_V": float(coef[2])}
 
 
-def decision_params(t, pins, cpl, x, out, half, flips, ts, dec, amp_p):
-    """The decision: thresholds, hysteresis and release from the schematic run (dec); gain,
-    swing, time constant and output delay from the drawn receiver's run."""
+def decision_params(t, cpl, x, out, half, flips, ts, dec):
+    """The decision: thresholds, hysteresis and release from the schematic run (dec); the
+    node's gain, the pair's limits, the node's time constants and the mirror's delay, the
+    inverter's swing and the output stage's delay from the drawn receiver's run, each block
+    on its own recorded input (the node and what follows it on the recorded cpl)."""
     ns = 1e-9
     p = {"DEC_CENTRE_V": dec["centre_minus_bias_mv"] * 1e-3,
          "DEC_HALF_V": dec["h_mv"] * 1e-3,
@@ -371,13 +478,20 @@ def decision_params(t, pins, cpl, x, out, half, flips, ts, dec, amp_p):
     ft, fd = flips
 
     # Gain: the node x against cpl where both move slowly (S0's ramps, before and between its
-    # first two flips), by least squares with an intercept for each state.
+    # first two flips) and the pair is linear: cpl between the levels at which the node crossed
+    # 0 on S0's ramps (the drawn window; beyond it the pair's current bends over toward its
+    # tail's, and a fit over the whole ramp reads a gain 10 to 20% low), by least squares with
+    # an intercept for each state.
     s0 = ft[(ft > ts) & (ft < ts + 170 * ns)]
     if len(s0) < 2:
         raise ModelError("blk_rx: the decision did not flip both ways on S0's ramps")
+    xc, _ = crossings(t, x, 0.0, 0, ts, s0[1])
+    if len(xc) < 2:
+        raise ModelError("blk_rx: the decision node did not cross 0 both ways on S0's ramps")
+    w_lo, w_hi = sorted(np.interp(xc[:2], t, cpl))
     rows, ys = [], []
     for k, (a, b) in enumerate([(ts + 2 * ns, s0[0] - 2 * ns), (s0[0] + 5 * ns, s0[1] - 2 * ns)]):
-        m = (t >= a) & (t <= b)
+        m = (t >= a) & (t <= b) & (cpl >= w_lo) & (cpl <= w_hi)
         if m.sum() < 10:
             raise ModelError("blk_rx: too few samples on S0's ramp %d" % (k + 1))
         for c, xi in zip(cpl[m], x[m]):
@@ -388,68 +502,94 @@ def decision_params(t, pins, cpl, x, out, half, flips, ts, dec, amp_p):
         raise ModelError("blk_rx: the decision stage's gain is %.3g" % G)
     p["DEC_GAIN"] = G
 
-    # Swing: where the node settles under S2's long pulses (the pair fully switched: the tail
-    # current into the node's load).
+    # The pair's limits: where the node settles under S2's long pulses (the pair fully switched,
+    # its tail's current into the node's load) less the feedback current's part, G H, which
+    # the state each pulse sets adds beyond the tail's (+ in state 1 after S2's + pulse, - in
+    # state 0 after its - pulse).
     m2 = (t >= ts + S2_POS * ns) & (t <= ts + (S2_NEG + 14) * ns)
-    lo, hi = float(x[m2].min()), float(x[m2].max())
-    p["DEC_X_HI_V"], p["DEC_X_LO_V"] = hi, lo
+    lo, hi = float(x[m2].min()) + G * H, float(x[m2].max()) - G * H
+    if not lo < 0 < hi:
+        raise ModelError("blk_rx: the decision node's swing %.3g..%.3g V leaves no pair current "
+                         "beyond the feedback's %.3g V" % (lo - G * H, hi + G * H, G * H))
+    p["DEC_PAIR_HI_V"], p["DEC_PAIR_LO_V"] = hi, lo
 
-    # Time constant: the stage driven by the recorded cpl (feedback from the recorded rxout)
-    # must cross 0 when the recorded node does; least squares over the crossings of S1, S2 and
-    # S3 (fast inputs, as in the link; S0's slow ramps weigh a fraction of a mV of threshold as
-    # hundreds of ps). A recorded crossing with no model crossing of its direction within 3 ns
-    # counts 3 ns.
+    # Time constants and the mirror's delay: the node driven by the recorded cpl (feedback from
+    # the recorded rxout) must cross 0 when the recorded node does; least squares over the
+    # crossings of S1 to S4 (fast inputs, as in the link; S0's slow ramps weigh a fraction of a
+    # mV of threshold as hundreds of ps), by the simplex from 500 ps, 500 ps and 0 ps. A
+    # recorded crossing with no model crossing of its direction within 3 ns counts 3 ns.
     m = t >= ts
     tt, cc, oo, xx = t[m], cpl[m], out[m] > half, x[m]
     rt, rd = crossings(tt, xx, 0.0, 0, ts + (S1_STEPS[0] - 20) * ns)
-    if len(rt) < 6:
-        raise ModelError("blk_rx: the decision node crosses its threshold %d times in S1 to S3"
+    if len(rt) < 6 or min((rd > 0).sum(), (rd < 0).sum()) < 3:
+        raise ModelError("blk_rx: the decision node crosses its threshold %d times in S1 to S4"
                          % len(rt))
 
-    def err(ltau):
-        y = stage(tt, cc, oo, xx[0], G, C, H, lo, hi, math.exp(ltau))
+    def node(v):
+        return (G, C, H, lo, hi, 1e-12 * math.exp(v[0]), 1e-12 * math.exp(v[1]),
+                1e-12 * min(max(v[2], 0.0), 1000.0))
+
+    def err(v):
+        y = stage(tt, cc, oo, xx[0], node(v))
         st, sd = crossings(tt, y, 0.0, 0)
         e = 0.0
         for tk, dk in zip(rt, rd):
             cand = st[(sd == dk) & (np.abs(st - tk) < 3 * ns)]
             e += (np.min(np.abs(cand - tk)) if len(cand) else 3 * ns) ** 2
         return e
-    tau = math.exp(golden(err, math.log(20e-12), math.log(50e-9), 40))
-    p["DEC_TAU_PS"] = tau * 1e12
+    nd = node(simplex(err, [math.log(500.0), math.log(500.0), 0.0], [0.5, 0.5, 100.0]))
+    p["DEC_TAU_UP_PS"], p["DEC_TAU_DN_PS"], p["DEC_MIRROR_DLY_PS"] = (v * 1e12 for v in nd[5:])
+    p.update(output_params(t, cpl, x, flips, ts, nd))
+    return p
 
-    # Output stage: rxout at vdd/2 less the crossing of the model's own receiver chain (the
-    # recorded pins through the clipped amplifier, the coupling's gain and the stage), median
-    # over S3's pulses of each direction: the chain and the output stage together give the
-    # receiver's delay on pulses of the link's width at both amplitudes (a pulse the chain does
-    # not decide gives none).
-    dl = {1: [], -1: []}
-    for k in range(S3_COUNT):
-        a = s3_start(ts, k) - 1 * ns
-        m = (t >= a) & (t <= a + 8 * ns)
+
+def output_params(t, cpl, x, flips, ts, node):
+    """The decision inverter and the output stage: per direction, the overdrive integral INV
+    (V ps) at which the inverter's output has swung to the output stage's threshold, and the
+    output stage's delay T from there to rxout at vdd/2. Each rxout flip from S1 on is a window
+    from the last flip (or 8 ns before it) to 3 ns after it, in which the model's node (node, as
+    stage() takes it) runs on the recorded cpl from the recorded node at the window's start, in
+    the state the flip leaves. INV minimises the spread of the flip less the time the node's
+    overdrive integral (overdrive()) reaches INV over the windows of its direction, by golden
+    section, up to the largest INV that leaves T >= 0; T is that difference's mean. A window
+    whose integral never reaches INV counts its end."""
+    ns = 1e-9
+    ft, fd = flips
+    runs = {1: [], -1: []}
+    for j in range(len(ft)):
+        if ft[j] < ts + (S1_STEPS[0] - 20) * ns:
+            continue
+        tf, d = ft[j], int(fd[j])
+        a = max(ft[j - 1] + 0.1 * ns if j > 0 else -np.inf, tf - 8 * ns)
+        m = (t >= a) & (t <= tf + 3 * ns)
+        if m.sum() < 10:
+            raise ModelError("blk_rx: too few samples before rxout's flip at %.3f ns" % (tf / ns))
         tw = t[m]
-        am = one_pole(tw, amp_p["AMP_GAIN"] * pins[m], amp_p["AMP_TAU_PS"] * 1e-12,
-                      amp_p["AMP_START"][k], amp_p["AMP_CLIP_V"])
-        vc = cpl[m][0] + amp_p["CPL_GAIN"] * (am - am[0])
-        y = stage(tw, vc, np.full(len(tw), out[m][0] > half), x[m][0], G, C, H, lo, hi, tau)
-        dk = 1 if k % 2 == 0 else -1
-        tc, _ = crossings(tw, y, 0.0, dk)
-        to, _ = crossings(tw, out[m], half, 0)
-        if len(to) != 1:
-            raise ModelError("blk_rx: S3 pulse %d gives %d rxout edges" % (k + 1, len(to)))
-        if len(tc):
-            dl[dk].append(to[0] - tc[0])
-    if not dl[1] or not dl[-1]:
-        raise ModelError("blk_rx: the model's receiver chain decides none of S3's %s pulses"
-                         % ("+" if not dl[1] else "-"))
-    for sgn, key in ((1, "DEC_T_RISE_PS"), (-1, "DEC_T_FALL_PS")):
-        p[key] = float(np.median(dl[sgn])) * 1e12
-        if p[key] < 0:
-            # The chain decides after rxout has moved: it cannot stand for this circuit. The
-            # model then runs with no output delay, and its latency rows show the misfit.
-            print("okadrop_model: %s fitted at %.4g ps, negative; the model runs with 0"
-                  % (key, p[key]), file=sys.stderr)
-            p[key + "_FIT"] = p[key]
-            p[key] = 0.0
+        y = stage(tw, cpl[m], np.full(len(tw), d < 0), x[m][0], node)
+        runs[d].append((tw, overdrive(tw, y, d), tf))
+    p = {}
+    for d, tag in ((1, "RISE"), (-1, "FALL")):
+        if len(runs[d]) < 3:
+            raise ModelError("blk_rx: rxout %s %d times from S1 on"
+                             % ("rises" if d > 0 else "falls", len(runs[d])))
+
+        def lag(q_inv, rs=runs[d]):
+            r = []
+            for tw, q, tf in rs:
+                k = np.nonzero(q >= q_inv)[0]
+                r.append(tf - (tw[k[0]] if len(k) else tw[-1]))
+            return np.array(r)
+        # The largest INV whose T is not negative (the output stage cannot switch before the
+        # inverter has swung): the mean lag falls as INV grows; bisection.
+        top = 100e-12
+        if np.mean(lag(top)) < 0:
+            a, b = 0.0, top
+            for _ in range(50):
+                a, b = ((a + b) / 2, b) if np.mean(lag((a + b) / 2)) >= 0 else (a, (a + b) / 2)
+            top = a
+        q_inv = golden(lambda v: float(np.var(lag(v))), 0.0, top, 50)
+        p["DEC_INV_%s_VPS" % tag] = q_inv * 1e12
+        p["DEC_T_%s_PS" % tag] = max(float(np.mean(lag(q_inv))), 0.0) * 1e12
     return p
 
 
@@ -469,9 +609,7 @@ def rx_params(rec, deck, dec):
         raise ModelError("blk_rx: rxout has %d edges after ts; the decision did not follow"
                          % len(flips[0]))
     p.update(coupling_params(t, amp, cpl, flips, ts))
-    chain = dict(p, AMP_START=[float(np.interp(s3_start(ts, k) - 1e-9, t, amp))
-                               for k in range(S3_COUNT)])
-    p.update(decision_params(t, pins, cpl, x, out, half, flips, ts, dec, chain))
+    p.update(decision_params(t, cpl, x, out, half, flips, ts, dec))
     return p
 
 
@@ -640,6 +778,16 @@ def main(argv=None):
         else:
             print("okadrop_model: the model's edges record gives no latency: %s" % why,
                   file=sys.stderr)
+
+        # The reference eye: the drawn core on the model's PRBS9, from the same warm start.
+        run_deck("ref_prbs9", os.path.join(decks, "ref_prbs9.sp"), workdir, header, netlist)
+        ref_eye, why = measure("eye", os.path.join(workdir, "ref_prbs9.txt"))
+        for k, v in ref_eye.items():
+            out.append(fmt("ref_" + k if k == "eye_width_ui" else "ref_eye_" + k, v))
+        if why:
+            print(why, file=sys.stderr)
+        if "eye_width_ui" in eye and "eye_width_ui" in ref_eye:
+            out.append(fmt("eye_error_ui", abs(eye["eye_width_ui"] - ref_eye["eye_width_ui"])))
         print("\n".join(out))
         return 0
     except (ModelError, linkmeas.MeasError) as e:

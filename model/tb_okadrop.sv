@@ -6,7 +6,7 @@
 // +t0=PS (first bit boundary), +ui=PS, +en_low=PS and +en_high=PS (rx_en falls at en_low,
 // the preset, and rises at en_high; rx_en starts high when en_low > 0, else low), +tail=PS (run
 // on this long after the last bit), +record=FILE; +wave=FILE and +wave_step=PS add a record of
-// the analog nodes (far end, amplifier, decision input) for plots.
+// the analog nodes (far end, amplifier, decision input, decision node) for plots.
 //
 // din is low before t0, and bit k holds from t0 + k ui; its edges are ideal, standing for the
 // din pin's vdd/2 crossings, from which the model's transmitter delays are measured.
@@ -126,11 +126,12 @@ module tb_okadrop;
                 $fatal(1, "tb_okadrop: +wave needs +wave_step");
             fw = $fopen(wave_file, "w");
             if (fw == 0) $fatal(1, "tb_okadrop: cannot write %s", wave_file);
-            $fdisplay(fw, "time v(din) far amp cpl v(rxout)");
+            $fdisplay(fw, "time v(din) far amp cpl x v(rxout)");
             forever begin
                 #(wave_step);
-                $fdisplay(fw, "%.12e %.4f %.6f %.6f %.6f %.4f", $realtime * 1e-12, lvl(din),
-                          rxp - rxn, dut.aop - dut.aon, dut.xsch.vc, lvl(rxout));
+                $fdisplay(fw, "%.12e %.4f %.6f %.6f %.6f %.6f %.4f", $realtime * 1e-12,
+                          lvl(din), rxp - rxn, dut.aop - dut.aon, dut.xsch.vc, dut.xsch.x,
+                          lvl(rxout));
             end
         end
     end

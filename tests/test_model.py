@@ -82,18 +82,89 @@ def test_high_pass_step():
     assert y[t < 9.9e-9] == pytest.approx(0.0)
 
 
-def test_stage_settles_on_its_clamped_target():
+NODE = (2.0, 0.0, 0.05, -0.4, 0.43, 400e-12, 200e-12, 100e-12)   # G C H lo hi up dn delay
+
+
+def test_stage_feedback_adds_beyond_the_pairs_limit():
+    """The node settles on clamp(G (vc - C), lo, hi) + G H in state 1, - G H in state 0: the
+    feedback current adds beyond the tail's limit."""
     t = np.linspace(0, 10e-9, 2001)
-    vc = np.full_like(t, 0.1)
     s0 = np.zeros(len(t), bool)
-    x = M.stage(t, vc, s0, 0.0, 2.0, 0.0, 0.05, -0.4, 0.43, 1e-9)
-    assert x[-1] == pytest.approx(2.0 * (0.1 - 0.05), rel=1e-3)      # state 0: vc - H
-    x1 = M.stage(t, vc, ~s0, 0.0, 2.0, 0.0, 0.05, -0.4, 0.43, 1e-9)
-    assert x1[-1] == pytest.approx(2.0 * (0.1 + 0.05), rel=1e-3)     # state 1: vc + H
-    xc = M.stage(t, np.full_like(t, 1.0), s0, 0.0, 2.0, 0.0, 0.05, -0.4, 0.43, 1e-9)
-    assert xc[-1] == pytest.approx(0.43, rel=1e-3)                   # the tail's limit
-    k = np.argmin(abs(t - 1e-9))
-    assert x[k] == pytest.approx(0.1 * (1 - math.exp(-1)), rel=1e-2)
+    for vc, want0, want1 in ((0.1, 0.2 - 0.1, 0.2 + 0.1),      # linear: G vc -+ G H
+                             (1.0, 0.43 - 0.1, 0.43 + 0.1),    # the tail's limit, then -+ G H
+                             (-1.0, -0.4 - 0.1, -0.4 + 0.1)):
+        v = np.full_like(t, vc)
+        assert M.stage(t, v, s0, 0.0, NODE)[-1] == pytest.approx(want0, abs=1e-6)
+        assert M.stage(t, v, ~s0, 0.0, NODE)[-1] == pytest.approx(want1, abs=1e-6)
+
+
+def test_stage_pull_up_waits_for_the_mirror_and_pull_down_does_not():
+    """A step of vc at 1 ns: x rises only the mirror's delay later, through tau_up; a step the
+    other way pulls x down at once through tau_dn."""
+    t = np.arange(0, 6e-9, 1e-12)
+    step = t >= 1e-9 - 0.5e-12
+    s0 = np.zeros(len(t), bool)
+    x0 = -0.1                                           # state 0 at rest (vc = 0)
+    x = M.stage(t, np.where(step, 1.0, 0.0), s0, x0, NODE)
+    lvl = 0.43 - 0.1
+    k = np.searchsorted(t, 1e-9 + 95e-12)
+    assert x[k] == pytest.approx(x0, abs=1e-9)          # the mirror has not answered yet
+    for dt in (200e-12, 400e-12, 1e-9):
+        k = np.searchsorted(t, 1e-9 + 100e-12 + dt)
+        assert x[k] == pytest.approx(lvl + (x0 - lvl) * math.exp(-dt / 400e-12), abs=3e-3)
+    x1 = M.stage(t, np.where(step, -1.0, 0.0), ~s0, 0.1, NODE)
+    lvl = -0.4 + 0.1
+    for dt in (100e-12, 200e-12, 600e-12):
+        k = np.searchsorted(t, 1e-9 + dt)
+        assert x1[k] == pytest.approx(lvl + (0.1 - lvl) * math.exp(-dt / 200e-12), abs=3e-3)
+
+
+def test_overdrive_integrates_past_the_trip_point_only():
+    """q is the integral of d x since x crossed 0 toward d: a ramp a (t - t0) gives
+    a (t - t0)^2 / 2 after t0, nothing before; the other direction gives nothing; a return
+    across 0 restarts it."""
+    t = np.linspace(0, 4e-9, 4001)
+    x = 1e8 * (t - 1e-9)                                 # 0.1 V/ns, crossing at 1 ns
+    q = M.overdrive(t, x, 1)
+    late = t > 1.01e-9
+    assert q[late] == pytest.approx(1e8 * (t[late] - 1e-9) ** 2 / 2, rel=2e-3)
+    assert q[t < 0.99e-9] == pytest.approx(0.0)
+    assert np.all(M.overdrive(t, x, -1)[late] == 0.0)
+    qy = M.overdrive(t, 1e8 * np.minimum(t - 1e-9, 3e-9 - t), 1)
+    assert qy[np.searchsorted(t, 3.5e-9)] == 0.0
+    assert qy[np.searchsorted(t, 2e-9)] == pytest.approx(1e8 * 1e-18 / 2, rel=2e-3)
+
+
+def test_amplifier_clamp_level_and_return():
+    """Below the clamp's turn-on the amplifier is its pole; above it the clamp pulls back: a
+    held drive D settles at (D / tau + on / tc) / (1 / tau + 1 / tc), and with the drive gone
+    the output first falls toward on tau / (tau + tc) through 1 / (1 / tau + 1 / tc)."""
+    tau, tc, on, clip = 600e-12, 200e-12, 0.2, 0.75
+    k = 1 / tau + 1 / tc
+    t = np.arange(0, 8e-9, 1e-12)
+    small = M.amplifier(t, np.full_like(t, 0.01), 12.0, tau, clip, on, tc)
+    assert small[-1] == pytest.approx(0.12, rel=1e-4)   # below the clamp: gain x input
+    pins = np.where(t < 4e-9, 0.1, 0.0)
+    y = M.amplifier(t, pins, 12.0, tau, clip, on, tc)
+    lvl = (1.2 / tau + on / tc) / k
+    assert y[np.searchsorted(t, 3.99e-9)] == pytest.approx(lvl, rel=1e-4)
+    tgt = (on / tc) / k
+    for dt in (20e-12, 60e-12):
+        i = np.searchsorted(t, 4e-9 + dt)
+        assert y[i] == pytest.approx(tgt + (lvl - tgt) * math.exp(-(t[i] - 4e-9) * k),
+                                     rel=2e-3)
+    # Without the clamp the same return is the pole's alone, and slower.
+    y0 = M.amplifier(t, pins, 12.0, tau, clip, 10.0, tc)
+    assert y0[np.searchsorted(t, 4.06e-9)] > y[np.searchsorted(t, 4.06e-9)] + 0.05
+    # The clip holds whatever the clamp leaves.
+    assert M.amplifier(t, pins, 12.0, tau, 0.3, on, tc).max() == pytest.approx(0.3)
+    neg = M.amplifier(t, -pins, 12.0, tau, clip, on, tc)
+    assert neg == pytest.approx(-y, abs=1e-12)
+
+
+def test_simplex_finds_a_minimum():
+    f = lambda v: (v[0] - 1.5) ** 2 + 3 * (v[1] + 0.5) ** 2 + (v[0] - 1.5) * (v[1] + 0.5)
+    assert M.simplex(f, [0.0, 0.0], [0.5, 0.5], 200) == pytest.approx([1.5, -0.5], abs=1e-4)
 
 
 def test_golden_finds_a_minimum():
@@ -176,8 +247,11 @@ def test_tx_params_missing_edge_fails():
 TS = 265e-9
 
 
+S4_BITS = "10101010" "000000" "111111" "011111" "001100010000" "100000"
+
+
 def rx_pins(t):
-    """The pins as blk_rx drives them (in V at the pins): S1's steps, S2's pulses, S3's."""
+    """The pins as blk_rx drives them (in V at the pins): S1's steps, S2's pulses, S3's, S4's."""
     v = np.zeros_like(t)
 
     def box(a, b, amp, rise=100e-12):
@@ -188,20 +262,35 @@ def rx_pins(t):
         a = M.s3_start(TS, k)
         amp = (0.10 if k < 4 else 0.025) * (1 if k % 2 == 0 else -1)
         v += box(a, a + 0.75 * NS, amp)
+    prev = 0
+    for k, b in enumerate(S4_BITS):
+        if int(b) != prev:
+            a = TS + (M.S4_FIRST + 2 * k) * NS
+            v += box(a, a + 1.1 * NS, 0.10 if b == "1" else -0.10)
+        prev = int(b)
     return v
 
 
+def amp_record(t, clip=0.6):
+    return M.amplifier(t, rx_pins(t), 12.0, 600e-12, clip, 0.2, 230e-12)
+
+
 def test_amp_params_known_answers():
-    t = np.arange(TS - 20 * NS, TS + 446 * NS, 5e-12)
+    """The amplifier's figures from a record the model's own amplifier made: gain from S1, the
+    clip from S2 (the clip holds S2's drive below the clamp's level), the pole and the clamp
+    from S3 and S4."""
+    t = np.arange(TS - 20 * NS, TS + 540 * NS, 5e-12)
     pins = rx_pins(t)
-    amp = M.one_pole(t, 12.0 * pins, 600e-12, 0.0, 0.75)
-    p = M.amp_params(t, pins, amp, TS)
+    p = M.amp_params(t, pins, amp_record(t), TS)
     assert p["AMP_GAIN"] == pytest.approx(12.0, rel=2e-3)
-    assert p["AMP_CLIP_V"] == pytest.approx(0.75, rel=2e-3)
-    assert p["AMP_TAU_PS"] == pytest.approx(600, rel=0.02)
+    assert p["AMP_CLIP_V"] == pytest.approx(0.6, rel=2e-3)
+    assert p["AMP_TAU_PS"] == pytest.approx(600, rel=0.05)
+    assert p["AMP_CLAMP_ON_V"] == pytest.approx(0.2, abs=0.01)
+    assert p["AMP_CLAMP_TAU_PS"] == pytest.approx(230, rel=0.1)
 
 
 def test_coupling_params_known_answers():
+    """One kick of both signs: -K at a flip to state 1, +K at a flip to state 0."""
     t = np.arange(TS - 20 * NS, TS + 446 * NS, 20e-12)
     amp = M.one_pole(t, 12.0 * rx_pins(t), 600e-12, 0.0, 0.75)
     tau = 120e-9
@@ -211,12 +300,73 @@ def test_coupling_params_known_answers():
     cpl = np.zeros_like(t)
     cpl[m] = 0.86 * M.high_pass(t[m], amp[m], tau)
     for tk, dk in zip(*flips):
-        cpl += np.where(t > tk, (-0.006 if dk > 0 else 0.007) * np.exp(-(t - tk) / tau), 0.0)
+        cpl += np.where(t > tk, -dk * 0.006 * np.exp(-(t - tk) / tau), 0.0)
     p = M.coupling_params(t, amp, cpl, flips, TS)
     assert p["CPL_GAIN"] == pytest.approx(0.86, rel=5e-3)
     assert p["CPL_TAU_PS"] == pytest.approx(120e3, rel=0.05)
-    assert p["CPL_KICK_RISE_V"] == pytest.approx(-0.006, abs=3e-4)
-    assert p["CPL_KICK_FALL_V"] == pytest.approx(0.007, abs=3e-4)
+    assert p["CPL_KICK_V"] == pytest.approx(0.006, abs=3e-4)
+    # Kicks that push with the new state read as a negative kick.
+    cpl2 = np.zeros_like(t)
+    cpl2[m] = 0.86 * M.high_pass(t[m], amp[m], tau)
+    for tk, dk in zip(*flips):
+        cpl2 += np.where(t > tk, dk * 0.006 * np.exp(-(t - tk) / tau), 0.0)
+    assert M.coupling_params(t, amp, cpl2, flips, TS)["CPL_KICK_V"] == \
+        pytest.approx(-0.006, abs=3e-4)
+
+
+def output_record(q_rise, q_fall, t_rise, t_fall):
+    """A decision that flips as the model's inverter and output stage say, closed loop one
+    step at a time: the node (stage()'s equation) on a train of cpl pulses at two amplitudes
+    (two overdrives: one alone would leave INV and T traded against each other), rxout T
+    after the node's overdrive integral reaches INV (per direction). Returns t, cpl, x, flips,
+    node."""
+    dt = 2e-12
+    t = np.arange(0, 100e-9, dt)
+    cpl = np.zeros_like(t)
+    for k in range(16):
+        a, sg = 5e-9 + k * 6e-9, (1 if k % 2 == 0 else -1)
+        amp = (0.4 if k % 4 < 2 else 0.09) * sg         # the pair saturated, and linear
+        cpl += amp * np.clip((t - a) / 0.2e-9, 0, 1) * np.clip((a + 1.4e-9 - t) / 0.2e-9, 0, 1)
+    node = (2.5, 0.0, 0.046, -0.29, 0.32, 480e-12, 335e-12, 104e-12)
+    gain, centre, half, lo, hi, tu, td, dl = node
+    u = np.clip(gain * (cpl - centre), lo, hi)
+    nd = int(round(dl / dt))
+    x = np.empty(len(t))
+    x[0] = -gain * half
+    s, q, pend, flips = False, 0.0, None, []
+    for i in range(1, len(t)):
+        f = gain * half if s else -gain * half
+        down, up = u[i - 1] + f, u[max(i - 1 - nd, 0)] + f
+        xi = x[i - 1]
+        if down < xi:
+            xi += (down - xi) * (1 - math.exp(-dt / td))
+        elif up > xi:
+            xi += (up - xi) * (1 - math.exp(-dt / tu))
+        x[i] = xi
+        if pend is not None:
+            if t[i] >= pend[0]:
+                s, pend, q = pend[1], None, 0.0
+            continue
+        d = -1 if s else 1
+        if d * xi > 0:
+            q += d * xi * dt
+            if q >= (q_rise if d > 0 else q_fall):
+                pend = (t[i] + (t_rise if d > 0 else t_fall), not s)
+                flips.append((pend[0], d))
+        else:
+            q = 0.0
+    return t, cpl, x, (np.array([f[0] for f in flips]), np.array([f[1] for f in flips])), node
+
+
+def test_output_params_known_answers():
+    """The inverter's swing and the output delay, per direction, from a record made by them."""
+    t, cpl, x, flips, node = output_record(12e-12, 27e-12, 80e-12, 10e-12)
+    assert len(flips[0]) == 16
+    p = M.output_params(t, cpl, x, flips, -200e-9, node)   # every flip after ts + 200 ns
+    assert p["DEC_INV_RISE_VPS"] == pytest.approx(12, rel=0.1)
+    assert p["DEC_INV_FALL_VPS"] == pytest.approx(27, rel=0.1)
+    assert p["DEC_T_RISE_PS"] == pytest.approx(80, abs=8)
+    assert p["DEC_T_FALL_PS"] == pytest.approx(10, abs=8)
 
 
 def test_latency_errors_both_orders():
@@ -270,9 +420,14 @@ def test_model_pulses_know_their_figures(tmp_path):
         assert pk == pytest.approx(p[amp] * p["LINE_GAIN"], rel=1e-3)
         assert (t1 - te) / PS == pytest.approx(p[dly] + p["LINE_DLY_PS"], abs=6)
         assert (t2 - t1) / PS == pytest.approx(p[wid], abs=6)
-    # The amplifier clips both pulses (gain times the far end is about 1.8 V) at its clip.
-    assert w["amp"].max() == pytest.approx(p["AMP_CLIP_V"], rel=1e-4)
-    assert w["amp"].min() == pytest.approx(-p["AMP_CLIP_V"], rel=1e-4)
+    # The amplifier's clamp holds both pulses (gain times the far end is about 1.4 V) where
+    # its conductance meets the drive: (D / tau + on / tc) / (1 / tau + 1 / tc), under the clip.
+    k = 1 / p["AMP_TAU_PS"] + 1 / p["AMP_CLAMP_TAU_PS"]
+    for amp, sg in (("TX_AMP_POS_V", 1), ("TX_AMP_NEG_V", -1)):
+        drive = p["AMP_GAIN"] * p[amp] * p["LINE_GAIN"]
+        lvl = (drive / p["AMP_TAU_PS"] + p["AMP_CLAMP_ON_V"] / p["AMP_CLAMP_TAU_PS"]) / k
+        assert lvl < p["AMP_CLIP_V"]
+        assert (sg * w["amp"]).max() == pytest.approx(lvl, rel=1e-2)
 
 
 def test_model_decodes_the_link_patterns(tmp_path):
@@ -312,23 +467,47 @@ def schmitt_edges(tmp_path, **over):
             re.findall(r"^edge (\S+) (\S) (\S+)$", r.stdout, re.M)]
 
 
+def ramp_flip_vc(p, slope, d):
+    """Where a slow ramp of vc (V/ps) flips the decision, as the model's equations have it: the
+    threshold (CENTRE +- HALF), then the node's lag behind a ramp (its time constant, and the
+    mirror's delay on a pull-up), then the inverter's swing, INV = G slope dt^2 / 2 (x grows at
+    G slope past its trip point), then the output delay; vc moves on at slope all along."""
+    tag = "RISE" if d > 0 else "FALL"
+    lag = (p["DEC_TAU_UP_PS"] + p["DEC_MIRROR_DLY_PS"]) if d > 0 else p["DEC_TAU_DN_PS"]
+    swing = math.sqrt(2 * p["DEC_INV_%s_VPS" % tag] / (p["DEC_GAIN"] * slope))
+    thr = p["DEC_CENTRE_V"] + d * p["DEC_HALF_V"]
+    return thr + d * slope * (lag + swing + p["DEC_T_%s_PS" % tag])
+
+
 def test_decision_thresholds_and_preset(tmp_path):
-    """A slow ramp: rxout is unknown until the preset, 0 after it, rises just past
-    CENTRE + HALF and falls just past CENTRE - HALF (the stage's pole and the output delay
-    add under 2 mV at this slope), once each way."""
-    e = schmitt_edges(tmp_path, CPL_TAU_PS=1e12, CPL_KICK_RISE_V=0.0, CPL_KICK_FALL_V=0.0)
+    """A slow ramp: rxout is unknown until the preset, 0 after it, rises past CENTRE + HALF and
+    falls past CENTRE - HALF, each where the node's lag, the inverter's swing and the output
+    delay put it (ramp_flip_vc: 3.4 and 4.5 mV beyond the thresholds at this slope), once each
+    way. Half or twice either swing moves its flip by over twice the tolerance."""
+    e = schmitt_edges(tmp_path, CPL_TAU_PS=1e12, CPL_KICK_V=0.0)
+    p = case_params()
     assert e[0][1] == "0" and e[0][0] == pytest.approx(1.0)
     flips = e[1:]
     assert [f[1] for f in flips] == ["1", "0"]
-    assert 0.045 < flips[0][2] < 0.045 + 0.002
-    assert -0.047 - 0.002 < flips[1][2] < -0.047
+    slope = p["CPL_GAIN"] * 0.2 / 200000.0          # vc's ramp: the coupling's gain on aop - aon
+    assert flips[0][2] == pytest.approx(ramp_flip_vc(p, slope, 1), abs=3e-4)
+    assert flips[1][2] == pytest.approx(ramp_flip_vc(p, slope, -1), abs=3e-4)
+    for k in ("DEC_INV_RISE_VPS", "DEC_INV_FALL_VPS"):
+        for f in (0.5, 2.0):
+            q = dict(p, **{k: p[k] * f})
+            d = 1 if "RISE" in k else -1
+            assert abs(ramp_flip_vc(q, slope, d) - ramp_flip_vc(p, slope, d)) > 6e-4
 
 
 def test_decision_kick_steps_the_input(tmp_path):
-    e = schmitt_edges(tmp_path, CPL_TAU_PS=1e12, CPL_KICK_RISE_V=-0.006, CPL_KICK_FALL_V=0.007)
-    # The kick acts at the flip: the input printed there already carries it.
-    assert e[1][1] == "1" and e[1][2] < 0.045 - 0.003
-    assert e[2][1] == "0" and e[2][2] > -0.047 + 0.004
+    """The kick acts at the flip, against the new state: the input printed there carries it."""
+    e = schmitt_edges(tmp_path, CPL_TAU_PS=1e12, CPL_KICK_V=0.006)
+    p = case_params()
+    slope = p["CPL_GAIN"] * 0.2 / 200000.0
+    assert e[1][1] == "1" and e[1][2] == pytest.approx(ramp_flip_vc(p, slope, 1) - 0.006,
+                                                       abs=3e-4)
+    assert e[2][1] == "0" and e[2][2] == pytest.approx(ramp_flip_vc(p, slope, -1) + 0.006,
+                                                       abs=3e-4)
 
 
 def test_bench_needs_its_plusargs(tmp_path):
@@ -373,7 +552,7 @@ def test_icarus_is_there():
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not installed"
 
 
-@pytest.mark.parametrize("over", [{"CPL_TAU_PS": 3000.0}, {"CPL_KICK_RISE_V": -0.12}])
+@pytest.mark.parametrize("over", [{"CPL_TAU_PS": 3000.0}, {"CPL_KICK_V": 0.12}])
 def test_memory_can_lose_bits(tmp_path, over):
     """The model's memory acts as the circuit's would: a coupling too short (each pulse's
     undershoot passes the opposite threshold) or a kick too large (it throws the new state

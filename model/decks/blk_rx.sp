@@ -19,11 +19,17 @@ okadrop model block run: the receiver, pins to rxout (amplifier, coupling, decis
 *   S2 from ts + 300 ns: +e2 for 6 ns, 10 ns at 0, -e2 for 6 ns: the amplifier's clip level;
 *   S3 from ts + 340 ns: eight pulses of 0.8 ns FWHM, 12 ns apart, signs alternating from +, the
 *      first four at e_hi (about the link's far-end pulse), the last four at e_lo: the decision's
-*      delay against overdrive.
+*      delay against overdrive;
+*   S4 from ts + 446 ns: the pulses of a bit sequence at 2 ns a bit, as the transmitter sends
+*      them (a pulse of 1.2 ns FWHM at e_hi at each transition, + for 0 to 1), from state 0:
+*      10101010 000000 111111 011111 001100010000 100000. Each pulse meets the tail the last
+*      one left, as in the link: a 1010 run, a single 0 after a long run of 1s and a single 1
+*      after a long run of 0s, runs of two and three: the amplifier's and the decision's
+*      recovery.
 * Record blk_rx.txt: pins, amplifier output (aop - aon) and its common mode, the decision's
 * coupled input (cp - cn), the decision node sin against its threshold (the reference copy r,
 * the decision inverter's trip point), rxout, the hold-release enl, vdd.
-* Simulated span: ts + 446 ns = 711 ns.
+* Simulated span: ts + 540 ns = 805 ns.
 .param itau_link={itau_nom}
 .param ts=265n e0=24m e1=16m e2=300m e_hi=200m e_lo=50m
 .param met_r=1 met_c=1
@@ -55,13 +61,31 @@ Vemf ep em PWL(0 0 {ts} 0 {ts+40n} {e0} {ts+120n} {-e0} {ts+160n} 0
 + {ts+388n} 0 {ts+388.1n} {e_lo} {ts+388.85n} {e_lo} {ts+388.95n} 0
 + {ts+400n} 0 {ts+400.1n} {-e_lo} {ts+400.85n} {-e_lo} {ts+400.95n} 0
 + {ts+412n} 0 {ts+412.1n} {e_lo} {ts+412.85n} {e_lo} {ts+412.95n} 0
-+ {ts+424n} 0 {ts+424.1n} {-e_lo} {ts+424.85n} {-e_lo} {ts+424.95n} 0)
++ {ts+424n} 0 {ts+424.1n} {-e_lo} {ts+424.85n} {-e_lo} {ts+424.95n} 0
++ {ts+446n} 0 {ts+446.1n} {e_hi} {ts+447.2n} {e_hi} {ts+447.3n} 0
++ {ts+448n} 0 {ts+448.1n} {-e_hi} {ts+449.2n} {-e_hi} {ts+449.3n} 0
++ {ts+450n} 0 {ts+450.1n} {e_hi} {ts+451.2n} {e_hi} {ts+451.3n} 0
++ {ts+452n} 0 {ts+452.1n} {-e_hi} {ts+453.2n} {-e_hi} {ts+453.3n} 0
++ {ts+454n} 0 {ts+454.1n} {e_hi} {ts+455.2n} {e_hi} {ts+455.3n} 0
++ {ts+456n} 0 {ts+456.1n} {-e_hi} {ts+457.2n} {-e_hi} {ts+457.3n} 0
++ {ts+458n} 0 {ts+458.1n} {e_hi} {ts+459.2n} {e_hi} {ts+459.3n} 0
++ {ts+460n} 0 {ts+460.1n} {-e_hi} {ts+461.2n} {-e_hi} {ts+461.3n} 0
++ {ts+474n} 0 {ts+474.1n} {e_hi} {ts+475.2n} {e_hi} {ts+475.3n} 0
++ {ts+486n} 0 {ts+486.1n} {-e_hi} {ts+487.2n} {-e_hi} {ts+487.3n} 0
++ {ts+488n} 0 {ts+488.1n} {e_hi} {ts+489.2n} {e_hi} {ts+489.3n} 0
++ {ts+498n} 0 {ts+498.1n} {-e_hi} {ts+499.2n} {-e_hi} {ts+499.3n} 0
++ {ts+502n} 0 {ts+502.1n} {e_hi} {ts+503.2n} {e_hi} {ts+503.3n} 0
++ {ts+506n} 0 {ts+506.1n} {-e_hi} {ts+507.2n} {-e_hi} {ts+507.3n} 0
++ {ts+512n} 0 {ts+512.1n} {e_hi} {ts+513.2n} {e_hi} {ts+513.3n} 0
++ {ts+514n} 0 {ts+514.1n} {-e_hi} {ts+515.2n} {-e_hi} {ts+515.3n} 0
++ {ts+522n} 0 {ts+522.1n} {e_hi} {ts+523.2n} {e_hi} {ts+523.3n} 0
++ {ts+524n} 0 {ts+524.1n} {-e_hi} {ts+525.2n} {-e_hi} {ts+525.3n} 0)
 Rsp ep rxp 45
 Rsn em rxn 45
 
 .save v(vdd) v(rxp) v(rxn) v(rxout) v(xdut.xrx_aop) v(xdut.xrx_aon) v(xdut.xrx_xsch_cp)
 + v(xdut.xrx_xsch_cn) v(xdut.xrx_xsch_enl) v(xdut.xrx_xsch_sin) v(xdut.xrx_xsch_r)
-.tran 5p {ts+446n} 0 20p
+.tran 5p {ts+540n} 0 20p
 
 .control
 run

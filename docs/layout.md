@@ -49,6 +49,7 @@ Size 127.9 x 112.8 um, 14,431 um2 (the bounding box; `make gds` prints it).
   - The loads RLp and RLn (3 legs each) are side by side, mirror images about the pair's axis: each output at its outer leg's foot, vdd at its inner leg's top.
   - The bleeders Mbp and Mbn are mirror images, just outside the loads, each drain strip under its output's riser.
   - The clamp sits on the axis, aop on its left strip and aon on its right, each run out to its riser on met1 at one height.
+  - The clamp's bias diode Md stands right of aon's riser, upside down (gate above, straps below), so that the tail's met2 column from its line ends under Md's diffusion, away from Md's gate contact (vb). Mbv's drain strip stands straight above Md's drain strip, and one vb column joins them and the clamp's gate.
   - The termination halves Rtp and Rtn are alike, side by side at the right edge.
 - **Decision pair Mi1/Mi2.** One diffusion of four fingers, A B B A, with poly dummies at the ends.
   - The mirror devices Ml1 and Ml2 are side by side, in the same orientation.
@@ -74,10 +75,10 @@ Extracted wiring (`signoff extract signoff/okadrop_core.toml okadrop_core`, summ
 | net | in all | of which |
 |---|---|---|
 | aop | 31.2 fF | 12.7 to cp (across Ccp), 10.9 to vss, 3.0 to tail, 1.2 to vdd, 1.5 to aon |
-| aon | 32.0 fF | 12.7 to cn (across Ccn), 10.4 to vss, 3.7 to tail, 1.5 to vdd, 1.5 to aop, 0.2 to cp |
+| aon | 32.0 fF | 12.7 to cn (across Ccn), 10.4 to vss, 3.7 to tail, 1.4 to vdd, 1.5 to aop, 0.2 to cp |
 | cp | 23.3 fF | 12.7 to aop, 5.1 to vss, 1.6 to r, 1.0 to cn, 0.8 to vdd |
 | cn | 22.6 fF | 12.7 to aon, 4.3 to vss, 2.0 to r, 1.0 to cp, 1.5 to vdd |
-| tail | 31.5 fF | 18.4 to vss, 3.0 to aop, 3.7 to aon |
+| tail | 31.2 fF | 18.2 to vss, 3.0 to aop, 3.7 to aon |
 
 Besides their coupling MIM's other plate, aop carries 18.5 fF and aon 19.3 fF. Of that, about 3.7 fF each is coupling to the vcm MIM's bottom plate over the amplifier (the extraction of the same drawing with that MIM above the amplifier instead gives 3.7 fF less on each), and about 4 fF each is the coupling MIM's bottom plate to the substrate (an estimate from the kit's Magic coefficients, 12.4 aF/um2 and 41 aF/um of edge).
 
@@ -124,7 +125,7 @@ The ballasts (res_generic_po, w 4) are one leg of 22.5 um (Rpu, Rnu) and three l
 Figures are from `signoff run signoff/okadrop_core.toml`:
 - LVS: 126 devices and 12 ports match;
 - DRC: no violation in KLayout or in Magic;
-- extraction: 1,313 fF of wiring capacitance in all.
+- extraction: 1,311 fF of wiring capacitance in all.
 
 The extracted wiring on the transmitter's internal data nets is well above the schematic's estimates:
 - d 32.9 fF and db 32.9 fF, against 5 fF (42.5 and 43.6 fF when d and db ran on the channel tracks to splits over S2's starving nfet);
