@@ -65,9 +65,9 @@ for bench in $BENCHES; do
     } >> "$sum"
     # A run is listed when signoff exits non-zero or prints a row that is not met.
     # signoff's lines other than its figures, its met rows and its closing line are kept.
-    if [ "$rc" -ne 0 ] || grep '^row ' "$log" | grep -vq ', met '; then
+    if [ "$rc" -ne 0 ] || grep '^row ' "$log" | grep -vq ', met[: ]'; then
       { echo "$bench at $corner: exit $rc"
-        grep -v "^$bench $corner[ :]\|^row .*, met \|^Not a sign-off\|^exit " "$log" | sed 's/^/  /'
+        grep -v "^$bench $corner[ :]\|^row .*, met[: ]\|^Not a sign-off\|^exit " "$log" | sed 's/^/  /'
       } >> "$fails"
     fi
   done

@@ -29,71 +29,87 @@ Pulsed-Current-Mode Transmission Line Interconnect" (Maekawa, Amakawa, Ito, Ishi
 
 ## Results
 
-Runs on 2026-12-22, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and
+Runs on 2026-12-23, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and
 ff_hot (ff, 1.98 V, 85 C). **docs/datasheet.md** has the electrical table (minimum, typical,
 maximum, each figure with its run and source), the pins, the operating conditions, the plots
 and the model's figures.
 
-- **S3**: `signoff run signoff/okadrop.toml` at commit aba5102: every locked and project row
-  met at every corner it names, the stretch row at 20 mV aside, and the two planted circuit
-  faults caught. `.ci/run` on a clean clone at e6846b7 (the same circuits, model and benches)
-  gave every row's figure again to the last digit and ends in SIGNOFF PASS for both
-  configurations (979 s on 8 cores). The rows marked extracted ran on okadrop_core as drawn
-  (layout/okadrop_core.py) and extracted by Magic (capacitance). The block rows ran on the leaf
-  schematics with their estimated wire loads. The model rows ran the real-number model
-  (model/), its parameters from that corner's block runs. Every circuit figure equals that of
-  the earlier run E (commit 24657f2, the same cells and layout).
-- **ES**: the link benches on the schematic core at the cells of 24657f2 (the same cells)
-  (`signoff sim signoff/okadrop.toml link_prbs link_edges idle --schematic --samples 0`).
+- **F**: `signoff sim` of every bench whose circuit the receiver's resizing touched, on the
+  circuits, layout and model of commit 0cac560: rx_sens (20 fixed-seed samples a
+  corner), link_prbs (10 seeds a corner for the mismatch rows), link_edges, idle, amp_dc,
+  schmitt_dc, rx_supply and the model bench in signoff/okadrop.toml, link_eye in
+  signoff/okadrop_core.toml. tx_tau and line_loss were not rerun (the transmitter and the line
+  are unchanged; their figures are S3's).
+- **CI**: `.ci/run` on a clean clone at CI_COMMIT: CI_RESULT.
+- **S3**: `signoff run signoff/okadrop.toml` at commit aba5102, before the receiver's resizing
+  (tx_tau's figures below).
+- **ES**: the link benches on the schematic core at the cells of 24657f2
+  (`signoff sim signoff/okadrop.toml link_prbs link_edges idle --schematic --samples 0`),
+  before the receiver's resizing.
 
-signoff's table says "configured" for the link rows (every part of those benches is
-extracted, the kit's standard cells included) and "schematic" for the block rows and the
-model's (its bench lists the decision's schematic beside the drawn core). Each row shows its
-worst corner; docs/link-budget.md has every
-corner, and the schematic crossings.
+The rows marked extracted ran on okadrop_core as drawn (layout/okadrop_core.py) and extracted
+by Magic (capacitance): the link benches, rx_sens (a pulse source at the core's pins, the
+transmitter idle) and link_eye. The block rows ran on the leaf schematics, whose wire loads
+carry the drawn figures of the extraction. The model rows ran the real-number model (model/),
+its parameters from that corner's block runs. signoff's table says "configured" for the
+benches on the core and "schematic" for the block rows and the model's (its bench lists the
+decision's schematic beside the drawn core). Each row shows its worst corner; docs/link-budget.md
+has every corner, and the crossings.
 
-| row | limit | extracted (S3) | schematic | status |
+| row | limit | extracted (F) | schematic | status |
 |---|---|---|---|---|
 | 127-bit PRBS at 500 Mb/s through the line, errors, typical | 0 bits | 0 | 0 (ES) | met, extracted |
 | the same at every corner | 0 bits | 0, all corners | 0 (ES) | met, extracted |
-| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | | 0 in all 60 samples (S3) | met, schematic block |
-| latency din to rxout, slowest edge | <= 2 ns | 1.938 ns at ss_cold | 1.352 ns at ss_cold (ES) | met, extracted |
+| 30 mV, 0.6 ns pulses at the pins, errors, 20 mismatch samples a corner | 0 | 0 in all 60 samples | | met, extracted |
+| latency din to rxout, slowest edge | <= 2 ns | 1.736 ns at ss_cold | 1.352 ns at ss_cold (ES) | met, extracted |
 | pulse width, tau at the fast end (itau 0.3 uA) | <= 0.6 ns | 0.622 ns at ss_cold (run T, not a row; pending) | 0.470 ns at ss_cold (S3) | met, schematic block |
 | pulse width, tau at the slow end (itau 0.05 uA) | >= 1.2 ns | 1.86 ns at ff_hot (run T, not a row) | 1.617 ns at ff_hot (S3) | met, schematic block |
-| idle current, data static, receiver off, itau 0.3 uA | <= 1 uA | 0.431 uA at ff_hot | 0.430 uA (ES) | met, extracted |
-| power at 500 Mb/s PRBS, ibias and itau included | <= 2 mW | 1.633 mW at tt | 1.416 mW (ES) | met, extracted |
+| idle current, data static, receiver off, itau 0.3 uA | <= 1 uA | 0.432 uA at ff_hot | 0.430 uA (ES) | met, extracted |
+| power at 500 Mb/s PRBS, ibias and itau included | <= 2 mW | 1.758 mW at tt | | met, extracted |
 | receiver start-up from a cold start (startup) | <= 500 ns | 232 ns at ss_cold | 198 ns (ES) | met, extracted |
 | prbs_errors_drawn (signoff/okadrop_core.toml), every corner | 0 bits | 0 | | met, extracted |
-| eye width, 511-bit PRBS9 at 500 Mb/s (model) | >= 0.6 UI | | 0.660 UI at ss_cold (0.775 / 0.845 at tt / ff_hot) | met, model |
-| model latency against the drawn core, same edges | <= 15 % | | 9.74 % at ff_hot (7.38 / 6.67 at tt / ss_cold) | met, model against extracted |
+| eye width, 511-bit PRBS9 at 500 Mb/s (model) | >= 0.6 UI | | 0.656 UI at ss_cold (0.769 / 0.844 at tt / ff_hot) | met, model |
+| model latency against the drawn core, same edges | <= 15 % | | 3.72 % at ss_cold (2.72 / 1.84 at tt / ff_hot) | met, model against extracted |
 | stretch: 127-bit PRBS at 1 Gb/s, typical | 0 bits | 0 | 0 (ES) | met, extracted |
-| stretch: 20 mV pulses, 20 samples a corner | 0 | | 16 in one ff_hot sample of 60 (S3) | missed (stretch, pending) |
+| stretch: 20 mV pulses, 20 samples a corner | 0 | 0 in all 60 samples | | met, extracted |
+| project: the drawn core's eye (eye_width_drawn, signoff/okadrop_core.toml) | >= 0.6 UI | 0.649 UI at ss_cold (0.768 / 0.857 at tt / ff_hot) | | met, extracted |
+| project: the model's eye against the drawn core's, same PRBS9 (model_eye) | <= 0.03 UI | | 0.012 UI at ff_hot (0.002 / 0.006 at tt / ss_cold) | met, model against extracted |
+| project: least overdrive at the decision, 30 mV, 20 samples a corner (R2) | >= 20 mV | 98.4 mV at ss_cold | | met, extracted |
 | project: errors after a cold start, first edge 500 ns after enable | 0 bits | 0, all corners | 0 (ES) | met, extracted |
-| project: decision window centre against its bias (R1) | within 10 mV | | -4.7 mV at ff_hot (S3) | met, schematic block |
-| project: hold margin before each data edge, 10 seeds a corner (D1) | >= 30 mV | 45.9 mV at ss_cold | | met, extracted |
+| project: decision window centre against its bias (R1) | within 10 mV | | -4.3 mV at ff_hot | met, schematic block |
+| project: hold margin before each data edge, 10 seeds a corner (D1) | >= 30 mV | 39.5 mV at ss_cold | | met, extracted |
 | project: PRBS errors with 10 seeds at ss_cold and ff_hot | 0 bits | 0 in all 20 samples | | met, extracted |
-| project: states lost under a 5% supply step in 1 ns | 0 | | 0 (S3) | met, schematic block |
-| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | | 133 mV at ss_cold (S3) | met, schematic block |
-| project: the model's decision half-window, tt (the plan's 40 +- 8 mV) | 32 to 48 mV | | 46.0 mV (S3) | met, model |
+| project: states lost under a 5% supply step in 1 ns | 0 | | 0 | met, schematic block |
+| project: amplifier tail Vds - Vdsat over vcm 0.55 to 0.7 vdd | >= 50 mV | | 120 mV at ss_cold | met, schematic block |
+| project: the model's decision half-window, tt (the plan's 40 +- 8 mV) | 32 to 48 mV | | 36.2 mV | met, model |
+
+On the drawn core before the receiver was resized (commit 5df6282's circuits, the same
+benches): the drawn eye was 0.598 UI at ss_cold, 30 mV decoded with a least overdrive of
+44.0 mV over the 60 samples, and 20 mV pulses were lost in 28 of them. At the crossings, outside
+CI, on 0cac560 (`make crossings` and `make crossings-drawn`, docs/link-budget.md): every
+locked row held at the five crossings; the drawn eye 0.661 to 0.881 UI there; 30 mV decoded in
+all 20 samples at each low-supply crossing (least overdrive 80.4 mV, at ss, 1.62 V, 85 C);
+there 20 mV pulses were lost in 7 of 20 samples (pending).
 
 **The drawn core.** `signoff run signoff/okadrop_core.toml` ends in SIGNOFF PASS:
 - DRC: no violation, in KLayout and in Magic;
 - LVS: 126 devices and 12 ports match;
-- extraction: 1,315 fF of wiring;
+- extraction: 1,311 fF of wiring;
 - prbs_errors_drawn: 0 at every corner;
 - the planted layout fault (the pair's cross-over to the wrong finger) is caught.
 
 Area 127.9 x 112.8 um (14,431 um2, the bounding box). docs/layout.md has the floorplan and the matching, with the layout picture.
 
 **Still open, all listed in `signoff/pending`:**
-- the stretch row at 20 mV (16 errors in one ff_hot sample of 60);
 - the drawn transmitter's fast-end pulse, 0.622 ns at ss_cold against the 0.6 ns row (the row
   itself is judged on the schematic block bench, 0.470 ns): design review E1, the next order;
 - the decision's feedback form against the specification's "PMOS-feedback" wording (design
   review E3, the order after);
-- plan targets below the rows: amplifier gain, the window's ff_hot end, the floor, the latency
-  and delay budgets (1.938 ns extracted against a 1.4 ns budget), the power target (1.633 mW
-  extracted against 1.4), and the far-end margin at two crossings;
+- plan targets below the rows: amplifier gain, the floor, the latency and delay budgets
+  (1.736 ns extracted against a 1.4 ns budget), the power target (1.758 mW extracted against
+  1.4), and the far-end margin at two crossings;
+- the 20 mV stretch at one crossing (ss devices, 1.62 V, 85 C): lost in 7 of 20 samples on the
+  drawn core (30 mV decodes in all 20);
 - one `tool:` row (signoff's ngspice runs without model checks; tools/bincheck.py stands in).
 
 ## Set-up and use
@@ -104,7 +120,7 @@ On a fresh machine with the tools below, from the repository root:
     make test     # the project's own tests (installs pytest if missing)
 
 `make model CORNER=tt` runs the model bench at one corner (block runs, parameters, Icarus, the
-drawn core's reference); `make model-long` sends a 32767-bit PRBS15 through the model at the
+drawn core's references); `make model-long` sends a 32767-bit PRBS15 through the model at the
 three corners and writes its table into docs/datasheet.md (outside CI, about 12 minutes);
 `make datasheet-runs` repeats the datasheet's own runs (outside CI, about 40 minutes) and
 `make plots` draws its PNGs (installs matplotlib if missing).
@@ -112,8 +128,10 @@ three corners and writes its table into docs/datasheet.md (outside CI, about 12 
 `make gds` draws the core (build/gds/okadrop_core.gds, from layout/okadrop_core.py) and writes its
 LVS schematic; `make layout-png` renders docs/okadrop_core_layout.png from it. `make link`,
 `make sim` and `make signoff` run `make gds` first. `make sim BENCH=tx_tau CORNER=ss_cold` runs one bench at one corner; `make crossings` runs each
-block's shortest bench at the specification's crossings (outside CI, about 12 minutes; results
-in build/crossings/summary.txt); `make signoff` runs the whole sign-off as CI does (`.ci/run` is CI itself: install, build from source, tests, sign-off,
+block's shortest bench at the specification's crossings (outside CI, about 25 minutes; results
+in build/crossings/summary.txt), and `make crossings-drawn` runs the drawn core's receiver rows
+there (rx_sens with 20 samples at the two low-supply crossings, link_eye at every crossing;
+outside CI, about 30 minutes; results in build/crossings-drawn/); `make signoff` runs the whole sign-off as CI does (`.ci/run` is CI itself: install, build from source, tests, sign-off,
 the pending list).
 
 Tools the project needs, as installed on the `chip` machine: ngspice 45, the sky130A kit under
@@ -149,11 +167,12 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
   `tools/mklvs.py` writes the LVS schematic, `tools/layout_png.py` the picture.
 - `line/okadrop_line.spice`: the 5 mm line as an RLGC ladder, generated by `tools/mkline.py`.
 - `benches/`: plain ngspice decks, one per figure group (tx_tau, amp_dc, schmitt_dc, rx_sens,
-  rx_supply, line_loss, link_prbs, link_edges, idle); `benches/lib/` bench-side models (chip
+  rx_supply, line_loss, link_prbs, link_edges, link_eye, idle); `benches/lib/` bench-side models (chip
   bias, the core's pin wire loads, the link benches' shared harness okadrop_link.spice,
   generated stimulus patterns from `tools/mkpattern.py`).
-- `crossings/`: the side configuration with the specification's crossings as corners, and the
-  script behind `make crossings` (outside CI).
+- `crossings/`: the side configurations with the specification's crossings as corners (one
+  for each configuration in signoff/), and the script behind `make crossings` and
+  `make crossings-drawn` (outside CI).
 - `tools/linkmeas.py`: error counting, latency, the eye width, pulse decoding, the decision's hold margin and
   the receiver's wake-up on the benches' records;
   `tools/bincheck.py`: every cell's MOSFET geometries against the kit's model bins, with
@@ -165,7 +184,8 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
   half-window row; the pair's cross-over drawn to the wrong finger).
 - `model/`: the real-number SystemVerilog model (okadrop_core.sv, one module a block; the line
   okadrop_line.sv; the Icarus bench tb_okadrop.sv), its command bench okadrop_model.py (block
-  runs in model/decks/, parameters, Icarus, the drawn core's reference) and the side
+  runs in model/decks/, parameters, Icarus, the drawn core's references on link_edges's edges
+  and on the model's PRBS9) and the side
   configuration of its long records (okadrop_model_long.toml, outside CI).
 - `datasheet/`: the datasheet's own runs, outside CI: side configurations okadrop_tx.toml
   (energy per transition against tau, the constant-current reference, the usable tau range)

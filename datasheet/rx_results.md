@@ -1,15 +1,15 @@
 # Receiver and link datasheet plots: figures and runs
 
 Two benches of `datasheet/okadrop_rx.toml` (signoff/okadrop.toml with two benches added, outside
-CI) and the plots that `tools/plot_rx.py` draws from their records. Runs of 2026-12-22 at commit
-95e0c3b, with the datasheet files (datasheet/, tools/plot_rx.py) not yet committed; cells/,
-benches/, line/ and tools/linkmeas.py as committed. ngspice 45, one thread a run.
+CI) and the plots that `tools/plot_rx.py` draws from their records. Runs of 2026-12-23 on the
+circuits and layout of commit 0cac560 (the receiver's amplifier resized and the
+decision's feedback sink at 4.7/0.5). ngspice 45, one thread a run.
 
 ## The decision's transfer curve (dec_curve): schematic
 
     signoff sim datasheet/okadrop_rx.toml dec_curve --corner tt,ss_cold,ff_hot -j 2
 
-okadrop_schmitt's leaf schematic (with its estimated wire loads), its coupled nodes cp and cn
+okadrop_schmitt's leaf schematic (with the drawn wire loads), its coupled nodes cp and cn
 forced through 1 kOhm by a differential triangle of -150 to +150 mV over 1 us and back, about the
 reference copy's level r; the set-up of benches/schmitt_dc.sp's window run. d_up and d_down are
 cp - cn where the inverter output crosses mid-supply (rxout rising in the up sweep, falling in
@@ -18,19 +18,17 @@ corners, two at a time.
 
 | corner | r (V) | d_up (mV) | d_down (mV) | window d_up - d_down (mV) | h (mV) | centre (mV) |
 |---|---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 0.861 | +45.2 | -46.9 | 92.1 | 46.0 | -0.8 |
-| ss_cold (ss, 1.62 V, -20 C) | 0.754 | +47.7 | -41.5 | 89.2 | 44.6 | +3.1 |
-| ff_hot (ff, 1.98 V, 85 C) | 0.974 | +44.1 | -53.4 | 97.6 | 48.8 | -4.7 |
+| tt (1.8 V, 27 C) | 0.861 | +35.2 | -37.2 | 72.4 | 36.2 | -1.0 |
+| ss_cold (ss, 1.62 V, -20 C) | 0.754 | +37.5 | -31.3 | 68.8 | 34.4 | +3.1 |
+| ff_hot (ff, 1.98 V, 85 C) | 0.974 | +34.6 | -43.3 | 77.9 | 39.0 | -4.3 |
 
-These equal schmitt_dc's d_up_mv, d_down_mv and h_mv at each corner to the last printed digit,
-as they should (the same circuit and drive): `signoff sim signoff/okadrop.toml schmitt_dc
---corner tt,ss_cold,ff_hot -j 2 --samples 0 --out build/signoff/okadrop_rx.check.schmitt_dc`,
-2026-12-22, at commit 5b1ddc8 (cells/ and benches/ as in 95e0c3b). Nominal devices; schmitt_dc
-with 20 seeds at tt gives the centre's sigma (4.9 mV) and h's (2.2 mV).
+h equals schmitt_dc's h_mv at each corner (36.206 / 34.423 / 38.962 mV, run F), as it should
+(the same circuit and drive). Nominal devices; schmitt_dc with 20 seeds at tt gives the
+centre's sigma (4.6 mV) and h's (1.8 mV).
 
 In the up sweep rxout leaves 0 V before the switching point where the supply is high and the
-devices fast (read from the runs' records): at cp - cn = +40 mV, a few mV below d_up, rxout is
-0.134 V at ff_hot (7% of vdd), 0.004 V at tt and 0.000 V at ss_cold; it then switches. In the
+devices fast (read from the runs' records): 5 mV below d_up, rxout is 0.109 V at ff_hot (5.5%
+of vdd), 0.004 V at tt and 0.000 V at ss_cold; it then switches. In the
 down sweep rxout stays at vdd up to the switch at every corner.
 
 Plot: docs/decision_transfer.png, rxout against cp - cn, one panel a corner, the up sweep red and
@@ -46,16 +44,16 @@ kit's standard cells extracted, through okadrop_line; the harness and warm start
 benches/link_prbs.sp (DC point with rx_en high, rx_en low for 5 ns, data 520 ns after rx_en
 rises). The first 29 bits of PRBS7 at 500 Mb/s (from seed all ones), recorded from 0 to 3 ns
 after bit 28 ends; its post script, `tools/linkmeas.py edges`, checks rxout against din on every
-bit and gives the slowest edge. 51 s.
+bit and gives the slowest edge.
 
 | figure | tt |
 |---|---|
 | far end rxp - rxn, largest excursion above / below zero | +116.7 / -115.8 mV |
-| amplifier output aop - aon, the same | +745 / -715 mV |
-| decision's coupled input cp - cn, the same | +649 / -631 mV |
+| amplifier output aop - aon, the same | +711 / -673 mV |
+| decision's coupled input cp - cn, the same | +626 / -601 mV |
 | bit errors (linkmeas edges) | 0 in 29 bits, 10 edges |
-| latency din to rxout, slowest rising edge | 1.384 ns |
-| latency din to rxout, slowest falling edge | 1.162 ns |
+| latency din to rxout, slowest rising edge | 1.228 ns |
+| latency din to rxout, slowest falling edge | 1.009 ns |
 
 The record holds a lone 1 at bit 13, a pair at bits 19 and 20, and lone 1s at bits 25 and 27.
 These 29 bits are a short record for a plot; link_prbs checks the full 127 bits.

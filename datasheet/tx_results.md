@@ -135,23 +135,22 @@ after these runs, nothing else).
 The link at both ends is benches/link_prbs.sp on the extracted core, through the `--at`
 parameter itau_link. signoff writes `.param itau_link=VALUE` after the deck's own
 `.param itau_link={itau_nom}`, and the later line governs: the power moves with it.
-- Fast end: `signoff sim datasheet/okadrop_tx.toml link_prbs --corner tt,ss_cold,ff_hot --at itau_link=0.3u --samples 0 -j 1 --out build/signoff/okadrop_tx.sim.link_prbs_fast`,
-  commit 95e0c3b, started 16:16 UTC, 9 min 44 s. The time includes the 1 Gb/s configuration
-  (ui 1n) that signoff adds for the row prbs_1g.
+- Fast end: `signoff sim datasheet/okadrop_tx.toml link_prbs --corner tt,ss_cold,ff_hot --at itau_link=0.3u --samples 0 -j 3 --out build/signoff/okadrop_tx.sim.link_prbs_fast`.
+  The run includes the 1 Gb/s configuration (ui 1n) that signoff adds for the row prbs_1g.
 - Slow end: `signoff sim datasheet/okadrop_tx.toml link_prbs --corner C --at itau_link=I --samples 0 --out build/signoff/okadrop_tx.sim.link_prbs_slow_C`,
-  run with:
-  - tt at 0.065u: commit d001fc7, 16:30 UTC, 1 min 25 s (its two configurations in parallel).
-  - ss_cold at 0.085u: commit aba5102, 16:32 UTC, 1 min 27 s (also in parallel).
-  - ff_hot at 0.055u: with `-j 1`, commit aba5102, 16:37 UTC, 2 min 53 s.
+  with tt at 0.065u, ss_cold at 0.085u and ff_hot at 0.055u.
+
+Both on 2026-12-23, on the circuits and layout of commit 0cac560 (the receiver's
+amplifier resized and its decision's feedback sink at 4.7/0.5; the transmitter as in run T).
 
 `--samples 0`: nominal devices, so hold_margin_mv here is the nominal run's, not the row's
 10-seed minimum.
 
 | corner | usable itau (uA) | widths + / - at the slow end (ns) | widths + / - at 0.3 uA (ns) | link_prbs errors, slow / fast | hold_margin_mv, slow / fast | latency_max_ns, slow / fast | power_mw, slow / fast |
 |---|---|---|---|---|---|---|---|
-| tt | 0.065 to 0.3 | 1.748 / 1.938 | 0.492 / 0.506 | 0 / 0 of 127 | 84.3 / 98.8 | 1.670 / 1.258 | 2.033 / 1.371 |
-| ss_cold | 0.085 to 0.3 | 1.780 / 1.944 | 0.607 / 0.622 | 0 / 0 of 127 | 83.9 / 98.6 | 2.162 / 1.752 | 1.459 / 1.027 |
-| ff_hot | 0.055 to 0.3 | 1.697 / 1.900 | 0.423 / 0.439 | 0 / 0 of 127 | 71.0 / 87.2 | 1.391 / 0.988 | 2.684 / 1.819 |
+| tt | 0.065 to 0.3 | 1.748 / 1.938 | 0.492 / 0.506 | 0 / 0 of 127 | 65.5 / 78.5 | 1.536 / 1.086 | 2.159 / 1.496 |
+| ss_cold | 0.085 to 0.3 | 1.780 / 1.944 | 0.607 / 0.622 | 0 / 0 of 127 | 61.2 / 74.3 | 1.957 / 1.542 | 1.558 / 1.125 |
+| ff_hot | 0.055 to 0.3 | 1.697 / 1.900 | 0.423 / 0.439 | 0 / 0 of 127 | 52.0 / 69.5 | 1.279 / 0.866 | 2.837 / 1.974 |
 
 Every corner holds 0.085 to 0.3 uA. The widths at 0.3 uA are from run T. Energy per transition
 at the slow end: 5.01 pJ at tt, 3.55 pJ at ss_cold and 6.35 pJ at ff_hot (the single-point runs).
@@ -163,11 +162,11 @@ What these runs show beyond the range:
 - At the fast end (0.3 uA) the wider pulse is 0.622 ns at ss_cold on the drawn core (receiver
   off, run T), above the 0.6 ns that the fast-end row holds. The row is judged on the schematic
   block bench tx_tau, which gives 0.470 ns. At 0.35 uA the drawn core gives 0.575 ns there.
-- At the slow end of the range the link's power at 500 Mb/s PRBS exceeds 2 mW at tt (2.03 mW)
-  and ff_hot (2.68 mW). Latency at ss_cold is 2.16 ns there, above 2 ns: successive pulses
+- At the slow end of the range the link's power at 500 Mb/s PRBS exceeds 2 mW at tt (2.16 mW)
+  and ff_hot (2.84 mW). Latency at ss_cold is 1.96 ns there, near 2 ns: successive pulses
   nearly touch. The power and latency rows are held at the nominal itau, 0.12 uA.
 - The 1 Gb/s configuration that signoff adds to link_prbs (row prbs_1g, a stretch row) decodes
-  without error at 0.3 uA at every corner. At the slow ends it misses 24, 20 and 19 bits at tt,
+  without error at 0.3 uA at every corner. At the slow ends it misses 26, 19 and 19 bits at tt,
   ss_cold and ff_hot, as pulses of 1.9 ns must at a 1 ns bit.
 
 Not run here: mismatch samples at the range's ends, the crossings

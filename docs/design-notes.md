@@ -414,23 +414,49 @@ devices; eye from link_eye, overdrive from rx_sens at 30 mV):
 | loads 0.7, tail 32, Md 0.5/4 | 0.687 | 97.2 | at ff_hot gain 5.6 and 16 of the 20 mV pulses lost |
 | loads 0.7, tail 32, Md 0.5/8 | 0.739 | 89.2 | 20 mV loses 5 pulses at ss_cold |
 | loads 0.7, tail 32, Md 0.5/2 | 0.649 | 98.7 | |
-| loads 0.7, tail 32, Md 0.5/2.5 | 0.659 | 98.6 | taken; 0.796 / 0.908 UI at tt / ff_hot, 20 mV decodes at all three |
+| loads 0.7, tail 32, Md 0.5/2.5 | 0.659 | 98.6 | drawn at first; 0.796 / 0.908 UI at tt / ff_hot, 20 mV decodes at all three |
 
-DC sweeps of the amplifier's schematic (scratch deck, vcm 0.62 vdd) put the clip, where the DC
-gain halves, at 0.70 / 0.66 / 0.61 V of aop - aon (ss_cold / tt / ff_hot) with Md at 0.5/1,
-0.53 / 0.49 / 0.43 V at 0.5/2.5 and 0.45 / 0.39 / 0.33 V at 0.5/4: the clip falls towards
-ff_hot, where the 20 mV pulses need the most gain, so 0.5/2.5 is the shortest clip that
-leaves them alone there.
+DC sweeps of the amplifier's schematic (scratch deck, vcm 0.6 to 0.62 vdd) put the clip, where
+the DC gain halves, at 0.75 / 0.71 / 0.66 V of aop - aon (ss_cold / tt / ff_hot) with Md at
+0.5/1, 0.55 / 0.49 / 0.43 V at 0.5/2.5 and 0.45 / 0.39 / 0.33 V at 0.5/4: the clip falls towards
+the hot corners, where the small pulses need the most gain.
 
-Fix: loads 0.69 x 11.25 um, tail 32 units of 4/0.5, Md 0.5/2.5 (cells/okadrop_rxamp.spice),
-the amplifier redrawn for them, and the outputs' wiring cut and balanced (aop 31.2 fF, aon
-32.0 fF, 12.7 fF of each across its MIM; cp 23.3, cn 22.6 fF; docs/layout.md). The schematic
-block benches' wire loads now carry these drawn figures. The drawn core then gives (signoff
-sim at the fix's commit): eye 0.803 / 0.661 / 0.912 UI (0.701 at tt 1.62 V -20 C, 0.902 at ss
-1.62 V 85 C); 30 mV decodes in all 60 samples with a least overdrive of 73.6 mV; the 20 mV
-stretch row misses in 14 of 60 samples; latency 1.250 / 1.793 / 0.952 ns (1.404 / 1.938 /
-1.106 before); hold margin at least 60.8 mV over 30 samples (45.9 before); power 1.763 mW at
-tt (1.633 before, the tail's 68 uA more); the transmitter's drawing is unchanged.
+**The tighter clamp failed at two crossings.** With loads 0.7, tail 32 and Md 0.5/2.5 drawn
+(commit 8c34af4), `make crossings-drawn` found: at ss, 1.62 V, 85 C every one of 20 samples
+lost all 16 + pulses at 30 mV (pulse gain 3.7 to 6.5), and at ff, 1.98 V, 85 C with high
+passives (ff_hot_rchigh) link_eye lost 246 of 511 bits. Cause: the clip is Md's Vgs over the
+tail node, and both crossings have the outputs low against the tail (at ss_hot_1v62 the outputs
+rest at 0.77 V with the divider's vcm, 0.86 V lower than the supply; at ff_hot_rchigh the loads
+are high and vcm climbs to 0.67 vdd in the burst), so the clip fell to about 0.28 V at
+ss_hot_1v62 (DC sweep) and at ff_hot_rchigh the clamp held the outputs together at rest (aop -
+aon peaked at 0.12 V on 140 mV pulses). Md back at 0.5/1 gave ff_hot_rchigh an eye of 0.880 UI
+(scratch edit of that corner's extracted netlist), but at ss_hot_1v62 one sample of 20 still
+lost 11 pulses at 30 mV and six kept under 40 mV of overdrive; wider bleeders (6 um) to raise
+the outputs' rest made it worse (four samples lost pulses, eye at ss_cold 0.614 UI with Md
+0.5/1.5).
+
+**The decision's window decided ss_hot_1v62.** There the decision input rests 153 mV from its
+threshold (schmitt_dc sin0_minus_r_mv) with a half-window of 50.9 mV, and a pulse of the other
+sign 2 ns after the last one had to bring it all the way back. With the feedback sink Mhn at
+4.7/0.5 instead of 5.7/0.5 (half-window 36.2 / 34.4 / 39.0 mV at tt / ss_cold / ff_hot, inside
+the plan's 40 +- 8 mV at all three) and Md at 0.5/1, all 20 samples decoded at ss_hot_1v62 with
+at least 88 mV of overdrive (scratch edits). With Md at 0.5/2.5 as well, 12 of 20 samples still
+lost pulses there: the tighter clamp was dropped. Eye at ss_cold with Mhn 4.7 and Md 0.5/1:
+0.647 UI (0.675 with Md 0.5/2.5).
+
+Fix: loads 0.69 x 11.25 um and tail 32 units of 4/0.5 (cells/okadrop_rxamp.spice), the clamp as
+it was (Md 0.5/1), the feedback sink at 4.7/0.5 (cells/okadrop_schmitt.spice), the amplifier
+and the sink redrawn, and the outputs' wiring cut and balanced (aop 31.2 fF, aon 32.0 fF, 12.7 fF
+of each across its MIM; cp 23.3, cn 22.6 fF; docs/layout.md). The schematic block benches' wire
+loads now carry these drawn figures. On the drawn core (run F): eye 0.768 / 0.649 / 0.857 UI;
+30 mV decodes in all 60 samples with a least overdrive of 98.4 mV (44.0 before); 20 mV decodes
+in all 60 samples too (the stretch row is met at the three corners); the transmitter's drawing
+is unchanged. At the crossings on the same commit (`make crossings-drawn`) 30 mV decodes in all
+20 samples at ss, 1.62 V, 85 C (least overdrive 80.4 mV) and at tt, 1.62 V, -20 C (97.3 mV),
+and the drawn eye is 0.661 to 0.881 UI; but at ss, 1.62 V, 85 C 20 mV pulses are lost in 7 of 20
+samples (two decode none, the others lose some in dense stretches and some after a 300 ns rest;
+there the half-window is 40.4 mV, the widest of the corners run, and the pulse gain 6.5 to 7.7;
+each sample's cause is not yet analysed). The stretch stays open there (signoff/pending).
 
 Layout failures on the way (`signoff run signoff/okadrop_core.toml --only drc,lvs,pex`):
 - nsdm.1: the 32-finger tail's n-implant ended 0.235 um from the termination's enable nfet's
@@ -486,6 +512,44 @@ with the half-window row failing.
 **The record's first row carried the unknown rxout.** The Icarus bench started its record on
 the enable's fall in the same time step as the preset, before the model's preset had acted,
 and wrote `x`; linkmeas refused the record. Fix: the first row 1 fs after the enable falls.
+
+**The model's eye was 0.05 UI wider than the drawn core's at ss_cold.** With the drawn core's
+own eye measured on the model's PRBS9 (model/decks/ref_prbs9.sp), the model gave 0.715 UI
+against 0.663 at ss_cold (eye_error_ui 0.052; 0.034 at tt) on the amplifier of commit 8c34af4:
+its slowest rises, after a single 0, came about 0.1 ns early. Causes and fixes, each found by
+driving the model's blocks with the drawn core's own recorded inputs (scratch scripts on the
+bench's saved records):
+- the decision node's gain was fitted over the whole ramp and read 10 to 20% low (2.35 for
+  2.92 at ss_cold), so the model's node rested about 30 mV nearer its threshold and isolated
+  rises came 40 to 70 ps early. Fix: the gain is read between the drawn record's own two
+  thresholds. (Taking that window from the schematic's half-window first stopped the command
+  under the planted decision fault, at 3.9 mV too few samples; the drawn record's crossings
+  serve both.)
+- two fitted kicks (-5.1 and +6.0 mV at ss_cold) did not cancel and built a +20 mV offset on
+  cp - cn over the PRBS9, where the drawn core drifts about 5 mV: rises after two or more 0s
+  came 60 to 100 ps early. Fix: one kick of both signs.
+- the feedback current sat inside the pair's tail limit, so the node overshot in bursts by
+  about 0.1 V. Fix: it adds beyond the limit.
+- the node's pull-up comes through the mirror and its pull-down from the pair device: one pole
+  for both put rises early and falls late. Fix: a fall time constant, and a rise that follows
+  the pair's level a mirror delay later through its own time constant.
+- the decision inverter's own swing: a fitted output delay went negative (-41 ps), and clamping
+  it at 0 made isolated falls about 40 ps late. Fix: the inverter switches once the node's
+  distance past its trip point, integrated from the crossing, reaches a fitted swing (about
+  25 mV ns on the drawn record for every kind of decision), then the output stage's delay.
+- the amplifier's hard clip came back from a clipped pulse about 90 ps late. Fix: above a
+  fitted level the clamp pulls the output back through its own time constant, the hard clip
+  kept.
+- the fits took the model amplifier's output as the decision's input and inherited its error
+  (0.47 V where the drawn cp - cn clips at 0.45 V). Fix: each block is fitted on its own
+  recorded input, and the receiver's block run gained a link-like bit sequence (S4) in which
+  each pulse meets the last one's tail (a first draft of S4 had a - pulse in state 0, which the
+  link never sends).
+On the final circuit (run F) the model's eye is within 0.002 / 0.006 / 0.012 UI of the drawn
+core's. What it still misses: after crossing its threshold in a burst the drawn sin stays nearer
+it than the model's, because the mirror's diode node floats up about 0.15 V during a - pulse and
+takes 2 to 3 ns to recover; a Miller slow-down, a starved mirror and a split drive were tried on
+the records and did not reproduce it.
 
 ## Datasheet runs (datasheet/); runs of the side configurations datasheet/okadrop_tx.toml and datasheet/okadrop_rx.toml
 

@@ -2,11 +2,14 @@
 
 The plan's level diagram (architecture, after "Highly Energy-Efficient On-Chip
 Pulsed-Current-Mode Transmission Line Interconnect", section 3.1) with each estimate replaced
-by a run. The figures in the sections marked S, N, L, M and X are from the **schematic**
+by a run. The figures in the sections marked S, N, L and M are from the **schematic**
 (transistors with estimated wire loads), at commit 845c8df or its parent 2093518 (the same
-cells, benches and line, with the decision inverter's nfet at 1/0.6). The section "The drawn
+cells, benches and line, with the decision inverter's nfet at 1/0.6). The crossings (X, X2)
+are at commit 0cac560, the link benches on the drawn core. The section "The drawn
 core, extracted (E)" has the link's figures on the extracted layout, after that nfet went to
-1.5/0.6. `.ci/run` on a clean clone at commit 67ed27b (hold margin and wake-up then
+1.5/0.6. The section "The drawn receiver (F)" has the receiver's figures after its amplifier
+was resized and its decision's feedback sink narrowed, on the drawn core where a bench reaches
+it; they supersede the receiver's rows of the first table. `.ci/run` on a clean clone at commit 67ed27b (hold margin and wake-up then
 read by tools/linkmeas.py) gave every row's figure again, the hold margins within 0.001 mV. The
 runs:
 
@@ -16,7 +19,7 @@ runs:
 - **N**: `signoff sim signoff/okadrop.toml rx_sens --corner C --samples 0` (nominal devices).
 - **L**: `signoff sim signoff/okadrop.toml line_loss --corner C`.
 - **M**: `signoff sim signoff/okadrop.toml schmitt_dc --corner C --samples 20`.
-- **X**: `make crossings` (commit 2093518), the section at the end.
+- **X**, **X2**: `make crossings` and `make crossings-drawn` (commit 0cac560), the section at the end.
 
 The line: 5 mm of met5, 10 um wide lines 5 um apart, per `tools/mkline.py`: 14.5 Ohm and
 0.61 pF a line, Zdiff 96 Ohm, 37 ps (nominal; R scales with met_r, C with met_c).
@@ -122,47 +125,111 @@ the mirror (docs/design-notes.md).
 
 Every link row holds on the extracted core: prbs_errors, wake_errors and prbs_errors_mismatch (20 samples) are 0, and prbs_1g (stretch) is 0.
 
-The drawn wiring costs the link about 0.35 to 0.59 ns of latency (ff_hot 0.345, tt 0.458, ss_cold 0.586 ns: E less ES) and about 0.22 mW at tt. The extracted wiring on the transmitter's data nets is 29 to 33 fF each, against estimates of 3 to 5 fF. aop and aon carry 35 to 40 fF, against 10. docs/design-notes.md says which nets cost what, and the three attempts that brought the ss_cold latency from 2.192 ns down to 1.938 ns.
+The drawn wiring costs the link about 0.35 to 0.59 ns of latency (ff_hot 0.345, tt 0.458, ss_cold 0.586 ns: E less ES) and about 0.22 mW at tt. The extracted wiring on the transmitter's data nets is 29 to 33 fF each, against estimates of 3 to 5 fF. aop and aon carried 35 to 40 fF in this drawing, against 10 (31 to 32 fF now, section F). docs/design-notes.md says which nets cost what, and the three attempts that brought the ss_cold latency from 2.192 ns down to 1.938 ns.
 
 The crossings (X) were not rerun on the extracted core.
+
+## The drawn receiver (F)
+
+- **F**: `signoff sim` on the circuits, layout and model of commit 0cac560 (2026-12-23):
+  rx_sens (a floating pulse source at the drawn core's pins, the transmitter idle; 20 samples a
+  corner and nominal), link_prbs, link_edges, idle, amp_dc, schmitt_dc, rx_supply and the model
+  in signoff/okadrop.toml, link_eye in signoff/okadrop_core.toml.
+- **B**: the same rx_sens and link_eye on the circuits and layout of commit 5df6282, before the
+  amplifier's loads went from 16 to 11.25 um, its tail from 24 to 32 units and the decision's
+  feedback sink from 5.7 to 4.7 um.
+
+| figure | tt | ss_cold | ff_hot | run | limit or plan |
+|---|---|---|---|---|---|
+| Rx gain, differential, 0.6 ns pulse, drawn core | 8.77 | 9.07 | 7.97 | rx_sens.gain_diff (F, nominal) | >= 12: **missed** |
+| the same before | 7.38 | 7.54 | 6.86 | (B) | |
+| Rx gain at DC; its -3 dB frequency, drawn wire loads | 11.0; 371 MHz | 12.3; 321 MHz | 9.2; 449 MHz | amp_dc.gain_dc_055, f3db_055_mhz (F) | |
+| decision half-window, at its differential input | 36.2 mV | 34.4 mV | 39.0 mV | schmitt_dc.h_mv (F) | 40 +- 8 mV |
+| window centre against the bias (cp = cn) | -1.0 mV | 3.1 mV | -4.3 mV | schmitt_dc.centre_minus_bias_mv (F) | within 10 mV (R1) |
+| decision input's rest against its threshold, state 0 | -97 mV | -132 mV | -78 mV | schmitt_dc.sin0_minus_r_mv (F) | |
+| least overdrive past the threshold, 30 mV in, nominal | 171 mV | 137 mV | 157 mV | rx_sens.od_min_30mv_mv (F) | >= 20 mV (R2) |
+| the same over 20 mismatch samples | 129 to 195 | 98 to 173 | 125 to 181 | (F, row sensitivity_overdrive) | >= 20 mV |
+| the same before, over 20 samples | 97 to 186 | 44 to 125 | 118 to 177 | (B) | |
+| least overdrive, 20 mV in, over 20 samples | 78 to 147 | 61 to 112 | 85 to 128 | (F) | |
+| 20 mV pulses lost, samples with any | 0 of 20 | 0 of 20 | 0 of 20 | rx_sens.errors_20mv (F) | stretch |
+| the same before | 4 of 20 | 14 of 20 | 10 of 20 | (B) | |
+| receiver delay, pins to rxout, 30 mV, slowest of 20 samples | 0.94 ns | 1.19 ns | 0.81 ns | rx_sens (F) | budget 0.75 ns |
+| least amplitude that decodes, nominal | | 14 mV (13 mV loses 5 pulses) | | rx_sens at other amplitudes (scratch copy of F's deck) | 30 mV row |
+| the same before | | 22 mV (20 mV loses 3) | | (B) | |
+| eye at rxout, 511-bit PRBS9 through the line, drawn core | 0.768 UI | 0.649 UI | 0.857 UI | link_eye (F) | >= 0.6 UI |
+| the same before | 0.730 UI | 0.598 UI | 0.821 UI | (B) | |
+| latency, slowest edge (link_edges), extracted | 1.241 ns | 1.736 ns | 0.958 ns | (F) | 2 ns |
+| power at 500 Mb/s PRBS, extracted | 1.758 mW | 1.363 mW | 2.251 mW | link_prbs (F) | 2 mW at tt |
+| hold margin, least over 10 seeds / nominal, extracted | 48.8 / 73.4 mV | 39.5 / 67.2 mV | 52.5 / 64.4 mV | link_prbs (F) | 30 mV |
+| gap_in_mv (undershoot at the decision's input), extracted | -7.3 mV | -7.8 mV | -6.9 mV | link_prbs (F) | |
+| start-up (link_edges.wake_ns), extracted | 185 ns | 232 ns | 147 ns | (F) | 500 ns |
+
+Floor (plan <= 25 mV): offset 3 sigma 13.9 mV (schmitt_dc, 20 seeds at tt) plus the nominal
+centre, the undershoot before a data edge and the release kick: about 23 / 26 / 26 mV, over the
+plan by up to 1.1 mV, and at ss_cold 1.4 mV over design review R3's h - 10 mV (pending). The
+sensitivity rule at ff_hot (signal at the decision at least h + floor + 20 mV) holds: the least
+overdrive at 30 mV over 60 samples is 98 mV.
 
 ## Crossings
 
 Each block's shortest bench once at the crossings that the specification's ranges allow, from
-`make crossings` (crossings/okadrop_crossings.toml: signoff/okadrop.toml with three corners
-added), 2026-12-22, commit 2093518, nominal devices, schematic. The slow and cold crossing is
-the locked ss_cold; ff_hot stands beside the fast ones for comparison. Corners:
+`make crossings` (**X**, crossings/okadrop_crossings.toml: signoff/okadrop.toml with five
+corners added), 2026-12-23, commit 0cac560, nominal devices: the link benches (link_edges,
+link_prbs) and rx_sens on the drawn core, extracted; tx_tau, schmitt_dc and amp_dc on the leaf
+schematics with their wire loads. With it, `make crossings-drawn` (**X2**, the same commit):
+link_eye on the drawn core at the five crossings (crossings/okadrop_core_crossings.toml) and
+rx_sens with 20 fixed-seed mismatch samples at the two low-supply crossings that the locked
+corners leave out. The slow and cold crossing is the locked ss_cold; ff_hot stands beside the
+fast ones for comparison. Corners:
 
 - ff_hot_1v62: ff, 1.62 V, 85 C, res and cap low, met_r 0.72, met_c 0.885 (fast and hot at low
   supply);
 - ss_cold_rclow: ss, 1.62 V, -20 C, res and cap low, met_r 0.72, met_c 0.885 (slow devices, fast
   passives and metal);
 - ff_hot_rchigh: ff, 1.98 V, 85 C, res and cap high, met_r 1.24, met_c 1.19 (fast devices, slow
-  passives and metal).
+  passives and metal);
+- ss_hot_1v62: ss, 1.62 V, 85 C, res and cap high, met_r 1.24, met_c 1.19 (slow devices hot at
+  low supply);
+- tt_cold_1v62: tt, 1.62 V, -20 C (typical devices cold at low supply).
 
-| bench: figure | ss_cold | ff_hot | ff_hot_1v62 | ss_cold_rclow | ff_hot_rchigh |
-|---|---|---|---|---|---|
-| tx_tau: width_short / width_long ns | 0.470 / 2.363 | 0.357 / 1.617 | 0.388 / 1.592 | 0.454 / 2.185 | 0.380 / 1.631 |
-| tx_tau: width_nom ns | 0.918 | 0.703 | 0.730 | 0.880 | 0.724 |
-| tx_tau: balance_frac; far_mv | 0.626; 99.0 | 0.676; 127.8 | 0.668; **94.8** | 0.612; **87.7** | 0.674; 139.7 |
-| tx_tau: skew_ps; lat_pre_ns | 5.4; 0.223 | 1.9; 0.127 | 3.5; 0.167 | 5.3; 0.223 | 1.8; 0.127 |
-| schmitt_dc: h_mv; centre_minus_bias_mv | 43.8; 4.1 | 48.5; -1.9 | 48.9; 1.8 | 43.8; 4.1 | 48.8; -2.3 |
-| schmitt_dc: release_ns | 129.5 | 83.1 | 92.2 | 77.8 | 140.6 |
-| amp_dc: tail_margin_mv; pair_margin_mv; gain_dc | 133; 82; 13.1 | 368; 191; 9.7 | 190; 112; 9.6 | 135; 130; 10.5 | 364; 137; 11.9 |
-| rx_sens: gain_diff; od_min_30mv_mv; errors_30mv | 8.80; 190; 0 | 7.51; 190; 0 | 7.27; 174; 0 | 7.93; 138; 0 | 8.14; 237; 0 |
-| rx_sens: receiver delay, 30 mV (ns); od_min_20mv_mv; errors_20mv | 1.04; 100; 0 | 0.75; 142; 0 | 0.85; 110; 0 | 1.00; 85; 0 | 0.79; 182; 0 |
-| link_edges: wake_ns; latency_ns; errors | 199; 1.536; 0 | 125; 0.866; 0 | 127; 1.055; 0 | 123; 1.414; 0 | 206; 0.902; 0 |
-| link_prbs: errors; power_mw; hold_margin_mv | 0; 1.073; 99.5 | 0; 1.832; 96.1 | 0; 1.204; 101.0 | 0; 1.151; 84.8 | 0; 1.714; 120.0 |
-| link_prbs: gap_in_mv; burst vcm V | -7.8; 1.029 | -7.8; 1.328 | -7.1; 1.081 | -8.9; 1.014 | -5.4; 1.328 |
-| link_prbs at 1 Gb/s: errors | 0 | 0 | 0 | 0 | 0 |
+| bench: figure | ss_cold | ff_hot | ff_hot_1v62 | ss_cold_rclow | ff_hot_rchigh | ss_hot_1v62 | tt_cold_1v62 |
+|---|---|---|---|---|---|---|---|
+| tx_tau: width_short / width_long ns | 0.470 / 2.363 | 0.357 / 1.617 | 0.388 / 1.592 | 0.454 / 2.186 | 0.379 / 1.631 | 0.462 / 1.672 | 0.431 / 2.213 |
+| tx_tau: width_nom ns | 0.918 | 0.703 | 0.730 | 0.880 | 0.724 | 0.784 | 0.897 |
+| tx_tau: balance_frac; far_mv | 0.626; 99.0 | 0.676; 127.8 | 0.668; **94.8** | 0.612; **87.8** | 0.674; 139.7 | 0.664; 101.0 | 0.623; 98.8 |
+| tx_tau: skew_ps; lat_pre_ns | 5.3; 0.227 | 1.8; 0.128 | 3.5; 0.169 | 5.2; 0.227 | 1.7; 0.128 | 3.4; 0.225 | 6.0; 0.192 |
+| schmitt_dc: h_mv; centre_minus_bias_mv | 34.4; 3.1 | 39.0; -4.3 | 39.6; -0.1 | 34.4; 3.1 | 39.3; -4.6 | 40.4; -0.4 | 33.8; 3.7 |
+| schmitt_dc: release_ns | 129.5 | 83.1 | 92.2 | 77.8 | 140.7 | 144.7 | 104.6 |
+| amp_dc: tail_margin_mv; pair_margin_mv; gain_dc | 120; 61; 12.3 | 352; 168; 9.2 | 175; 90; 9.1 | 122; 118; 9.8 | 348; 105; 11.3 | 120; **1.5**; 11.3 | 147; 101; 11.2 |
+| rx_sens: gain_diff; od_min_30mv_mv; errors_30mv | 9.07; 137; 0 | 7.97; 157; 0 | 7.49; 144; 0 | 8.26; 119; 0 | 5.91; 133; 0 | 7.51; 132; 0 | 8.98; 145; 0 |
+| rx_sens: receiver delay, 30 mV (ns); od_min_20mv_mv; errors_20mv | 1.08; 93; 0 | 0.75; 116; 0 | 0.86; 96; 0 | 1.04; 80; 0 | 0.79; 96; 0 | 1.07; 67; 0 | 0.95; 95; 0 |
+| rx_sens, 20 samples (X2): errors_30mv; least od_min_30mv_mv; samples losing 20 mV pulses | | | | | | 0; 80.4; **7 of 20** | 0; 97.3; 0 of 20 |
+| link_edges: wake_ns; latency_ns; errors | 232; 1.736; 0 | 147; 0.958; 0 | 149; 1.144; 0 | 144; 1.717; 0 | 240; 1.059; 0 | 240; 1.500; 0 | 185; 1.507; 0 |
+| link_prbs: errors; power_mw; hold_margin_mv | 0; 1.363; 67.2 | 0; 2.251; 64.4 | 0; 1.481; 78.1 | 0; 1.456; 51.0 | 0; 2.132; 86.2 | 0; 1.333; 100.8 | 0; 1.445; 56.2 |
+| link_prbs: gap_in_mv; burst vcm V | -7.8; 1.045 | -6.9; 1.346 | -6.0; 1.097 | -11.9; 1.031 | -3.6; 1.344 | -5.1; 1.087 | -8.2; 1.044 |
+| link_prbs at 1 Gb/s: errors | 14 | 0 | 0 | 13 | 0 | 0 | 8 |
+| link_eye (X2): eye at rxout, PRBS9, UI; errors | 0.649; 0 (F) | 0.857; 0 (F) | 0.856; 0 | 0.661; 0 | 0.881; 0 | 0.809; 0 | 0.686; 0 |
 
-Every row held at every crossing, and no run was void (build/crossings/summary.txt: "not met,
-void or non-zero exit: none"). Two plan margins thin there: the far-end pulse (bold) falls below
-the 95 mV of 10 dB over 30 mV at ss_cold_rclow (low termination and ballast poly with slow
-switches) and at ff_hot_1v62; the link still decodes there with 85 and 101 mV of hold margin
-(pending: okadrop-crossing-far-end). The pre-buffer's delay stays over its 0.15 ns budget at the
-slow corners (pending). A first run of the same target (commit be672ee, first-cut receiver)
-voided link_prbs at ss_cold_rclow with "timestep too small" at the first data edge; the link
-decks now integrate with Gear (docs/design-notes.md). `make crossings` took 12.4 min on one
-core a run (J=1) beside the sign-off run. Not run at the crossings: idle, rx_supply, line_loss,
-mismatch samples.
+Every locked row held at every crossing, and no run was void. The rows that the specification
+names at one corner print here for reading only: power (2 mW at typical) reads 2.251 mW at
+ff_hot and 2.132 mW at ff_hot_rchigh, and the 1 Gb/s stretch (at typical) loses 14, 13 and 8
+bits at the slow and cold corners. The 20 mV stretch, which the specification asks at every
+corner, is lost in 7 of 20 samples at ss_hot_1v62 (up to 16 of 32 pulses; pending:
+okadrop-stretch-20mv-crossing): two samples decode no 20 mV pulse, the others lose some in
+dense stretches or after a 300 ns rest; there the half-window is the widest of these corners
+(40.4 mV) and the pulse gain 6.5 to 7.7 over the samples. Two plan margins thin: the far-end pulse
+(bold) falls below the 95 mV of 10 dB over 30 mV at ss_cold_rclow (low termination and ballast
+poly with slow switches) and at ff_hot_1v62, where the link decodes with 51.0 and 78.1 mV of
+hold margin (pending: okadrop-crossing-far-end); and at ss_hot_1v62 amp_dc's pair keeps only
+1.5 mV of Vds - Vdsat at the top of its vcm sweep (0.7 vdd; the link's burst vcm there is
+0.67 vdd), a figure with no row or plan target (the tail's, the R5 row, keeps 120 mV); the
+receiver still decodes 30 mV there in all 20 samples. The pre-buffer's delay stays over its
+0.15 ns budget at the slow corners (pending). `make crossings` took 24.4 min at J=3 and
+`make crossings-drawn` 29.4 min at J=3, side by side on 8 cores. Not run at the crossings:
+idle, rx_supply, line_loss; mismatch samples except X2's rx_sens.
+
+An earlier run of `make crossings` (commit 2093518, before the drawing and the receiver's
+resizing, the link benches on the schematic core) held every row at the first three crossings;
+a run before it (commit be672ee, first-cut receiver) voided link_prbs at ss_cold_rclow with
+"timestep too small" at the first data edge, and the link decks now integrate with Gear
+(docs/design-notes.md).

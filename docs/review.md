@@ -10,7 +10,8 @@ where a row names run E or K (the drawn core). Runs:
 - **S**: `signoff run signoff/okadrop.toml` (whole sign-off, 2026-12-22, 6 min on 8 cores).
 - **S3**: `signoff run signoff/okadrop.toml` at commit aba5102 (the model's rows and its fault;
   every circuit figure as in E).
-- **X**: `make crossings` (2026-12-22, commit 2093518), build/crossings/summary.txt.
+- **X**, **X2**: `make crossings` and `make crossings-drawn` (2026-12-23, commit 0cac560),
+  build/crossings/summary.txt and build/crossings-drawn/.
 - **N**: `signoff sim signoff/okadrop.toml rx_sens --corner C --samples 0` (nominal devices).
 - **E**: `signoff run signoff/okadrop.toml` at commit 24657f2, the link benches on the extracted
   core (docs/link-budget.md, section E).
@@ -40,9 +41,10 @@ where a row names run E or K (the drawn core). Runs:
 | P2: a device-parameter probe voids link_prbs on an extracted core | link_prbs, link_edges, idle (S) | node figures only; the tail's Vds - Vdsat is read in amp_dc, a schematic block bench | met |
 | P3: LVS refuses the estimated wire loads | okadrop_core.spice, benches/lib/okadrop_pins.spice; make lvs-netlist (tools/mklvs.py); K | the core's pin loads are in the link benches; LVS reads build/lvs/okadrop_core.spice, cells/ less the Cw* loads: 126 devices and 12 ports match | met |
 | L1: the drawn wiring costs the link its latency margin | E; scratch extractions (docs/design-notes.md) | the first drawing gave 2.192 ns at ss_cold against 2 ns; the decision's out, sin and rxout and the transmitter's d and db redrawn short, and the decision inverter's nfet at 1.5/0.6: 1.938 ns extracted (1.352 ns schematic) | met (stretch 20 mV row misses in one sample of 60, pending) |
+| L2: the drawn receiver recovered slowly between opposite pulses | rx_sens, link_eye on the drawn core (docs/link-budget.md, B and F) | drawn eye at ss_cold 0.598 to 0.649 UI; least 30 mV overdrive 44 to 98 mV over 60 samples | met |
 | P4: the model's latency row fitted on its own reference | the model bench (S3); model/okadrop_model.py | the parameters come from block runs only (the drawn transmitter, the drawn receiver, the decision's schematic); the drawn core's run on link_edges's edges is the reference and enters no parameter; error 7.38 / 6.67 / 9.74 % (limit 15); the model's fault is caught by a fixed bound, the project row model_half_window (40 +- 8 mV at tt): 3.9 mV under the fault (S3: faults 2 of 2 caught) | met |
 | P5: one order held the decision, the crossings, the power and the drawing | this table, X, S | the decision and the corners closed first, sizes frozen before the drawing | met |
-| X: crossings (slow and cold; fast and hot at low supply; passives against transistors) | X: tx_tau, schmitt_dc, amp_dc, rx_sens (nominal), link_edges, link_prbs at ss_cold, ff_hot, ff_hot_1v62, ss_cold_rclow, ff_hot_rchigh | every row met at every crossing, no void run (docs/link-budget.md has the table); far-end pulse 87.7 mV at ss_cold_rclow and 94.8 mV at ff_hot_1v62 against the plan's 95 mV | rows met; the plan margin listed (pending); a first run voided link_prbs at ss_cold_rclow (timestep too small), mended with Gear integration |
+| X: crossings (slow and cold; fast and hot at low supply; passives against transistors; low supply hot and cold) | X, X2 (commit 0cac560): each block's bench at the five crossings, the link benches and rx_sens on the drawn core; link_eye there; rx_sens with 20 samples at the two low-supply crossings | every locked row met at every crossing, no void run (docs/link-budget.md has the table); drawn eye 0.661 to 0.881 UI; far-end pulse 87.8 mV at ss_cold_rclow and 94.8 mV at ff_hot_1v62 against the plan's 95 mV; 20 mV lost in 7 of 20 samples at ss_hot_1v62 | rows met; the plan margin and the 20 mV stretch at one crossing listed (pending); a first run voided link_prbs at ss_cold_rclow (timestep too small), mended with Gear integration |
 
 Review of the first cut, in short:
 
