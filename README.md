@@ -148,7 +148,7 @@ off (SIGNOFF OPEN means every failure is on `signoff/pending`).
 | pin | dir | level | what |
 |---|---|---|---|
 | din | in | CMOS, 0 / vdd | NRZ data, from a kit standard cell (bench: sky130_fd_sc_hd__buf_2) |
-| vcn | in | about 0.75 V at tt | tau bias: gate of a kit nfet diode (w 0.5, l 20) carrying itau, through 10 kOhm; itau 0.05 uA (slow end, 1.6 to 2.4 ns) to 0.3 uA (fast end, 0.36 to 0.47 ns), 0.12 uA nominal (0.70 to 0.92 ns) |
+| vcn | in | about 0.75 V at tt | tau bias: gate of a kit nfet diode (w 0.5, l 20) carrying itau, through 10 kOhm; itau 0.05 uA (slow end, 1.6 to 2.4 ns) to 0.3 uA (fast end, 0.36 to 0.47 ns), 0.12 uA nominal (0.70 to 0.92 ns); settle before the first data edge after power-up (microseconds: docs/datasheet.md, operating conditions) |
 | vcp | in | tie to vss through 10 kOhm | not used: the delay line starves both edges from vcn alone (NMOS-only starving) |
 | txp, txn | out | signed pulses, 132 to 160 mV differential (tx_tau, three corners) | to the near end of the line |
 | rxp, rxn | in | 99 to 128 mV differential at the far end in the link (tx_tau); 30 mV decodes | from the far end of the line; 100 Ohm termination inside |

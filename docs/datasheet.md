@@ -55,7 +55,7 @@ tx_tau figures stand for the same reason.
 | pin | dir | level | function |
 |---|---|---|---|
 | din | in | CMOS 0 / vdd | NRZ data, from a kit standard cell (benches: sky130_fd_sc_hd__buf_2) |
-| vcn | in | 0.62 to 0.92 V | tau bias: gate of a kit nfet diode (w 0.5, l 20 um) carrying itau, through 10 kOhm |
+| vcn | in | 0.62 to 0.92 V | tau bias: gate of a kit nfet diode (w 0.5, l 20 um) carrying itau, through 10 kOhm; settle before the first data edge after power-up |
 | vcp | in | tie to vss through 10 kOhm | not used (the delay line starves both edges from vcn) |
 | txp, txn | out | 125 to 165 mV differential pulses at the near end (model block run, extracted) | to the line's near end |
 | rxp, rxn | in | 99 to 125 mV differential pulses in the link; 30 mV decoded | from the line's far end; 100 Ohm termination inside |
@@ -76,6 +76,7 @@ tx_tau figures stand for the same reason.
 | tau programming current itau | stated range 0.05 to 0.3 uA, nominal 0.12 uA; usable at 500 Mb/s: 0.085 to 0.3 uA (below) |
 | receiver bias ibias | 20 uA, on with rx_en |
 | start of data after rx_en | 500 ns (wake-up below) |
+| first data after power-up | once vcn has settled: its 0.8 pF (cap_mim_m3_1 in okadrop_delay) is charged by itau alone, which takes microseconds, longest at the slow end of itau (estimate, C times vcn over itau: about 2.5 us at 0.3 uA and 0.92 V to 10 us at 0.05 uA and 0.62 V; the last few percent take longer, as the diode takes over itau) |
 
 ## Electrical characteristics
 
@@ -91,7 +92,7 @@ tx_tau figures stand for the same reason.
 | ratio, constant-current over pulsed | 12.4 (ss_cold) | 12.6 | 12.6 (tt) | | C | 12.5 at ff_hot |
 | transmitter energy per transition, nominal itau | 2.73 (ss_cold) | 3.24 | 3.79 (ff_hot) | pJ | T, extracted | rises with tau: docs/tx_energy_tau.png |
 | idle current, data static high or low, receiver off, itau 0.3 uA | | | 0.432 (ff_hot) | uA | F idle, extracted | itau (0.3 uA) is most of it; limit 1 uA at ff_hot; 0.303 uA at tt and ss_cold |
-| wake-up, rx_en to ready, cold start (vcm discharged) | 147 (ff_hot) | 185 | 232 (ss_cold) | ns | F link_edges, extracted | limit 500 ns; data 500 ns after rx_en decodes with 0 errors at every corner |
+| wake-up, rx_en to ready, cold start (vcm discharged, tau bias settled) | 147 (ff_hot) | 185 | 232 (ss_cold) | ns | F link_edges, extracted | limit 500 ns; data 500 ns after rx_en decodes with 0 errors at every corner |
 | sensitivity, 0.6 ns pulses at the pins | | 30 | | mV | F rx_sens, extracted (a floating source at the core's pins, the transmitter idle) | 0 errors in all 60 samples (20 a corner); least overdrive at the decision 98.4 mV (ss_cold); 0 errors in 20 samples at each low-supply crossing, least overdrive 80.4 mV at ss, 1.62 V, 85 C (X2); receiver delay, pins to rxout, at most 0.94 (tt), 1.19 (ss_cold), 0.81 ns (ff_hot) over the samples; with nominal devices at ss_cold 14 mV still decodes (13 mV loses 5 of 32 pulses) |
 | sensitivity, stretch | | 20 | | mV | F rx_sens, extracted | 0 errors in all 60 samples; least overdrive at the decision 61.4 mV (ss_cold); at ss, 1.62 V, 85 C (X2) lost in 7 of 20 samples (signoff/pending) |
 | hold margin before each data edge, least | 39.5 (ss_cold) | 48.8 | | mV | F link_prbs, extracted, 10 samples a corner | 52.5 at ff_hot; with nominal devices 73.4 (tt), 67.2 (ss_cold), 64.4 mV (ff_hot); limit 30 mV |
