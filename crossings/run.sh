@@ -24,6 +24,8 @@ CORNERS=${CORNERS:-ss_cold ff_hot ff_hot_1v62 ss_cold_rclow ff_hot_rchigh ss_hot
 SIGNOFF=${SIGNOFF:-signoff}
 J=${J:-2}
 SAMPLES=${SAMPLES:-0}
+# A met row as signoff prints it: "row NAME, met: ..." or "row NAME, met on the schematic: ...".
+met_row='^row .*, met[: ]'
 
 mkdir -p "$OUT"
 sum=$OUT/summary.txt
@@ -65,9 +67,9 @@ for bench in $BENCHES; do
     } >> "$sum"
     # A run is listed when signoff exits non-zero or prints a row that is not met.
     # signoff's lines other than its figures, its met rows and its closing line are kept.
-    if [ "$rc" -ne 0 ] || grep '^row ' "$log" | grep -vq ', met[: ]'; then
+    if [ "$rc" -ne 0 ] || grep '^row ' "$log" | grep -vq "$met_row"; then
       { echo "$bench at $corner: exit $rc"
-        grep -v "^$bench $corner[ :]\|^row .*, met[: ]\|^Not a sign-off\|^exit " "$log" | sed 's/^/  /'
+        grep -v "^$bench $corner[ :]\|$met_row\|^Not a sign-off\|^exit " "$log" | sed 's/^/  /'
       } >> "$fails"
     fi
   done
