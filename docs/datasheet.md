@@ -76,7 +76,7 @@ tx_tau figures stand for the same reason.
 | tau programming current itau | stated range 0.05 to 0.3 uA, nominal 0.12 uA; usable at 500 Mb/s: 0.085 to 0.3 uA (below) |
 | receiver bias ibias | 20 uA, on with rx_en |
 | start of data after rx_en | 500 ns (wake-up below) |
-| first data after power-up | once vcn has settled: its 0.8 pF (cap_mim_m3_1 in okadrop_delay) is charged by itau alone, which takes microseconds, longest at the slow end of itau (estimate, C times vcn over itau: about 2.5 us at 0.3 uA and 0.92 V to 10 us at 0.05 uA and 0.62 V; the last few percent take longer, as the diode takes over itau) |
+| first data after power-up | once vcn has settled: its 0.8 pF (cap_mim_m3_1 in okadrop_delay) is charged by itau alone, which takes microseconds, longest at the slow end of itau. C times vcn over itau is too short a wait: vcn is then still well short of its value, as the diode takes a growing share of itau, and data sent at that time loses bits at tt and ss_cold (a power-up run of the drawn core, not one of the project's benches). No wait is given in figures: no bench of the project starts from power-up |
 
 ## Electrical characteristics
 

@@ -42,7 +42,7 @@ where a row names run E or K (the drawn core). Runs:
 | P3: LVS refuses the estimated wire loads | okadrop_core.spice, benches/lib/okadrop_pins.spice; make lvs-netlist (tools/mklvs.py); K | the core's pin loads are in the link benches; LVS reads build/lvs/okadrop_core.spice, cells/ less the Cw* loads: 126 devices and 12 ports match | met |
 | L1: the drawn wiring costs the link its latency margin | E; scratch extractions (docs/design-notes.md) | the first drawing gave 2.192 ns at ss_cold against 2 ns; the decision's out, sin and rxout and the transmitter's d and db redrawn short, and the decision inverter's nfet at 1.5/0.6: 1.938 ns extracted (1.352 ns schematic) | met (stretch 20 mV row misses in one sample of 60, pending) |
 | L2: the drawn receiver recovered slowly between opposite pulses | rx_sens, link_eye on the drawn core (docs/link-budget.md, B and F) | drawn eye at ss_cold 0.598 to 0.649 UI; least 30 mV overdrive 44 to 98 mV over 60 samples | met |
-| L3: the start of data after rx_en assumed a settled tau bias | docs/datasheet.md, operating conditions (estimate) | vcn's 0.8 pF charges from itau alone: about 2.5 to 10 us after power-up | documented; no bench starts from power-up |
+| L3: data after power-up assumed a settled tau bias | docs/datasheet.md, operating conditions | C times vcn over itau is too short: vcn still well short, bits lost at tt and ss_cold; no wait given | documented; no bench starts from power-up |
 | P4: the model's latency row fitted on its own reference | the model bench (S3); model/okadrop_model.py | the parameters come from block runs only (the drawn transmitter, the drawn receiver, the decision's schematic); the drawn core's run on link_edges's edges is the reference and enters no parameter; error 7.38 / 6.67 / 9.74 % (limit 15); the model's fault is caught by a fixed bound, the project row model_half_window (40 +- 8 mV at tt): 3.9 mV under the fault (S3: faults 2 of 2 caught) | met |
 | P5: one order held the decision, the crossings, the power and the drawing | this table, X, S | the decision and the corners closed first, sizes frozen before the drawing | met |
 | X: crossings (slow and cold; fast and hot at low supply; passives against transistors; low supply hot and cold) | X, X2 (commit 0cac560): each block's bench at the five crossings, the link benches and rx_sens on the drawn core; link_eye there; rx_sens with 20 samples at the two low-supply crossings | every locked row met at every crossing, no void run (docs/link-budget.md has the table); drawn eye 0.661 to 0.881 UI; far-end pulse 87.8 mV at ss_cold_rclow and 94.8 mV at ff_hot_1v62 against the plan's 95 mV; 20 mV lost in 7 of 20 samples at ss_hot_1v62 | rows met; the plan margin and the 20 mV stretch at one crossing listed (pending); a first run voided link_prbs at ss_cold_rclow (timestep too small), mended with Gear integration |
