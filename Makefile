@@ -71,8 +71,9 @@ link: generated gds
 sim: generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-test: generated
+test: generated matplotlib
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
 	$(PYTHON) -m pytest -q tests
 
 # Every MOSFET geometry of the cells against the kit's model bins, model checks on, at each

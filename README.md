@@ -120,7 +120,7 @@ Area 127.9 x 112.8 um (14,431 um2, the bounding box). docs/layout.md has the flo
 On a fresh machine with the tools below, from the repository root:
 
     make link     # the main job: the whole link at typical (link_prbs, on the extracted core)
-    make test     # the project's own tests (installs pytest if missing)
+    make test     # the project's own tests (installs pytest, numpy and matplotlib if missing)
 
 `make model CORNER=tt` runs the model bench at one corner (block runs, parameters, Icarus, the
 drawn core's references); `make model-long` sends a 32767-bit PRBS15 through the model at the
