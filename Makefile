@@ -18,7 +18,7 @@ CONFIG := signoff/okadrop.toml
 GENERATED := line/okadrop_line.spice benches/lib/okadrop_patterns.spice
 
 .PHONY: all generated check-generated link test bincheck signoff sim crossings crossings-drawn clean gds lvs-netlist layout-png \
-	model model-long datasheet-runs plots matplotlib
+	model model-long datasheet-runs plots pydeps
 
 all: generated
 
@@ -71,9 +71,14 @@ link: generated gds
 sim: generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-test: generated matplotlib
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
-	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
+# The Python modules that the tests, the model and the plots import, installed where missing
+# (.ci/run calls this too; the klayout module comes with the machine).
+PYDEPS := pytest numpy matplotlib
+
+pydeps:
+	@for m in $(PYDEPS); do $(PYTHON) -c "import $$m" 2>/dev/null || $(PYTHON) -m pip install -q $$m || exit 1; done
+
+test: generated pydeps
 	$(PYTHON) -m pytest -q tests
 
 # Every MOSFET geometry of the cells against the kit's model bins, model checks on, at each
@@ -132,10 +137,7 @@ datasheet-runs: generated gds
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
 	$(MAKE) plots
 
-matplotlib:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-
-plots: matplotlib
+plots: pydeps
 	$(PYTHON) tools/plot_rx.py
 	$(PYTHON) tools/plot_tx.py --run "signoff sim datasheet/okadrop_tx.toml tx_energy --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"
 	$(PYTHON) tools/plot_eye.py --label "signoff sim signoff/okadrop.toml model --corner tt,ss_cold,ff_hot, commit $$(git rev-parse --short HEAD)"

@@ -126,7 +126,7 @@ On a fresh machine with the tools below, from the repository root:
 drawn core's references); `make model-long` sends a 32767-bit PRBS15 through the model at the
 three corners and writes its table into docs/datasheet.md (outside CI, about 12 minutes);
 `make datasheet-runs` repeats the datasheet's own runs (outside CI, about 40 minutes) and
-`make plots` draws its PNGs (installs matplotlib if missing).
+`make plots` draws its PNGs (installs pytest, numpy and matplotlib if missing).
 
 `make gds` draws the core (build/gds/okadrop_core.gds, from layout/okadrop_core.py) and writes its
 LVS schematic; `make layout-png` renders docs/okadrop_core_layout.png from it. `make link`,
