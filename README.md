@@ -40,10 +40,10 @@ and the model's figures.
   schmitt_dc, rx_supply and the model bench in signoff/okadrop.toml, link_eye in
   signoff/okadrop_core.toml. tx_tau and line_loss were not rerun (the transmitter and the line
   are unchanged; their figures are S3's).
-- **CI**: `.ci/run` on a clean clone at commit 9bbec5b (2026-12-23, empty HOME, 8 cores, matplotlib installed by the run): 220 tests
+- **CI**: `.ci/run` on a clean clone at commit 5f10053 (2026-12-23, empty HOME, 8 cores): 220 tests
   passed; `signoff run` ends in SIGNOFF PASS for signoff/okadrop.toml and
   signoff/okadrop_core.toml (both planted faults of the first and the layout fault of the second
-  caught); 28.2 min.
+  caught); 31.2 min.
 - **S3**: `signoff run signoff/okadrop.toml` at commit aba5102, before the receiver's resizing
   (tx_tau's figures below).
 - **ES**: the link benches on the schematic core at the cells of 24657f2
